@@ -1,0 +1,35 @@
+# tobulkldo: build and test.
+#   make        builds what the benches co-simulate, then runs the whole-circuit trim bench at typical
+#               and prints its figures
+#   make test   builds, runs the project's own logic case, then `signoff run`, whole, on each
+#               configuration in signoff/, printing each configuration's wall time
+#   make clean  removes build/
+# signoff is the project's sign-off command; only its last line SIGNOFF PASS is signed off.
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build trim test cases signoff clean
+all: trim
+
+build:
+	$(MAKE) -C logic
+
+trim: build
+	signoff sim signoff/tobulkldo.toml trim --corner tt
+
+cases: build
+	sh tests/cases/cosim_order.sh
+
+signoff: build
+	@set -e; for c in $(CONFIGS); do \
+	    echo "== signoff run $$c"; \
+	    start=$$(date +%s); \
+	    signoff run $$c; \
+	    echo "== $$c: wall time $$(( $$(date +%s) - start )) s"; \
+	done
+
+test: cases signoff
+
+clean:
+	rm -rf build
+	$(MAKE) -C logic clean

@@ -1,0 +1,26 @@
+* bias: one diode nfet takes the bench's 2 uA; mirrors of it give every current of the regulator.
+* Outputs are mirror gate voltages: IBIAS itself (the nfet unit's gate, 2 uA; the level above calls it VBN), VBP (pfet_01v8_lvt unit, 2 uA),
+* VCN and VCP (gate voltages of the folded cascode's nfet and pfet cascodes).
+* EN low: IBIAS (VBN) to VSS and VBP to VIN, so every mirror of the regulator is off; 2 uA of the bench
+* still flows, into the EN switch. Budget: 6 uA beyond the bench's 2 uA (plan: at most 10).
+.subckt bias VIN VSS IBIAS EN VBP VCN VCP
+* EN inverter from VIN; small, it switches only at enable.
+XIEN_P ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIEN_N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* Reference diode: unit nfet 4/2 (W/L 2), moderate inversion at 2 uA, so its mirrors need only about
+* 0.15 V of VDS; L 2 um for output resistance and matching of the mirrors made of it.
+XMNR IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
+XSWN IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* pfet reference: a unit nfet sinks 2 uA from a diode pfet_01v8_lvt 4/1 (same device as the tails).
+XMN1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
+XMPD VBP VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XSWP VBP EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* VCN: a pfet_01v8_lvt unit sources 2 uA into a long nfet diode (W/L 1/4): VCN = VGS of the cascode
+* plus about 0.15 V of headroom for the sinks below it.
+XMP2 VCN VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+* VCP: a unit nfet sinks 2 uA from a pfet_01v8_lvt diode of W/L 1/2 to VIN: VIN - VCP is 0.85 V at
+* tt (op check), the lvt cascodes' VSG (about 0.6 V) plus about 0.24 V across the pfet sources.
+XMN3 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
+XMCP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+.ends bias

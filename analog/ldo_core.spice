@@ -1,0 +1,15 @@
+* ldo_core: wiring only. The regulator without the trim comparator.
+* FBD is the divider's tap, FBM and FBB the FB inputs of main_amp and bulk_amp; ldo_top joins all three.
+* The loop bench keeps them apart: one probe at the divider breaks both loops (the specification, Use
+* cases, 2), and each path can be measured alone.
+.subckt ldo_core VIN VSS VOUT VREF IBIAS EN BULK_EN T4 T3 T2 T1 T0 FBD FBM FBB
+xbias VIN VSS IBIAS EN VBP VCN VCP bias
+xmain VIN VSS FBM VREF GATE VOUT IBIAS VBP VCN VCP EN main_amp
+xbulk VIN VSS FBB VREF WELL IBIAS VBP BULK_EN bulk_amp
+xpass VIN GATE VOUT WELL pass_array
+xdiv VOUT VSS FBD T4 T3 T2 T1 T0 VIN fb_divider
+xload VOUT VSS load_cap
+* Wire load standing in for the n-well to substrate capacitance of pass_array until it is drawn
+* (design review R8): planned well outline 40 x 20 um at Magic's 0.12 fF/um2 is 96 fF; 150 fF taken.
+CWELL WELL VSS 150f
+.ends ldo_core

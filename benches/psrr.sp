@@ -1,0 +1,27 @@
+tobulkldo psrr: rejection of ripple on VIN at 5 mA
+* psrr_10k_db = -20 log10 |vout/vin| at 10 kHz, 1 V AC on VIN; the reference and bias are ideal.
+.include analog/ldo_core.spice
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb ldo_core
+vref vref 0 0.6
+iib vin ibias 2u
+ven en 0 {vdd}
+vben ben 0 {vdd}
+* trim code 16
+vt4 t4 0 {vdd}
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+vin vin 0 dc {vdd} ac 1
+il vout 0 5m
+.control
+set noaskquit
+ac dec 20 100 100meg
+let rej = -db(v(vout))
+meas ac psrr_1k_db find rej at=1k
+meas ac psrr_10k_db find rej at=10k
+meas ac psrr_100k_db find rej at=100k
+meas ac psrr_1m_db find rej at=1meg
+meas ac psrr_worst_db min rej
+.endc
+.end
