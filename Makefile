@@ -2,7 +2,8 @@
 #   make        builds what the benches co-simulate, then runs the whole-circuit trim bench at typical
 #               and prints its figures
 #   make test   builds, runs the project's own logic case, then `signoff run`, whole, on each
-#               configuration in signoff/, printing each configuration's wall time
+#               configuration in signoff/, printing each configuration's wall time, then prints
+#               signoff/pending
 #   make clean  removes build/
 # signoff is the project's sign-off command; only its last line SIGNOFF PASS is signed off.
 
@@ -29,6 +30,8 @@ signoff: build
 	done
 
 test: cases signoff
+	@echo "== signoff/pending: every row, cell and fault not met or not built yet"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

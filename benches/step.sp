@@ -3,13 +3,16 @@ tobulkldo step: 50 uA to 5 mA load step with 1 us edges, well and gate monitored
 * undershoot_mv: VOUT just before the rising edge less its least value after it.
 * settle_us: from the rising edge's start until VOUT stays within 1% of its value at 11.5 us.
 * well_fwd_mv: the largest VIN - WELL (source-to-well forward bias of the pass device) over the run.
+* Then the same step again with BULK_EN low (bulk_amp off, well tied to VIN: the conventional LDO with
+* the same pass device), for the datasheet's comparison: undershoot_bulk_off_mv, settle_bulk_off_us.
+.param ben_on=1
 .include analog/ldo_core.spice
 xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb ldo_core
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u
 ven en 0 {vdd}
-vben ben 0 {vdd}
+vben ben 0 {vdd*ben_on}
 vt4 t4 0 {vdd}
 vt3 t3 0 0
 vt2 t2 0 0
@@ -43,5 +46,18 @@ echo "well_fwd_least_mv = $&well_fwd_least_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "gate_slew_v_per_us = $&gate_slew_v_per_us"
 echo "vout_5m_v = $&vfin"
+alterparam ben_on=0
+reset
+tran 2n 20u
+meas tran vpre_off find v(vout) at=1.95u
+meas tran vmin_off min v(vout) from=2u to=8u
+meas tran vfin_off find v(vout) at=11.5u
+let undershoot_bulk_off_mv = (vpre_off - vmin_off)*1000
+let err_off = abs(v(vout) - vfin_off)
+let out_off = (err_off gt 0.01*vfin_off) * (time gt 2u) * (time lt 11.5u)
+let tlast_off = vecmax(time*out_off)
+let settle_bulk_off_us = (tlast_off gt 2u)*(tlast_off - 2u)*1e6
+echo "undershoot_bulk_off_mv = $&undershoot_bulk_off_mv"
+echo "settle_bulk_off_us = $&settle_bulk_off_us"
 .endc
 .end

@@ -118,8 +118,14 @@ mismatch samples, the cell gives the worst sample or the sigma, as the row judge
 | divider current at 1.2 V, uA | 12.3 | 11.1 | 13.9 |
 | comparator decision at 3 mV overdrive (sample 1), ns | 8.8 | 11.6 | 9.0 |
 
-Not yet run: the comparison of the same pass device with the bulk amplifier off, which belongs to
-the datasheet (pending).
+| same step with bulk_amp off (BULK_EN low, well on VIN): undershoot, mV | 17.6 | 15.1 | 22.7 |
+| same step with bulk_amp off: settling to 1 %, us | 0.065 | 0.031 | 0.099 |
+
+The last two rows come from a scratch run of the step bench (`signoff sim` of the same
+configuration, 2026-12-24), made after the CI run above; the CI run that lands with them prints the
+same bench. They show that, as first cut here, the well path buys nothing measurable on the
+specified step: the gate loop's 2 MHz crossover already follows a 1 us edge, and the well moves only
+about 25 mV during it (design notes). The datasheet with this comparison is pending.
 
 ## Layout of the repository
 

@@ -69,6 +69,33 @@ gives the measured levels.
 before the lvt change): untrimmed error sigma 0.85% (plan: 3 sigma <= 2.5%), largest 2.27%, trimmed
 error at most 0.25%. The trim span of -4% to +3.75% covers it; main_amp's offset is the larger part.
 
+**The well path buys nothing measurable on the specified step.** Step bench, scratch run: undershoot
+17.8 / 15.3 / 22.8 mV with bulk_amp on and 17.6 / 15.1 / 22.7 mV with it off (tt / ss_cold / ff_hot),
+settling the same. Cause: the gate loop crosses over near 2 MHz, so FB moves only about 8 mV during a
+1 us edge; the preamp (gain about 3) and the steering stage (about 1.7 V/V of well per volt of FB)
+move the well about 25 mV, a few percent more pass current. Not fixed in this issue (no row misses);
+open for the datasheet's comparison: a steeper well path (more preamp gain, with the clamp still
+bounding it) or a faster edge would show what bulk modulation buys.
+
+## Departures from the plan
+
+- bias hands out mirror gate voltages (VBN, which is the IBIAS net itself, VBP, VCN, VCP) rather than
+  currents; the amplifiers' ports carry those voltages in place of one IB port.
+- ldo_core has three FB ports (the divider's tap FBD and each amplifier's input, FBM and FBB), which
+  ldo_top joins; the loop bench keeps them apart to break both loops with one probe and to measure
+  each path alone.
+- bulk_amp's five-transistor preamp has two diode loads (pair, tail and two diodes), not a mirror:
+  its gain is a ratio of transconductances, about 3, so that the well's quiescent point is set by
+  design and not by the offsets (architecture, The well's operating point).
+- C_W (1 pF MIM, VIN to WELL) beside R_W, against the start-up kick above.
+- main_amp's pair has its n-well on the tail node, and its top devices are pfet_01v8_lvt.
+- The divider's pole at FB is 5.5 to 7.8 MHz with 0.5 pF, under the 20 MHz the plan set for the
+  switch tree alone (which meets it, 43 MHz worst); the loop's margins count it.
+- The comparator bench ramps +-8 mV (221 strobes) rather than +-6 sigma of the 2 mV limit (+-12 mV),
+  to keep one run near 20 s; +-8 mV is over 8 sigma of the measured 1 mV.
+- trim_sar raises done 30 clocks after the clock edge that sees start, up to 31 us after start's
+  own rise at a 1 MHz clock (plan: the search ends within 30 us).
+
 ## trim_comp
 
 - **A strong tail kicked VOUT.** A 6/0.3 tail switched by the clock ran the pair at about 0.7 V of

@@ -17,7 +17,7 @@ the run that made them: "CI run" is `signoff run signoff/tobulkldo.toml` as `mak
 | R6 | main_amp input pair without headroom at ss_cold | pfet_01v8_lvt pair and tail, pair n-well on its tail; line bench at ss_cold (locked row) with the tail VSD (row tail_headroom); startup bench's VIN at which the loop holds (row startup_alive) | CI run: line 0.043 % at ss_cold; tail VSD 303 mV at ss_cold, VIN 1.6 V (plan: 100); loop holds from VIN 1.293 V at ss_cold (plan: 1.3), after three recorded attempts (design notes) |
 | R7 | comparator hold latch undefined between strobes | CMP_RST forces the hold latch and CMP_OUT low; every bench starts from reset; iq bench (locked row) with the comparator in reset; trim bench prints CMP_OUT before the first strobe; comparator bench prints OUT under reset | CI run: quiescent current 62.6 uA at tt (limit 160); CMP_OUT before the first strobe is at ground in every trim sample (cmp_pre_v in the trim logs); comparator idle current under 1 nA |
 | R8 | n-well capacitance absent from the schematic | a 150 fF wire load on WELL in ldo_core (planned outline 40 x 20 um at 0.12 fF/um2, rounded up), in every whole-circuit bench; comparing it with the extracted WELL net waits for the drawn pass array | CI run: loop and step rows met with the wire load; the extracted comparison is pending (layout, second issue) |
-| R9 | whole-circuit runs too slow for CI | the comparator fires only on the SAR's five strobes; trim runs from an operating point with reset held, one transient, static holds; comparator bench 221 strobes at 10 MHz over +-8 mV; `make test` prints each configuration's wall time | CI run: `signoff run` took 7 min 23 s of wall time on 8 cores (trim run about 25 s of one core, comparator run about 19 s) |
+| R9 | whole-circuit runs too slow for CI | the comparator fires only on the SAR's five strobes; trim runs from an operating point with reset held, one transient, static holds; comparator bench 221 strobes at 10 MHz over +-8 mV; `make test` prints each configuration's wall time | clean-clone CI run (`bash .ci/run`, 8 cores): `signoff run` 355 s of wall time, `make test` 357 s (one trim run about 25 s of one core, one comparator run about 19 s, in scratch runs) |
 | R10 | linear model cannot track the step's undershoot | the model with a fitted I(VSG, VSW), a slewing gate integrator and a bounded well path | not built yet: model, third issue (signoff/pending) |
 
 ## Second review of the plan
