@@ -81,11 +81,11 @@ mismatch samples, the cell gives the worst sample or the sigma, as the row judge
 | PSRR at 10 kHz, 5 mA | >= 40 dB | 56.2 | 47.0 | 51.0 | met on the schematic |
 | quiescent current, no load (tt only) | <= 160 uA | 62.6 | - | - | met on the schematic |
 | comparator offset sigma, 30 mismatch samples | <= 2 mV | 0.96 | 0.98 | 1.01 | met on the schematic |
-| SAR self-checking bench around the model | 0 failures | pending | | | not built yet (model, third issue) |
-| Icarus reset test | 0 unknown bits | pending | | | not built yet (third issue) |
-| OpenROAD flow: violations, setup and hold slack | 0, >= 0, >= 0 | pending | | | not built yet (third issue) |
-| model's undershoot against the transistors | <= 15 % | pending | | | not built yet (model, third issue) |
-| every row after extraction | as above | pending | | | layouts not drawn (second issue) |
+| SAR self-checking bench around the model | 0 failures | pending | | | not built yet (comes with the model) |
+| Icarus reset test | 0 unknown bits | pending | | | not built yet (comes with the SAR bench) |
+| OpenROAD flow: violations, setup and hold slack | 0, >= 0, >= 0 | pending | | | not built yet (comes with the flow script) |
+| model's undershoot against the transistors | <= 15 % | pending | | | not built yet (comes with the model) |
+| every row after extraction | as above | pending | | | layouts not drawn yet |
 
 ### The project's own rows
 
@@ -117,15 +117,13 @@ mismatch samples, the cell gives the worst sample or the sigma, as the row judge
 | start-up: EN to VOUT within 1 %, us | 0.91 | 0.70 | 0.87 |
 | divider current at 1.2 V, uA | 12.3 | 11.1 | 13.9 |
 | comparator decision at 3 mV overdrive (sample 1), ns | 8.8 | 11.6 | 9.0 |
-
 | same step with bulk_amp off (BULK_EN low, well on VIN): undershoot, mV | 17.6 | 15.1 | 22.7 |
 | same step with bulk_amp off: settling to 1 %, us | 0.065 | 0.031 | 0.099 |
 
-The last two rows come from a scratch run of the step bench (`signoff sim` of the same
-configuration, 2026-12-24), made after the CI run above; the CI run that lands with them prints the
-same bench. They show that, as first cut here, the well path buys nothing measurable on the
-specified step: the gate loop's 2 MHz crossover already follows a 1 us edge, and the well moves only
-about 25 mV during it (design notes). The datasheet with this comparison is pending.
+The step bench runs the specified step twice, the second time with bulk_amp off. As first cut here,
+the well path buys nothing measurable on that step: the gate loop's 2 MHz crossover already follows
+a 1 us edge, and the well moves only about 25 mV during it (design notes). The datasheet with this
+comparison is pending.
 
 ## Layout of the repository
 

@@ -3,7 +3,7 @@
 Each design failure met while building tobulkldo: symptom, cause, fix. Figures name the run that
 made them (`signoff sim` on a scratch configuration of the same blocks unless said otherwise).
 
-## Whole circuit at typical (first issue)
+## Whole circuit at typical
 
 **Pass device leaked too much at L 0.15 um.** Symptom: a DC run of one 10 um pfet_01v8 at ff_hot,
 gate at VIN - 0.15 V and 0.22 V of well forward bias, gave 27 nA/um at L 0.15 um: about 6 uA for the
