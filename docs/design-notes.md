@@ -69,11 +69,13 @@ gives the measured levels.
 before the lvt change): untrimmed error sigma 0.85% (plan: 3 sigma <= 2.5%), largest 2.27%, trimmed
 error at most 0.25%. The trim span of -4% to +3.75% covers it; main_amp's offset is the larger part.
 
-**The well path buys nothing measurable on the specified step.** Step bench, scratch run: undershoot
-17.8 / 15.3 / 22.8 mV with bulk_amp on and 17.6 / 15.1 / 22.7 mV with it off (tt / ss_cold / ff_hot),
-settling the same. Cause: the gate loop crosses over near 2 MHz, so FB moves only about 8 mV during a
-1 us edge; the preamp (gain about 3) and the steering stage (about 1.7 V/V of well per volt of FB)
-move the well about 25 mV, a few percent more pass current. Not fixed in this issue (no row misses);
+**The well path buys nothing measurable on the specified step.** Step bench, scratch run, the same
+figures again in the clean-clone CI run of 2026-12-24: undershoot 17.8 / 15.3 / 22.8 mV with bulk_amp
+on and 17.6 / 15.1 / 22.7 mV with it off (tt / ss_cold / ff_hot), settling the same. Cause: the gate
+loop crosses over near 2 MHz, so FB moves only about 8 mV during a 1 us edge (scratch run); the
+preamp (gain about 3) and the steering stage (1.7 V/V of well per volt of FB at tt, clamp bench)
+move the well 25 mV at tt (step bench: well forward bias 102.7 to 127.8 mV over the run), a few
+percent more pass current. Not fixed in this issue (no row misses);
 open for the datasheet's comparison: a steeper well path (more preamp gain, with the clamp still
 bounding it) or a faster edge would show what bulk modulation buys.
 
@@ -90,9 +92,9 @@ bounding it) or a faster edge would show what bulk modulation buys.
 - C_W (1 pF MIM, VIN to WELL) beside R_W, against the start-up kick above.
 - main_amp's pair has its n-well on the tail node, and its top devices are pfet_01v8_lvt.
 - The divider's pole at FB is 5.5 to 7.8 MHz with 0.5 pF, under the 20 MHz the plan set for the
-  switch tree alone (which meets it, 43 MHz worst); the loop's margins count it.
+  switch tree alone (which meets it, 43 MHz worst; divider bench, CI run); the loop's margins count it.
 - The comparator bench ramps +-8 mV (221 strobes) rather than +-6 sigma of the 2 mV limit (+-12 mV),
-  to keep one run near 20 s; +-8 mV is over 8 sigma of the measured 1 mV.
+  to keep one run near 20 s; +-8 mV is about 8 sigma of the measured 0.96 to 1.01 mV (CI run).
 - trim_sar raises done 30 clocks after the clock edge that sees start, up to 31 us after start's
   own rise at a 1 MHz clock (plan: the search ends within 30 us).
 
