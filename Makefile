@@ -1,5 +1,5 @@
 # tobulkldo: build and test.
-#   make        builds what the benches co-simulate, then runs the whole-circuit trim bench at typical
+#   make        builds what the benches co-simulate and the drawn blocks' GDS (layout/), then runs the whole-circuit trim bench at typical
 #               and prints its figures
 #   make test   builds, runs the project's own logic case, then `signoff run`, whole, on each
 #               configuration in signoff/, printing each configuration's wall time, then prints
@@ -14,6 +14,7 @@ all: trim
 
 build:
 	$(MAKE) -C logic
+	$(MAKE) -C layout
 
 trim: build
 	signoff sim signoff/tobulkldo.toml trim --corner tt
@@ -36,3 +37,4 @@ test: cases signoff
 clean:
 	rm -rf build
 	$(MAKE) -C logic clean
+	$(MAKE) -C layout clean

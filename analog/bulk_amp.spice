@@ -1,36 +1,88 @@
-* bulk_amp: fast well loop. A five-transistor preamp of low, defined gain (pfet_01v8_lvt pair and tail,
-* nfet diode loads) drives a current-steering stage: I_MAX (20 uA) is steered between R_W (VIN to WELL,
-* always connected) and VIN. That stage is the well clamp: VIN - WELL lies in [0, I_MAX x R_W] whatever
-* the gain, offset, temperature or start-up state (design review R1). I_MAX x R_W = 0.25 V nominal.
-* Polarity: FB below VREF -> more current in the FB-side preamp device -> its diode load rises -> MS1
-* steers more I_MAX into R_W -> WELL falls (forward bias) -> |Vth| falls -> more pass current.
-* Currents: preamp 4 uA, I_MAX 20 uA (budget 50 uA).
-.subckt bulk_amp VIN VSS FB VREF WELL VBN VBP BULK_EN
-* BULK_EN inverter from VIN.
+* bulk_amp: the fast well loop. FB reaches a five-transistor preamp (pfet_01v8_lvt pair and tail, nfet
+* diode loads) through a high-pass, so only FB's transients move the well and its DC point is set by
+* design, not by the amplifiers' offsets; the preamp drives a current-steering stage that steers I_MAX
+* (20 uA) between R_W (VIN to WELL, always connected) and VIN. That stage is the well clamp: VIN - WELL
+* lies in [0, I_MAX x R_W] whatever the gain, offset, temperature or start-up state (design review R1).
+* Revised after the design review of the first whole circuit (D1, D4):
+*   - the well parks near zero forward bias (steering pair 1:6, about 28 mV at tt), so most of the
+*     clamp's range serves undershoot;
+*   - transient gain FB to WELL about 6 V/V at the parking point, rising as the well moves (the steering
+*     pair's current is exponential in weak inversion);
+*   - no C_W: I_MAX is held off by RDY, which rises about 2 us after EN, when the loop regulates;
+*   - the well goes to its bound when main_amp's output (GATE) reaches its floor (drive at low VIN).
+* Polarity: FB falls -> FBH falls -> more current in the FB-side pair device XMP1 -> D1 rises -> XMS1
+* steers more of I_MAX into R_W -> WELL falls (forward bias) -> |Vth| falls -> more pass current.
+* Currents (tt): preamp 16 uA, I_MAX 20 uA, floor detector 0.1 uA, RDY ramp 0.5 uA until RDY: 37 uA
+* (plan: at most 50 uA with I_MAX).
+.subckt bulk_amp VIN VSS FB VREF WELL VBN VBP BULK_EN EN GATE
+* BULK_EN and EN inverters from VIN; small, they switch only at mode changes.
 XIB_P BENB BULK_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XIB_N BENB BULK_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* preamp tail: two pfet_01v8_lvt units of the bias (4 uA), behind a series switch on for BULK_EN high.
-XMT PT VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2
-XMTS TAIL BENB PT VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15
-* pair: 8/2 each (16 um2), separate instances; weak inversion, gm about 55 uS at 2 uA.
-XMP1 D1 FB TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-XMP2 D2 VREF TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-* diode loads: 1/4, strong inversion (overdrive about 0.25 V, gm about 16 uS): preamp gain gm_p/gm_n
-* about 3, set by a ratio and not by output resistance.
-XML1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-XML2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-* steering pair: nfet_01v8_lvt 4/0.5, weak inversion at 10 uA: full steering over about +-0.14 V of
-* preamp output, that is about +-45 mV of FB error (plan: at least +-25 mV).
-XMS1 WELL D1 ST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
-XMS2 VIN D2 ST VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
-* I_MAX: ten nfet units (4/2) of the bias diode, 20 uA, behind a series switch on for BULK_EN high.
+XIE_P ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIE_N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* High-pass into the preamp: CHP (MIM 22 x 22 um, about 1 pF) from FB to FBH, and a pseudo-resistor
+* from VREF to FBH: a long pfet_01v8_lvt (0.42/10) with its gate on VSS, a few MOhm near 0.6 V, so the
+* corner (about 20 to 100 kHz over the corners) sits well below the loop's 2 MHz crossover. FBH's DC
+* level is VREF exactly, so the preamp sees no DC error. CHP's bottom plate on FBH, its top plate on FB,
+* so its parasitic to the substrate does not load the divider's tap.
+XCHP FB FBH sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+XRHP FBH VSS VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10
+* preamp tail: eight pfet_01v8_lvt units (4/1) of the bias (16 uA), behind a series switch on for BULK_EN
+* high. The preamp's current sets its gain-bandwidth (gm of the pair over the load nodes' capacitance).
+XMT PT VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8
+XMTS TAIL BENB PT VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15
+* pair: 16/2 each (32 um2, sigma of Vth about 0.9 mV each), separate instances, n-well on TAIL (no body
+* effect, headroom at ss_cold); near weak inversion at 8 uA, gm about 0.2 mS.
+XMP1 D1 FBH TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XMP2 D2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+* loads: a diode nfet_01v8_lvt 1/3 on each side with a cross-coupled nfet_01v8_lvt 1/4.5 (two thirds of the
+* diode's W/L) beside it: the cross-coupled pair cancels two thirds of the diode's conductance, so the
+* preamp's gain is about three times gm_p / gm_diode, about 7, and still a ratio of like devices. At
+* balance the diode takes 4.8 uA and the cross device 3.2 uA; D1 and D2 sit near 0.75 V.
+XML1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=3
+XML2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=3
+XMX1 D1 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4.5
+XMX2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4.5
+* steering pair, nfet_01v8 8/0.5: XMS1 (to WELL) one unit, XMS2 (to VIN) six units, so with the preamp
+* balanced one seventh of I_MAX flows in R_W: the well parks at about 28 mV of forward bias (clamp bench,
+* 25 to 31 mV over the corners). Near weak
+* inversion the steered current grows e-fold for every n UT (about 35 mV) at the steering pair's input,
+* that is for about 5 mV of FB error: a 10 mV dip of FB takes the well to most of its bound.
+XMS1 WELL D1 ST VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMS2 VIN D2 ST VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=6 mult=6
+* floor drive: XMG (nfet_01v8_lvt 20/0.5) senses GATE against the 0.1 uA of XMFP (pfet_01v8_lvt 1/5 of the
+* bias): it trips near 0.37 V at ss_cold, 0.31 V at tt and 0.22 V at ff_hot (detector alone, DC sweep), above
+* main_amp's floor (about 0.2 V) where the pass device is weak. At ss_cold, VIN 1.6 V, the gate sits at
+* 0.34 V at 5 mA without it: there the servo holds the gate near the trip with the well about 150 mV
+* forward-biased, which keeps main_amp's output stage out of triode (PSRR at 10 kHz 37 dB with a trip of
+* 0.24 V, 49 dB with this one). Below the trip FD rises and XMFD (drain on WELL, beside XMS1) takes I_MAX:
+* the well moves towards its bound, and the pass device gives the current that its gate alone can no
+* longer ask for. This path is a DC servo: CFD (MOS 15/15, about 1.9 pF) and XMFD's small gm (1/2) keep
+* its unity-gain frequency well below the loop's crossover (a 1/1 detector with 0.2 pF on FD, fast, left
+* 5 deg of margin at the gate at 1 mA, ss_cold).
+XMFP FDP VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=5
+XMFS FD BENB FDP VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMG FD GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
+XCFD FD VSS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=15
+XMFD WELL FD ST VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+* RDY: one quarter of a bias unit (0.5 uA) charges CRDY (MIM 30 x 30 um, about 1.8 pF) from EN's rise;
+* EN low discharges it. Two inverters square it up: RDY rises about 2 us after EN, when the loop
+* regulates (startup bench: VOUT within 1% in about 1 us).
+XMRP RR VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+XMRN RR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XCRDY RR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+XIR1_P RRB RR VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XIR1_N RRB RR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XIR2_P RDY RRB VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIR2_N RDY RRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* I_MAX: ten nfet units (4/2) of the bias diode, 20 uA, behind two series switches, on for BULK_EN high
+* and for RDY high.
 XMI ST BULK_EN STI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XMIM STI VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=10
-* R_W: res_high_po 1.41 x 53 um, about 12.5 kOhm, so I_MAX x R_W = 0.25 V; well pole with about
-* 1 pF on WELL near 13 MHz, above the well path's crossover.
-XRW VIN WELL VSS sky130_fd_pr__res_high_po w=1.41 l=53
-* C_W: MIM 22 x 22 um, about 1 pF, VIN to WELL beside R_W: holds the well against the pass gate's fast
-* fall at enable, which coupled about 100 mV past the clamp's bound at ss_cold; the well pole moves
-* down to about R_W x (C_W + C_well), near 10 MHz, still above the well path's crossover.
-XCW WELL VIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+XMI2 STI RDY STJ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XMIM STJ VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 mult=10
+* R_W: res_high_po 1.41 x 45 um, about 10.6 kOhm at tt, so I_MAX x R_W is about 0.21 V (0.23 V at ss_cold,
+* high resistors). The clamp bench's step reads about 60 mV above that while the steering stage's common
+* source recharges: 290 mV at ss_cold, under the 0.30 V bound; 53 um (0.25 V) read 341 mV there. With no
+* C_W the well's pole is R_W over the well's own capacitance (pass device junctions and the n-well).
+XRW VIN WELL VSS sky130_fd_pr__res_high_po w=1.41 l=45
 .ends bulk_amp

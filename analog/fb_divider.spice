@@ -21,13 +21,15 @@
 *
 * Tap selection: binary tree of nfet_01v8 switches (5 in series from any tap to FB), T0 picks
 *   between neighbouring taps, T4 between halves. FB drives gates only, so the tree carries no DC.
-*   Switch w = 3 l = 0.15: gate at VIN, source near 0.6 V, so the worst case is ss_cold (VIN 1.6 V,
-*   0 C, Vth raised by 0.6 V of body bias): 7.3 kOhm for the 5 in series (2.7 kOhm at tt), half the
-*   15 kOhm budget, tree pole with 0.5 pF 43 MHz (116 MHz at tt). w = 1.5 gave 16.9 kOhm
-*   at ss_cold (over budget); wider than 3 adds tree capacitance and lowers the whole FB pole,
-*   which the string's own Thevenin resistance (24-27 kOhm at the mid tap) dominates.
-*   Off-switch leakage at ff_hot flows
-*   through the same path: under 1 uV at FB. AS AD PS PD given so the junctions (and their leakage) exist.
+*   Switch nfet_01v8_lvt w = 3 l = 0.15: gate at VIN, source near 0.6 V, so the worst case is ss_cold
+*   (VIN 1.6 V, 0 C, Vth raised by 0.6 V of body bias) and a low VIN while it ramps. The first cut's
+*   nfet_01v8 gave 7.3 kOhm for the 5 in series at ss_cold (2.7 kOhm at tt), half the 15 kOhm budget,
+*   but near VIN 1.3 V its tree reached MOhm: with bulk_amp's 1 pF high-pass on FB, FB lagged VOUT and
+*   the start-up ramp left VOUT on VIN until 1.355 V (startup_alive, signoff sim startup at ss_cold);
+*   the lvt switches give 1.273 V there. w = 1.5 gave 16.9 kOhm at ss_cold (over budget); wider than
+*   3 adds tree capacitance and lowers the whole FB pole, which the string's own Thevenin resistance
+*   (24-27 kOhm at the mid tap) dominates. Off-switch leakage at ff_hot flows through the same path and
+*   is in the divider bench's ff_hot figures. AS AD PS PD given so the junctions (and their leakage) exist.
 *   Whole FB pole (VOUT to FB, 0.5 pF on FB, code 16): 6.6 MHz tt, 5.5 MHz ss_cold, 7.8 MHz ff_hot,
 *   17-21 deg of lag at 2 MHz, set by the string's 24-27 kOhm at the tap, not by the tree: the loop
 *   must count it (or a balanced speed-up capacitor pair VOUT-TAP16-VSS removes it: docs/design-notes.md).
@@ -141,67 +143,67 @@ XMNT4B T4B T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.
 XMPT4P T4P T4B VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMNT4P T4P T4B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* switch tree, nfet_01v8 w=3 l=0.15 nf=1: bit n low takes the even branch (gate TnB), high the odd one (gate TnP)
-XS0_0E TAP0 T0B S0_0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_0O TAP1 T0P S0_0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_1E TAP2 T0B S0_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_1O TAP3 T0P S0_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_2E TAP4 T0B S0_2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_2O TAP5 T0P S0_2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_3E TAP6 T0B S0_3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_3O TAP7 T0P S0_3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_4E TAP8 T0B S0_4 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_4O TAP9 T0P S0_4 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_5E TAP10 T0B S0_5 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_5O TAP11 T0P S0_5 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_6E TAP12 T0B S0_6 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_6O TAP13 T0P S0_6 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_7E TAP14 T0B S0_7 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_7O TAP15 T0P S0_7 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_8E TAP16 T0B S0_8 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_8O TAP17 T0P S0_8 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_9E TAP18 T0B S0_9 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_9O TAP19 T0P S0_9 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_10E TAP20 T0B S0_10 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_10O TAP21 T0P S0_10 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_11E TAP22 T0B S0_11 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_11O TAP23 T0P S0_11 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_12E TAP24 T0B S0_12 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_12O TAP25 T0P S0_12 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_13E TAP26 T0B S0_13 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_13O TAP27 T0P S0_13 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_14E TAP28 T0B S0_14 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_14O TAP29 T0P S0_14 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_15E TAP30 T0B S0_15 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS0_15O TAP31 T0P S0_15 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_0E S0_0 T1B S1_0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_0O S0_1 T1P S1_0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_1E S0_2 T1B S1_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_1O S0_3 T1P S1_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_2E S0_4 T1B S1_2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_2O S0_5 T1P S1_2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_3E S0_6 T1B S1_3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_3O S0_7 T1P S1_3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_4E S0_8 T1B S1_4 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_4O S0_9 T1P S1_4 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_5E S0_10 T1B S1_5 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_5O S0_11 T1P S1_5 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_6E S0_12 T1B S1_6 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_6O S0_13 T1P S1_6 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_7E S0_14 T1B S1_7 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS1_7O S0_15 T1P S1_7 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS2_0E S1_0 T2B S2_0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS2_0O S1_1 T2P S2_0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS2_1E S1_2 T2B S2_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS2_1O S1_3 T2P S2_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS2_2E S1_4 T2B S2_2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS2_2O S1_5 T2P S2_2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS2_3E S1_6 T2B S2_3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS2_3O S1_7 T2P S2_3 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS3_0E S2_0 T3B S3_0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS3_0O S2_1 T3P S3_0 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS3_1E S2_2 T3B S3_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS3_1O S2_3 T3P S3_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS4_0E S3_0 T4B FB VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XS4_0O S3_1 T4P FB VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* switch tree, nfet_01v8_lvt w=3 l=0.15 nf=1: bit n low takes the even branch (gate TnB), high the odd one (gate TnP)
+XS0_0E TAP0 T0B S0_0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_0O TAP1 T0P S0_0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_1E TAP2 T0B S0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_1O TAP3 T0P S0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_2E TAP4 T0B S0_2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_2O TAP5 T0P S0_2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_3E TAP6 T0B S0_3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_3O TAP7 T0P S0_3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_4E TAP8 T0B S0_4 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_4O TAP9 T0P S0_4 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_5E TAP10 T0B S0_5 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_5O TAP11 T0P S0_5 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_6E TAP12 T0B S0_6 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_6O TAP13 T0P S0_6 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_7E TAP14 T0B S0_7 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_7O TAP15 T0P S0_7 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_8E TAP16 T0B S0_8 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_8O TAP17 T0P S0_8 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_9E TAP18 T0B S0_9 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_9O TAP19 T0P S0_9 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_10E TAP20 T0B S0_10 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_10O TAP21 T0P S0_10 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_11E TAP22 T0B S0_11 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_11O TAP23 T0P S0_11 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_12E TAP24 T0B S0_12 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_12O TAP25 T0P S0_12 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_13E TAP26 T0B S0_13 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_13O TAP27 T0P S0_13 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_14E TAP28 T0B S0_14 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_14O TAP29 T0P S0_14 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_15E TAP30 T0B S0_15 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS0_15O TAP31 T0P S0_15 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_0E S0_0 T1B S1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_0O S0_1 T1P S1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_1E S0_2 T1B S1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_1O S0_3 T1P S1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_2E S0_4 T1B S1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_2O S0_5 T1P S1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_3E S0_6 T1B S1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_3O S0_7 T1P S1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_4E S0_8 T1B S1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_4O S0_9 T1P S1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_5E S0_10 T1B S1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_5O S0_11 T1P S1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_6E S0_12 T1B S1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_6O S0_13 T1P S1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_7E S0_14 T1B S1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS1_7O S0_15 T1P S1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS2_0E S1_0 T2B S2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS2_0O S1_1 T2P S2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS2_1E S1_2 T2B S2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS2_1O S1_3 T2P S2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS2_2E S1_4 T2B S2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS2_2O S1_5 T2P S2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS2_3E S1_6 T2B S2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS2_3O S1_7 T2P S2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS3_0E S2_0 T3B S3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS3_0O S2_1 T3P S3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS3_1E S2_2 T3B S3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS3_1O S2_3 T3P S3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS4_0E S3_0 T4B FB VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XS4_0O S3_1 T4P FB VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 .ends fb_divider

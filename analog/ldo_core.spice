@@ -2,11 +2,14 @@
 * FBD is the divider's tap, FBM and FBB the FB inputs of main_amp and bulk_amp; ldo_top joins all three.
 * The loop bench keeps them apart: one probe at the divider breaks both loops (the specification, Use
 * cases, 2), and each path can be measured alone.
-.subckt ldo_core VIN VSS VOUT VREF IBIAS EN BULK_EN T4 T3 T2 T1 T0 FBD FBM FBB
+* GO is main_amp's output and GP the pass gate; ldo_top joins them. The gate-loop bench breaks the loop
+* there, which every gate-path loop passes, CC's local one included (design review of the first whole
+* circuit, D6).
+.subckt ldo_core VIN VSS VOUT VREF IBIAS EN BULK_EN T4 T3 T2 T1 T0 FBD FBM FBB GO GP
 xbias VIN VSS IBIAS EN VBP VCN VCP bias
-xmain VIN VSS FBM VREF GATE VOUT IBIAS VBP VCN VCP EN main_amp
-xbulk VIN VSS FBB VREF WELL IBIAS VBP BULK_EN bulk_amp
-xpass VIN GATE VOUT WELL pass_array
+xmain VIN VSS FBM VREF GO VOUT IBIAS VBP VCN VCP EN main_amp
+xbulk VIN VSS FBB VREF WELL IBIAS VBP BULK_EN EN GP bulk_amp
+xpass VIN GP VOUT WELL VSS pass_array
 xdiv VOUT VSS FBD T4 T3 T2 T1 T0 VIN fb_divider
 xload VOUT VSS load_cap
 * Wire load standing in for the n-well to substrate capacitance of pass_array until it is drawn

@@ -1,9 +1,11 @@
 * pass_array: the PMOS pass device of tobulkldo, in its own n-well (WELL).
 * S = VIN, G = gate from main_amp, D = VOUT, WELL = the pass device's n-well, driven by bulk_amp.
+* VSS = the p+ guard ring around the n-well, on the substrate: no device of the schematic touches it; the
+* drawn block ties it so that the n-well's capacitance to the substrate extracts onto WELL-to-VSS.
 * Sized from a DC run of pfet_01v8 (one 10 um device, gate 0.25 V, VSD 0.376 V, signoff sim at each corner):
 *   ss_cold on-current 27.6 uA/um at L 0.18 um; ff_hot leakage 1.6 nA/um at L 0.18 um with the gate at
 *   VIN - 0.15 V and 0.22 V of well forward bias, against 27 nA/um at L 0.15 um (design review R4).
-.subckt pass_array S G D WELL
+.subckt pass_array S G D WELL VSS
 * 240 um: 6 mA (5 mA and 20% spare) at ss_cold, VIN 1.6 V, VOUT 1.224 V, gate 0.25 V, well at VIN, needs 217 um.
 * L 0.18 um: leakage about 0.4 uA at ff_hot (budget 5 uA); 0.15 um would leak about 6 uA.
 * 48 fingers of 5 um: drains and sources shared between fingers, 24 drain and 25 source stripes of 0.29 um,

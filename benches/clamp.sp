@@ -1,53 +1,69 @@
-tobulkldo clamp: bulk_amp's well clamp with its input overdriven both ways (design review R1)
+tobulkldo clamp: bulk_amp's well clamp, its parking point and its gain (design review R1; first whole circuit, D1)
 * bias and bulk_amp alone, wired as in ldo_core: VIN from vdd, 2 uA from VIN into IBIAS, EN and BULK_EN at VIN,
-* VREF 0.6 V. FB is swept by a DC sweep from 0.3 V to 0.9 V in 1 mV steps (300 mV of overdrive each way).
-* The well is loaded only by bulk_amp's own R_W (no pass device), so VIN - WELL is the clamp's own bound.
-* It is a DC bound: a fast fall of the pass gate couples into WELL past it for some tens of ns (startup bench).
-* fwd_max_mv: largest VIN - WELL over the sweep, the clamp's bound I_MAX x R_W (plan: <= 300 mV, all corners).
-* fwd_min_mv: least VIN - WELL over the sweep (about 0; negative means the well above VIN).
-* fwd_q_mv: VIN - WELL at FB = VREF = 0.6 V, the quiescent point (plan: about half the bound).
-* range_mv: FB span over which VIN - WELL goes from 90% to 10% of fwd_max (plan: >= 50 mV, +-25 mV).
-* fb10_mv, fb90_mv: the FB levels (mV) at those two points, for the record.
-* well_gain: the largest |d(VIN - WELL)/dFB| over the sweep (V/V).
-* Second part, BULK_EN at 0 and FB at 0.3 V (the overdrive that asks for the most forward bias):
-* off_fwd_mv: VIN - WELL; must be about 0 (well tied to VIN through R_W, I_MAX off).
+* VREF 0.6 V. The well is loaded only by bulk_amp's own R_W (no pass device), so VIN - WELL is the clamp's own
+* bound. FB reaches the preamp through a high-pass, so FB is overdriven by fast steps, not by a DC sweep.
+* GATE (main_amp's output, which the floor drive senses) sits at 1 V, above its floor, except in part 3.
+* Part 1, AC at the operating point (FB = VREF): the well path's small-signal gain.
+*   fwd_q_mv: VIN - WELL at the operating point, the parking point (plan: near zero forward bias).
+*   well_gain_vv: |v(WELL)/v(FB)| at 1 MHz, above the high-pass and below the poles (plan: >= 6 V/V).
+*   well_hp_khz, well_pole_mhz: the frequencies where that gain is 3 dB under its value at 1 MHz.
+* Part 2, transient: FB steps from 0.6 V down to 0.3 V (10 ns edge) at 1 us, back up to 0.9 V at 3 us, and
+*   to 0.6 V at 5 us: 300 mV of overdrive each way.
+*   fwd_step_max_mv, fwd_step_min_mv: largest and least VIN - WELL in part 2.
+*   fwd_rise_ns: time from the fall's start until VIN - WELL reaches 90% of its largest value.
+* Part 3, DC: GATE at 0 V (main_amp's output at its floor): fwd_floor_mv, VIN - WELL with the floor drive on.
+* fwd_max_mv: the largest of part 2 and part 3 (project row clamp_bound: <= 300 mV).
+* Part 4, BULK_EN at 0, GATE at 0: off_fwd_mv, VIN - WELL, about 0 (well on VIN through R_W, I_MAX off).
+.param gate_v=1.0 ben_v=1
 xbias vin 0 ibias en vbp vcn vcp bias
-xbulk vin 0 fb vref well ibias vbp ben bulk_amp
+xbulk vin 0 fb vref well ibias vbp ben en gate bulk_amp
 vin vin 0 {vdd}
 iib vin ibias 2u
 ven en 0 {vdd}
-vben ben 0 {vdd}
+vben ben 0 {vdd*ben_v}
 vref vref 0 0.6
-vfb fb 0 0.6
+vgate gate 0 {gate_v}
+vfb fb 0 dc 0.6 ac 1 pwl(0 0.6 1u 0.6 1.01u 0.3 3u 0.3 3.01u 0.9 5u 0.9 5.01u 0.6)
 .control
 set noaskquit
 save v(vin) v(well)
-dc vfb 0.3 0.9 1m
-let fwd = v(vin) - v(well)
-let fwdmax = vecmax(fwd)
-let fwd_max_mv = fwdmax*1000
-let fwd_min_mv = vecmin(fwd)*1000
-meas dc fwdq find fwd at=0.6
-let fwd_q_mv = fwdq*1000
-let th90 = 0.9*fwdmax
-let th10 = 0.1*fwdmax
-meas dc fb90 when fwd=$&th90 fall=1
-meas dc fb10 when fwd=$&th10 fall=1
-let range_mv = (fb10 - fb90)*1000
-let fb90_mv = fb90*1000
-let fb10_mv = fb10*1000
-let wg = abs(deriv(fwd))
-let well_gain = vecmax(wg)
-echo "fwd_max_mv = $&fwd_max_mv"
-echo "fwd_min_mv = $&fwd_min_mv"
+op
+let fwd_q_mv = (v(vin) - v(well))*1000
 echo "fwd_q_mv = $&fwd_q_mv"
-echo "range_mv = $&range_mv"
-echo "fb90_mv = $&fb90_mv"
-echo "fb10_mv = $&fb10_mv"
-echo "well_gain = $&well_gain"
-* second part: bulk_amp disabled, FB at the low end
-alter vben dc = 0
-alter vfb dc = 0.3
+ac dec 20 1k 1g
+let g = abs(v(well))
+meas ac g1m find g at=1meg
+let g3 = g1m/sqrt(2)
+meas ac hp when g=$&g3 rise=1
+meas ac lp when g=$&g3 fall=last
+let well_gain_vv = g1m
+let well_hp_khz = hp/1e3
+let well_pole_mhz = lp/1e6
+echo "well_gain_vv = $&well_gain_vv"
+echo "well_hp_khz = $&well_hp_khz"
+echo "well_pole_mhz = $&well_pole_mhz"
+tran 1n 7u
+set pt = $curplot
+let fwd = v(vin) - v(well)
+let fs_max = vecmax(fwd)
+let fwd_step_max_mv = fs_max*1000
+let fwd_step_min_mv = vecmin(fwd)*1000
+let th = 0.9*fs_max
+meas tran t90 when fwd=$&th cross=1
+let fwd_rise_ns = (t90 - 1u)*1e9
+echo "fwd_step_max_mv = $&fwd_step_max_mv"
+echo "fwd_step_min_mv = $&fwd_step_min_mv"
+echo "fwd_rise_ns = $&fwd_rise_ns"
+alterparam gate_v = 0
+reset
+op
+let fwd_floor_mv = (v(vin) - v(well))*1000
+let fsm = {$pt}.fwd_step_max_mv
+let fwd_max_mv = (fwd_floor_mv gt fsm)*fwd_floor_mv + (fwd_floor_mv le fsm)*fsm
+echo "fwd_floor_mv = $&fwd_floor_mv"
+echo "fwd_max_mv = $&fwd_max_mv"
+alterparam ben_v = 0
+reset
 op
 let off_fwd_mv = (v(vin) - v(well))*1000
 echo "off_fwd_mv = $&off_fwd_mv"

@@ -9,7 +9,7 @@ tobulkldo leak: pass device leakage with the gate at main_amp's highest output a
 * out_high_mv: VIN - OUT, mV (plan: main_amp's output high >= VIN - 0.15 V, that is <= 150).
 xbias vin 0 ibias en vbp vcn vcp bias
 xmain vin 0 fb vref out vcc ibias vbp vcn vcp en main_amp
-xpass vin out vd well pass_array
+xpass vin out vd well 0 pass_array
 vin vin 0 {vdd}
 iib vin ibias 2u
 ven en 0 {vdd}

@@ -1,7 +1,7 @@
 tobulkldo psrr: rejection of ripple on VIN at 5 mA
 * psrr_10k_db = -20 log10 |vout/vin| at 10 kHz, 1 V AC on VIN; the reference and bias are ideal.
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
 vref vref 0 0.6
 iib vin ibias 2u
 ven en 0 {vdd}

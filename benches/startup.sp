@@ -21,7 +21,7 @@ tobulkldo startup: EN rising with VIN present, then VIN ramping with EN high (de
 *   vout_at_1v3: VOUT when VIN passes 1.3 V (plan: regulating, about 1.2 V).
 *   well_fwd_ramp_mv: the largest VIN - WELL in part B.
 * well_fwd_mv: the largest VIN - WELL over both parts (project row: <= 300 mV).
-* Probes: v(xtop.xcore.well), v(xtop.xcore.gate).
+* Probes: v(xtop.xcore.well), v(xtop.gate).
 .param m=0
 .include analog/ldo_top.spice
 xtop vin 0 vout vref ibias en vin vin 0 0 0 0 vtarget 0 vin cmp_out ldo_top
@@ -34,7 +34,7 @@ vref vref 0 0.6
 vtarget vtarget 0 1.2
 .control
 set noaskquit
-save v(vin) v(vout) v(xtop.xcore.gate) v(xtop.xcore.well)
+save v(vin) v(vout) v(xtop.gate) v(xtop.xcore.well)
 * part A: EN rising with VIN present
 tran 5n 12u 0 5n
 set pa = $curplot
@@ -61,7 +61,7 @@ meas tran vout_at_1v3 find v(vout) when v(vin)=1.3 rise=1
 let err_b = abs(v(vout) - vfin_b)
 let out_b = err_b gt 0.01*vfin_b
 let vin_alive_v = vecmax(v(vin)*out_b)
-let gate_off = (v(vin) - v(xtop.xcore.gate)) le 0.3
+let gate_off = (v(vin) - v(xtop.gate)) le 0.3
 let vin_gate_drive_v = vecmax(v(vin)*gate_off)
 let fwd_b = v(vin) - v(xtop.xcore.well)
 let well_fwd_ramp_mv = vecmax(fwd_b)*1000

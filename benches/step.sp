@@ -7,7 +7,7 @@ tobulkldo step: 50 uA to 5 mA load step with 1 us edges, well and gate monitored
 * the same pass device), for the datasheet's comparison: undershoot_bulk_off_mv, settle_bulk_off_us.
 .param ben_on=1
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u
@@ -21,7 +21,7 @@ vt0 t0 0 0
 il vout 0 pwl(0 50u 2u 50u 3u 5m 12u 5m 13u 50u)
 .control
 set noaskquit
-save v(vout) v(vin) v(xcore.well) v(xcore.gate)
+save v(vout) v(vin) v(xcore.well) v(gate)
 tran 2n 20u
 meas tran vpre find v(vout) at=1.95u
 meas tran vmin min v(vout) from=2u to=8u
@@ -37,7 +37,7 @@ let settle_us = (tlast gt 2u)*(tlast - 2u)*1e6
 let fwd = v(vin) - v(xcore.well)
 let well_fwd_mv = vecmax(fwd)*1000
 let well_fwd_least_mv = vecmin(fwd)*1000
-let gslew = abs(deriv(v(xcore.gate)))
+let gslew = abs(deriv(v(gate)))
 let gate_slew_v_per_us = vecmax(gslew)/1e6
 echo "undershoot_mv = $&undershoot_mv"
 echo "settle_us = $&settle_us"
