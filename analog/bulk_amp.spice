@@ -30,11 +30,18 @@ XRHP FBH VSS VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10
 * preamp tail: eight pfet_01v8_lvt units (4/1) of the bias (16 uA), behind a series switch on for BULK_EN
 * high. The preamp's current sets its gain-bandwidth (gm of the pair over the load nodes' capacitance).
 XMT PT VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8
+* dummy: one XMT unit at each end of its row (layout), every terminal on VIN, so the end units match.
+XDT1 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+XDT2 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 XMTS TAIL BENB PT VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15
 * pair: 16/2 each (32 um2, sigma of Vth about 0.9 mV each), separate instances, n-well on TAIL (no body
 * effect, headroom at ss_cold); near weak inversion at 8 uA, gm about 0.2 mS.
 XMP1 D1 FBH TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 XMP2 D2 VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+* dummy: one 4/2 finger at each end of the pair's row (layout), every terminal on TAIL, the pair's own
+* n-well, the only body that the row can have; shorted, so it carries no current.
+XDP1 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XDP2 TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 * loads: a diode nfet_01v8_lvt 1/3 on each side with a cross-coupled nfet_01v8_lvt 1/4.5 (two thirds of the
 * diode's W/L) beside it: the cross-coupled pair cancels two thirds of the diode's conductance, so the
 * preamp's gain is about three times gm_p / gm_diode, about 7, and still a ratio of like devices. At
@@ -43,6 +50,9 @@ XML1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=3
 XML2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=3
 XMX1 D1 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4.5
 XMX2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4.5
+* dummy: a 1/4.5 device at each end of the loads' row (layout), every terminal on VSS.
+XDL1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4.5
+XDL2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4.5
 * steering pair, nfet_01v8 8/0.5: XMS1 (to WELL) one unit, XMS2 (to VIN) six units, so with the preamp
 * balanced one seventh of I_MAX flows in R_W: the well parks at about 28 mV of forward bias (clamp bench,
 * 25 to 31 mV over the corners). Near weak
@@ -50,6 +60,9 @@ XMX2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4.5
 * that is for about 5 mV of FB error: a 10 mV dip of FB takes the well to most of its bound.
 XMS1 WELL D1 ST VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
 XMS2 VIN D2 ST VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=6 mult=6
+* dummy: an 8/0.5 unit at each end of the steering row (layout), every terminal on VSS.
+XDS1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XDS2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
 * floor drive: XMG (nfet_01v8_lvt 20/0.5) senses GATE against the 0.1 uA of XMFP (pfet_01v8_lvt 1/5 of the
 * bias): it trips near 0.37 V at ss_cold, 0.31 V at tt and 0.22 V at ff_hot (detector alone, DC sweep), above
 * main_amp's floor (about 0.2 V) where the pass device is weak. At ss_cold, VIN 1.6 V, the gate sits at
@@ -63,7 +76,7 @@ XMS2 VIN D2 ST VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=6 mult=6
 XMFP FDP VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=5
 XMFS FD BENB FDP VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMG FD GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
-XCFD FD VSS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=15
+XCFD VSS FD VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=15
 XMFD WELL FD ST VSS sky130_fd_pr__nfet_01v8 w=1 l=2
 * RDY: one quarter of a bias unit (0.5 uA) charges CRDY (MIM 30 x 30 um, about 1.8 pF) from EN's rise;
 * EN low discharges it. Two inverters square it up: RDY rises about 2 us after EN, when the loop
@@ -80,6 +93,9 @@ XIR2_N RDY RRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMI ST BULK_EN STI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XMI2 STI RDY STJ VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 XMIM STJ VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 mult=10
+* dummy: one XMIM unit at each end of its row (layout), every terminal on VSS.
+XDM1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
+XDM2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 * R_W: res_high_po 1.41 x 45 um, about 10.6 kOhm at tt, so I_MAX x R_W is about 0.21 V (0.23 V at ss_cold,
 * high resistors). The clamp bench's step reads about 60 mV above that while the steering stage's common
 * source recharges: 290 mV at ss_cold, under the 0.30 V bound; 53 um (0.25 V) read 341 mV there. With no

@@ -12,7 +12,7 @@ xbulk VIN VSS FBB VREF WELL IBIAS VBP BULK_EN EN GP bulk_amp
 xpass VIN GP VOUT WELL VSS pass_array
 xdiv VOUT VSS FBD T4 T3 T2 T1 T0 VIN fb_divider
 xload VOUT VSS load_cap
-* Wire load standing in for the n-well to substrate capacitance of pass_array until it is drawn
-* (design review R8): planned well outline 40 x 20 um at Magic's 0.12 fF/um2 is 96 fF; 150 fF taken.
-CWELL WELL VSS 150f
+* No wire load on WELL: pass_array is drawn, and the whole-circuit benches simulate its extracted netlist,
+* whose WELL-to-VSS capacitance (n-well and tap ring to the substrate, about 45 fF) replaces the 150 fF
+* that stood for it (design review R8).
 .ends ldo_core

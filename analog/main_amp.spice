@@ -5,55 +5,66 @@
 * Polarity: FB drives the pair device on the mirror side (FOLDA), so FB up -> less current in XM1 ->
 * more in the mirror -> OUT (gate) up -> less pass current -> VOUT down. CC works the same way: VOUT up
 * pushes current into FOLDB, XM8 takes less, OUT rises.
-* Currents: tail 8 uA, sinks 30 uA, each folded branch 26 uA: 68 uA from VIN (over the plan's 35 uA;
+* Currents: tail 16 uA, sinks 30 uA, each folded branch 22 uA: 60 uA from VIN (over the plan's 35 uA;
 * the quiescent row's 160 uA holds it): the branch current sets the folded node's impedance 1/gm8 that
 * CC's current meets, and with it the damping of CC's local loop (VOUT, CC, folded node, gate, pass device;
 * design review of the first whole circuit, D6). The sinks exceed the whole tail, so a folded branch never
 * starves while the pair is slewing.
 * The minimum load XMLD (20 uA on VOUT) keeps the pass device's no-load pole up.
 .subckt main_amp VIN VSS FB VREF OUT VOUT VBN VBP VCN VCP EN
-* tail: four pfet_01v8_lvt units (4/1) of the bias's 2 uA diode: 8 uA; sets the pair's gm, and with CC the
-* loop's crossover (about 1.7 MHz, which carries the PSRR row through the loop gain at 10 kHz).
-XMT TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4
+* tail: eight pfet_01v8_lvt units (4/1) of the bias's 2 uA diode: 16 uA; sets the pair's gm, and with CC the
+* loop's crossover (about 1.7 MHz, which carries the PSRR row through the loop gain at 10 kHz). 16 uA rather
+* than 8: the sinks' and sources' mismatch reaches the input divided by gm of the pair (D2).
+XMT TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8
 * input pair, separate instances: 20/2 each, 40 um2 for offset (design target sigma <= 3 mV overall);
-* weak inversion at 4 uA gives gm about 0.11 mS, which with CC sets the crossover (beta gm / 2 pi CC).
+* weak inversion at 8 uA gives gm about 0.2 mS, which with CC sets the crossover (beta gm / 2 pi CC).
 * Their n-well is tied to TAIL, not VIN: no body effect, so the tail keeps its headroom down to low VIN.
 XM1 FOLDA FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2
 XM2 FOLDB VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-* sinks: fifteen nfet units (4/2) each, 30 uA: moderate inversion, VDS down to about 0.1 V, so the output
+* sinks: fifteen nfet units (8/4) each, 30 uA: moderate inversion, VDS down to about 0.1 V, so the output
 * reaches 0.25 V. mult equal to m: one draw scaled as fifteen independent units, so the sinks' mismatch
 * (the largest part of the offset after the pair) is the whole device's, not one unit's (D2).
-XM5 FOLDA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 mult=15
-XM6 FOLDB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 mult=15
-* nfet cascodes: four 8/0.5 units at 26 uA, near weak inversion: low VGS, and a gm (about 0.6 mS) that keeps the
+XM5 FOLDA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=15 mult=15
+XM6 FOLDB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=15 mult=15
+* nfet cascodes: four 8/0.5 units at 22 uA, near weak inversion: low VGS, and a gm (about 0.6 mS) that keeps the
 * folded node's impedance low for CC.
 XM7 MIRA VCN FOLDA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=4 mult=4
 XM8 OUT VCN FOLDB VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=4 mult=4
-* pfet sources: eight pfet_01v8_lvt 8/2 units at 26 uA, about 3 uA a unit (half the first cut's density, so
+* pfet sources: eight pfet_01v8_lvt 16/4 units at 22 uA, about 3 uA a unit (half the first cut's density, so
 * that they stay saturated with the gate near VIN at light load), their gates on MIRA (low-voltage cascode
 * mirror). lvt, since
 * pfet_01v8's threshold near 1 V kept the mirror from working below VIN 1.36 V at ss_cold (plan: alive
 * from 1.3 V); L 2 for output resistance: with 8/1 and 8/0.5 lvt devices the loop's DC gain fell to 60 dB
 * and PSRR at ss_cold to 38 dB.
-XM9 CASA MIRA VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=8 mult=8
-XM10 CASB MIRA VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=8 mult=8
-* pfet cascodes: four pfet_01v8_lvt 16/1 units at 26 uA, 6.5 uA a unit: VSG about 0.6 V at tt.
+XM9 CASA MIRA VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=8 mult=8
+XM10 CASB MIRA VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=8 mult=8
+* pfet cascodes: four pfet_01v8_lvt 16/1 units at 22 uA, 5.5 uA a unit: VSG about 0.6 V at tt.
 XM11 MIRA VCP CASA VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=4 mult=4
 XM12 OUT VCP CASB VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=4 mult=4
-* compensation: 1 MIM unit of 24 x 24 um, about 1.2 pF (loop crossover near 1.7 MHz at tt); top plate
-* on the quiet, low-impedance folded node, bottom plate (with its substrate parasitic) on VOUT. 30 x 30
-* gave more margin at no load but 3.5 cycles of ringing after the fast step; 21 x 21 with a gate capacitor
-* damped it at the cost of 260 mV undershoot at 100 ns edges (design notes).
-XCC FOLDB VOUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24 m=1
+* compensation: 1 MIM unit of 34 x 34 um, about 2.3 pF (loop crossover near 1.7 MHz at tt, with the 16 uA tail); top plate
+* on the quiet, low-impedance folded node, bottom plate (with its substrate parasitic) on VOUT. With the
+* 8 uA tail, 30 x 30 gave 3.5 cycles of ringing after the fast step and 24 x 24 was chosen; 21 x 21 with
+* a gate capacitor damped it at the cost of 260 mV undershoot at 100 ns edges; with the 16 uA tail,
+* 30 x 30 left 41 deg at no load at ff_hot and 34 x 34 gives 52 deg (design notes).
+XCC FOLDB VOUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34 m=1
 * CX across the output cascode XM8 (folded node to gate), MIM 18 x 18 um, about 0.65 pF: above the folded node's pole
 * (1/(2 pi CC/gm8), about 15 MHz at 6 uA) CC's current no longer meets 1/gm8 alone but CX as well, so the
 * local loop keeps one integrator to its crossover instead of two. Measured on the loop broken at the gate
-* (tt): with CX and the 26 uA branches the 5 mA margin went from 8 deg to 53 deg, and the least over the
-* loads from 0 to 5 mA is 40 deg; CX alone lowered the no-load margin, which the branch current restores
+* (tt): with CX and the 22 to 26 uA branches the 5 mA margin went from 8 deg to about 50 deg, and the least over the
+* loads from 0 to 5 mA is about 35 deg, at 0.2 to 0.5 mA (loop broken at the gate, tt); CX alone lowered the no-load margin, which the branch current restores
 * (design notes).
 XCX OUT FOLDB sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=1
 * minimum load: ten nfet units (4/2) of the bias diode, 20 uA from VOUT; off with EN (VBN to VSS).
 XMLD VOUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 mult=10
 * EN low pulls the gate to VIN (pass device off).
 XMOFF OUT EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15
+* dummy: sink rows (layout), one nfet 8/4 at each end of both 15-finger XM5/XM6 rows; all terminals on VSS.
+XDN VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=4 mult=4
+* dummy: one nfet 4/2 at each end of the XMLD row; all terminals on VSS.
+XDL VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2
+* dummy: input pair row (layout), one pfet_01v8_lvt 10/2 at each end in the pair's n-well; all terminals
+* on TAIL, the well's own net (a terminal on VIN would forward-bias its junction to the well).
+XDP TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=2 mult=2
+* dummy: pfet source row (layout), one pfet_01v8_lvt 16/4 at each end of the XM9/XM10 row; all terminals on VIN.
+XDS VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 mult=2
 .ends main_amp

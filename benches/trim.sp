@@ -6,6 +6,8 @@ tobulkldo trim: the whole regulator trimmed by its own comparator and SAR logic,
 * 0 from 46 us to 56 us and is held at no load to the end.
 * untrimmed_err_pct: |VOUT - 1.2| / 1.2 at code 16 and 2.5 mA, before the search.
 * trimmed_err_pct: the largest |VOUT - 1.2| / 1.2 over the static loads 2.5 mA, 5 mA and 0, after it.
+* code, vout_2m5: the code the SAR left and VOUT at 2.5 mA after it, for the post step benches/trim_drift.py,
+*   which holds that code and reads VOUT at 0 and 85 C (design review of the first whole circuit, D3).
 .include analog/ldo_top.spice
 xtop vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 vtarget strobe cmprst cmpout ldo_top
 vin vin 0 {vdd}
@@ -56,5 +58,6 @@ echo "code = $&code_end"
 echo "err_2m5_pct = $&e25"
 echo "err_5m_pct = $&e50"
 echo "err_0_pct = $&e00"
+echo "vout_2m5 = $&v25"
 .endc
 .end

@@ -1,0 +1,344 @@
+# main_amp: the folded-cascode error amplifier of tobulkldo, drawn in Magic from the kit's generators.
+# Run by `make -C layout main_amp` in build/layout; writes main_amp.gds there and quits.
+# Floor plan (um), five rows of devices stacked from VSS (bottom) to VIN (top), each pushed right
+# against a channel of vertical met3 trunks (one a net); the two MIM capacitors fill the room left of
+# the narrow rows N2, P1 and P2, next to N2's OUT, FOLDB and VOUT buses:
+#   N1  sinks XM5/XM6 (two rows of 15 fingers, drains A B A B ... and B A B A ...), dummies
+#   N2  nfet cascodes XM7/XM8, two-finger units A B B A; minimum load XMLD beside them, dummies
+#   P1  input pair XM1/XM2 (one diffusion, fingers A B B A, dummies) in its n-well on TAIL; tail XMT
+#   P2  pfet cascodes XM11/XM12, two-finger units A B B A
+#   P3  pfet sources XM9/XM10 (one diffusion, 16 fingers of 16/4, drains A B A B ... A), dummies; XMOFF
+# Each device is a child cell drawn by the kit's generator, its gate contacts on top only. Every
+# source/drain stripe runs down on met1 to its net's met2 bus below the row (three to six levels a row) and
+# ends there in a via1; the buses and the gate bars (met1 over the gate contacts) run right to the
+# channel, where a via to the net's met3 trunk joins them. Each row sits in its own tap ring.
+# Rows are drawn in their own x (centred on their main device) and shifted right by ox.
+set cell main_amp
+load $cell -force
+snap internal
+box values 0 0 0 0
+
+set ox 0.0                                          ;# x shift of the row being drawn
+proc um_box {x1 y1 x2 y2} {
+    box values [expr {$x1 + $::ox}]um ${y1}um [expr {$x2 + $::ox}]um ${y2}um
+}
+proc T {n} { return [expr {$::tx($n) - $::ox}] }    ;# net n's trunk, in the row's own x
+proc um {v} { return [expr {round($v * 200.0)}] }   ;# um to internal units (0.005 um)
+proc m1 {x1 y1 x2 y2} { um_box $x1 $y1 $x2 $y2; paint m1 }
+proc m2 {x1 y1 x2 y2} { um_box $x1 $y1 $x2 $y2; paint m2 }
+proc m3 {x1 y1 x2 y2} { um_box $x1 $y1 $x2 $y2; paint m3 }
+proc m4 {x1 y1 x2 y2} { um_box $x1 $y1 $x2 $y2; paint m4 }
+proc v1 {x y} { um_box [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]; sky130::via1_draw }
+proc v2 {x y} { um_box [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
+proc v3 {x y} { um_box [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]; sky130::via3_draw }
+proc mc {x y} { um_box [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]; sky130::mcon_draw }
+
+# --- device cells: one generator call each, drawn at the cell's origin; gate contacts on top only.
+proc mkdev {name type params} {
+    load main_amp_$name -force
+    box values 0 0 0 0
+    set p [dict merge [sky130::${type}_defaults] {guard 0 topc 1 botc 0} $params]
+    sky130::${type}_draw $p
+}
+# nfet: gate contact 0.275 um past the diffusion, the device drawn 0.155 um below its centre;
+# pfet: 0.32 and 0.1775. Stripe k of an nf-finger device sits at x = (k - nf/2) (l + 0.29).
+mkdev snk  sky130_fd_pr__nfet_01v8     {w 8 l 4 nf 15}     ;# one of the two sink rows, 15 fingers
+mkdev ld   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 10}     ;# XMLD, 10 fingers
+mkdev dn   sky130_fd_pr__nfet_01v8     {w 8 l 4 nf 1 viagate 0}   ;# dummy of the sink rows (XDN)
+mkdev dl   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 1 viagate 0}   ;# dummy of the XMLD row (XDL)
+mkdev cn   sky130_fd_pr__nfet_01v8     {w 8 l 0.5 nf 2}    ;# one unit pair of XM7 or XM8
+mkdev pr   sky130_fd_pr__pfet_01v8_lvt {w 10 l 2 nf 4}     ;# XM1 + XM2, two 10/2 fingers each
+mkdev dp   sky130_fd_pr__pfet_01v8_lvt {w 10 l 2 nf 1 viagate 0}  ;# dummy of the pair
+mkdev tl   sky130_fd_pr__pfet_01v8_lvt {w 4 l 1 nf 8}      ;# XMT, eight 4/1 fingers
+mkdev cp   sky130_fd_pr__pfet_01v8_lvt {w 16 l 1 nf 2}     ;# one unit pair of XM11 or XM12
+mkdev src  sky130_fd_pr__pfet_01v8_lvt {w 16 l 4 nf 16}    ;# XM9 + XM10, 8 fingers each
+mkdev ds   sky130_fd_pr__pfet_01v8_lvt {w 16 l 4 nf 1 viagate 0}  ;# dummy of the source row (XDS)
+mkdev off  sky130_fd_pr__pfet_01v8     {w 1 l 0.15 nf 1}   ;# XMOFF
+foreach {name w l} {cc 34 34 cx 18 18} {
+    load main_amp_$name -force
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+        [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+}
+load $cell
+
+# --- channel: one met3 trunk a net, 1.2 um pitch, right of the widest rows (N1, P3).
+set nets {VSS VIN TAIL FOLDA FOLDB VOUT MIRA OUT CASA CASB VBN VCN VBP VCP FB VREF EN}
+set xch 41.0
+set i 0
+foreach n $nets { set tx($n) [expr {$xch + 1.2 * $i}]; incr i }
+set xchend [expr {$xch + 1.2 * ($i - 1)}]
+
+# place a device cell: x = its centre, yb = its diffusion's bottom edge
+proc place {name x yb w kind} {
+    set sh [expr {$kind eq "n" ? 0.155 : 0.1775}]
+    set yc [expr {$yb + $w / 2.0 + $sh}]
+    set xa [expr {$x + $::ox}]
+    box values [um $xa] [um $yc] [um $xa] [um $yc]
+    getcell main_amp_$name child 0 0 parent [um $xa] [um $yc]
+}
+# gate contact centre of a device whose diffusion bottom is yb
+proc pady {yb w kind} { return [expr {$yb + $w + ($kind eq "n" ? 0.275 : 0.32) + 0.085}] }
+# bus level i (0 nearest the row) below a row whose diffusion bottom is yb: centre
+proc busy {yb i} { return [expr {$yb - 0.55 - 0.9 * $i}] }
+# source/drain stripe at x from inside the diffusion down to bus level i, via1 there
+proc stripe {x yb i {hw 0.17}} {
+    set y [busy $yb $i]
+    m1 [expr {$x - $hw}] [expr {$y - 0.2}] [expr {$x + $hw}] [expr {$yb + 0.5}]
+    v1 $x $y
+}
+# bus of net n at level i from x1 to its trunk
+proc bus {n yb i x1} {
+    set y [busy $yb $i]
+    m2 $x1 [expr {$y - 0.25}] [expr {[T $n] + 0.3}] [expr {$y + 0.25}]
+    v2 [T $n] $y
+}
+# met1 line at y from x1 to net n's trunk, via1 + via2 there
+proc tie1 {n y x1} {
+    m1 $x1 [expr {$y - 0.17}] [expr {[T $n] + 0.3}] [expr {$y + 0.17}]
+    v1 [T $n] $y
+    v2 [T $n] $y
+}
+# met2 line at y from x1 to net n's trunk
+proc tie2 {n y x1} {
+    m2 $x1 [expr {$y - 0.25}] [expr {[T $n] + 0.3}] [expr {$y + 0.25}]
+    v2 [T $n] $y
+}
+# dummy: li joins its gate contact to both stripes, the stripes go down to the rail's bus
+proc dummy {name x yb w l kind i} {
+    place $name $x $yb $w $kind
+    set s [expr {($l + 0.29) / 2.0}]
+    set py [pady $yb $w $kind]
+    um_box [expr {$x - $s - 0.085}] [expr {$yb + $w - 0.6}] [expr {$x + $s + 0.085}] [expr {$py + 0.085}]
+    paint li
+    stripe [expr {$x - $s}] $yb $i
+    stripe [expr {$x + $s}] $yb $i
+}
+# tap ring (centre line) and its tie: mcon on the ring's bottom side near its right end, met1 to the trunk
+proc ring {kind x1 y1 x2 y2 net} {
+    um_box $x1 $y1 $x2 $y2
+    if {$kind eq "p"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    mc [expr {$x2 - 0.6}] $y1
+    tie1 $net $y1 [expr {$x2 - 0.8}]
+}
+
+# ============ N1: sinks XM5 (A, FOLDA) / XM6 (B, FOLDB), two rows of 15 fingers 8/4, dummies ============
+# One row of 30 8/4 fingers would be 140 um wide, so two 15-finger rows (one diffusion each) share a
+# ring. In each row the eight drain stripes (even stripes, the odd ones are sources on VSS) alternate:
+# row a A B A B ... (A 7 fingers, B 8), row b B A B A ... (A 8, B 7), so the rows mirror each other and
+# both devices have their centroid at the rows' centre, 15 fingers each. Buses below each row: 0 VSS,
+# 1 FOLDA, 2 FOLDB; gate bar (VBN) over each row's gate contacts. Dummies (XDN, all VSS) at both ends
+# of both rows. The widest rows with P3: no shift.
+set r0 0.0
+set p 2.29                                  ;# stripe pitch at l 2
+set p4 4.29                                 ;# stripe pitch at l 4
+set yb [expr {$r0 + 1.6 + 1.8}]
+foreach first {A B} {
+    place snk 0 $yb 8 n
+    for {set k 0} {$k <= 15} {incr k} {
+        set x [expr {($k - 7.5) * $p4}]
+        set d [expr {(($k / 2) % 2 == 0) == ($first eq "A") ? 1 : 2}]
+        if {$k % 2} { stripe $x $yb 0 } else { stripe $x $yb $d }
+    }
+    foreach x {-34.925 34.925} { dummy dn $x $yb 8 4 n 0 }
+    set py [pady $yb 8 n]
+    tie1 VBN $py -32.4                    ;# gate bar over the row's gate contacts
+    bus VSS   $yb 0 -37.5
+    bus FOLDA $yb 1 -32.6
+    bus FOLDB $yb 2 -32.6
+    set yb [expr {$py + 3.4}]
+}
+ring p -38.6 $r0 38.6 [expr {$py + 0.9}] VSS
+set r0 [expr {$py + 0.9 + 2.0}]
+
+# ============ N2: cascodes XM7 (A: FOLDA -> MIRA) and XM8 (B: FOLDB -> OUT), units A B B A ============
+# Each unit is two 8/0.5 fingers sharing the source stripe; buses: 0 FOLDA, 1 FOLDB, 2 MIRA, 3 OUT,
+# and for XMLD (ten 4/2 fingers, drains VOUT, sources VSS, gates VBN; dummies on VSS at both ends)
+# 4 VSS, 5 VOUT. FOLDB, OUT and VOUT run on left from here to the capacitors.
+set ox 3.4
+set yb [expr {$r0 + 1.6 + 4.5}]
+set ybn2 $yb
+set ux {-3.9 -1.3 1.3 3.9}
+foreach x $ux u {A B B A} {
+    place cn $x $yb 8 n
+    if {$u eq "A"} { set si 0; set di 2 } else { set si 1; set di 3 }
+    stripe $x $yb $si
+    stripe [expr {$x - 0.79}] $yb $di
+    stripe [expr {$x + 0.79}] $yb $di
+}
+set xld 19.7
+place ld $xld $yb 4 n
+for {set k 0} {$k <= 10} {incr k} {
+    set x [expr {$xld + ($k - 5) * $p}]
+    if {$k % 2} { stripe $x $yb 4 } else { stripe $x $yb 5 }
+}
+foreach x {6.5 32.9} { dummy dl $x $yb 4 2 n 4 }   ;# XDL
+tie1 VBN [pady $yb 4 n] 8.3               ;# XMLD's gate bar, below the cascodes' one
+set py [pady $yb 8 n]
+tie1 VCN $py -4.8
+set xr(FOLDB) -5.5                        ;# met3 risers to the capacitors, left of the ring
+set xr(OUT)   -7.0
+set xr(VOUT)  -8.5
+bus FOLDA $yb 0 -4.9
+bus FOLDB $yb 1 [expr {$xr(FOLDB) - 0.3}]
+bus MIRA  $yb 2 -4.9
+bus OUT   $yb 3 [expr {$xr(OUT) - 0.3}]
+bus VSS   $yb 4 5.0
+bus VOUT  $yb 5 [expr {$xr(VOUT) - 0.3}]
+foreach n {FOLDB OUT VOUT} i {1 3 5} { v2 $xr($n) [busy $yb $i]; set yr($n) [busy $yb $i] }
+set xn2 $ox
+ring p -6.0 $r0 35.2 [expr {$py + 0.9}] VSS
+set r0 [expr {$py + 0.9 + 3.0}]
+
+# ============ P1: input pair XM1 (A: FB, FOLDA) / XM2 (B: VREF, FOLDB), fingers A B B A ============
+# One diffusion, four 10/2 fingers: drains A | B B | A, sources (TAIL) between; dummies (all TAIL)
+# at both ends; n-well on TAIL. Buses: 0 TAIL, 1 FOLDA, 2 FOLDB (3: VIN of XMT).
+# A gates (outer fingers): via1 to a met2 bar at the contact row; B gates (inner): met1 bar, met1
+# stem up, met2 bar 1.2 um higher. Tail XMT (eight 4/1 fingers, D S ... S D) right of it, own VIN well.
+set ox 14.4
+set yb [expr {$r0 + 1.6 + 2.7}]
+place pr 0 $yb 10 p
+foreach k {0 1 2 3 4} {
+    set x [expr {($k - 2) * $p}]
+    if {$k % 2} { stripe $x $yb 0 } elseif {$k == 2} { stripe $x $yb 2 } else { stripe $x $yb 1 }
+}
+foreach x {-6.35 6.35} { dummy dp $x $yb 10 2 p 0 }
+set py [pady $yb 10 p]
+v1 -3.435 $py
+v1  3.435 $py
+tie2 FB $py -3.6
+m1 -1.3 [expr {$py - 0.12}] 1.3 [expr {$py + 0.12}]
+m1 -0.17 $py 0.17 [expr {$py + 1.2}]
+v1 0 [expr {$py + 1.2}]
+tie2 VREF [expr {$py + 1.2}] -0.3
+bus TAIL  $yb 0 -8.8
+bus FOLDA $yb 1 -5.0
+bus FOLDB $yb 2 -1.0
+# pair ring (TAIL): tied at its left side to the TAIL bus
+set prt [expr {$py + 2.0}]
+um_box -8.6 [expr {$yb - 3.4}] 8.6 $prt
+sky130::nwell_draw
+mc -8.6 [busy $yb 0]
+v1 -8.6 [busy $yb 0]
+# XMT
+set xt 17.6
+set pt 1.29
+place tl $xt $yb 4 p
+for {set k 0} {$k <= 8} {incr k} {
+    set x [expr {$xt + ($k - 4) * $pt}]
+    if {$k % 2} { stripe $x $yb 3 } else { stripe $x $yb 0 }
+}
+set pyt [pady $yb 4 p]
+tie1 VBP $pyt [expr {$xt - 4.8}]
+bus VIN $yb 3 [expr {$xt - 4.3}]
+ring n [expr {$xt - 6.6}] [expr {$yb - 4.3}] [expr {$xt + 6.6}] [expr {$pyt + 0.9}] VIN
+set r0 [expr {$prt + 3.0}]
+
+# ============ P2: pfet cascodes XM11 (A: CASA -> MIRA) and XM12 (B: CASB -> OUT), units A B B A ====
+# Each unit is two 16/1 fingers sharing the source stripe; buses: 0 CASA, 1 CASB, 2 MIRA, 3 OUT.
+# Own n-well ring on VIN: the 16 um fingers need an n-tap within 15 um (LU.3).
+set ox 31.0
+set yb [expr {$r0 + 1.6 + 2.7}]
+set rp2 $r0
+foreach x {-5.1 -1.7 1.7 5.1} u {A B B A} {
+    place cp $x $yb 16 p
+    if {$u eq "A"} { set si 0; set di 2 } else { set si 1; set di 3 }
+    stripe $x $yb $si
+    stripe [expr {$x - 1.29}] $yb $di
+    stripe [expr {$x + 1.29}] $yb $di
+}
+set py [pady $yb 16 p]
+tie1 VCP $py -6.3
+bus CASA $yb 0 -6.6
+bus CASB $yb 1 -6.6
+bus MIRA $yb 2 -6.6
+bus OUT  $yb 3 -6.6
+ring n -7.6 $rp2 7.6 [expr {$py + 0.9}] VIN
+set r0 [expr {$py + 0.9 + 2.0}]
+set rp3 $r0
+
+# ============ P3: pfet sources XM9 (A: CASA) / XM10 (B: CASB) interdigitated, dummies, XMOFF ========
+# One 16-finger diffusion: drain stripes A B A B A B A B A (A: both ends and three shared, B: four
+# shared), sources between them on VIN; dummies (all VIN) at both ends. Gates on MIRA.
+# Buses: 0 VIN, 1 CASA, 2 CASB, 3 OUT (XMOFF). XMOFF (EN low pulls OUT to VIN) at the left end.
+set ox -1.4
+set yb [expr {$r0 + 1.6 + 2.7}]
+place src 0 $yb 16 p
+for {set k 0} {$k <= 16} {incr k} {
+    set x [expr {($k - 8) * $p4}]
+    if {$k % 2} { stripe $x $yb 0 } elseif {($k / 2) % 2 == 0} { stripe $x $yb 1 } else { stripe $x $yb 2 }
+}
+foreach x {-37.1 37.1} { dummy ds $x $yb 16 4 p 0 }
+set py [pady $yb 16 p]
+tie1 MIRA $py -35.0
+# XMOFF: stripes 0.44 um apart, so each jogs outward on met1 before its wide stripe and via
+set xo -42.0
+place off $xo $yb 1 p
+foreach s {-1 1} i {3 0} {
+    set xs [expr {$xo + $s * 0.22}]
+    set xj [expr {$xo + $s * 0.75}]
+    m1 [expr {$xs - 0.115}] [expr {$yb - 0.4}] [expr {$xs + 0.115}] [expr {$yb + 0.5}]
+    m1 [expr {min($xs, $xj) - 0.115}] [expr {$yb - 0.6}] [expr {max($xs, $xj) + 0.17}] [expr {$yb - 0.3}]
+    m1 [expr {$xj - 0.17}] [expr {[busy $yb $i] - 0.2}] [expr {$xj + 0.17}] [expr {$yb - 0.3}]
+    v1 $xj [busy $yb $i]
+}
+set pyo [pady $yb 1 p]
+m1 [expr {$xo - 0.18}] $pyo [expr {$xo + 0.18}] [expr {$pyo + 0.9}]
+v1 $xo [expr {$pyo + 0.9}]
+tie2 EN [expr {$pyo + 0.9}] [expr {$xo - 0.2}]
+bus VIN  $yb 0 -43.2
+bus CASA $yb 1 -34.8
+bus CASB $yb 2 -34.8
+bus OUT  $yb 3 -43.2
+ring n -44.4 $rp3 40.0 [expr {$py + 0.9}] VIN
+set ytop [expr {$py + 0.9}]
+
+# ============ channel trunks (met3, full height) and port labels ============
+set ox 0.0
+foreach n $nets {
+    m3 [expr {$tx($n) - 0.2}] -0.5 [expr {$tx($n) + 0.2}] [expr {$ytop + 0.5}]
+}
+
+# ============ MIM capacitors left of N2, P1 and P2 ============
+# XCC 34 x 34 (top plate FOLDB, bottom plate VOUT) below, XCX 18 x 18 (top OUT, bottom FOLDB) above,
+# 3 um apart. N2's FOLDB, OUT and VOUT buses end in via2s on three met3 risers just left of N2's ring
+# (x -2.1, -3.6, -5.1). Bottom plates are reached on met3 from the right; top plates on met4 from
+# the gap between the two (the bottom plates' own met4 contact strips run down their right sides).
+foreach n {FOLDB OUT VOUT} { set xr($n) [expr {$xr($n) + $xn2}] }
+set xcr -9.0                                ;# right edge of both capacitor cells
+set ycc [expr {$yr(VOUT) + 17.2}]           ;# XCC's centre: its plate starts at VOUT's bus
+set ycx [expr {$ycc + 17.2 + 3.0 + 9.2}]    ;# XCX's centre
+getcell main_amp_cc child 0 0 parent [um [expr {$xcr - 17.93}]] [um $ycc]
+puts "main_amp: XCX top [expr {$ycx + 10.0}], P3 ring bottom $rp3"
+getcell main_amp_cx child 0 0 parent [um [expr {$xcr - 9.93}]] [um $ycx]
+set yg1 [expr {$ycc + 17.2 + 1.0}]          ;# FOLDB's met4 line in the gap, down into XCC's top plate
+set yg2 [expr {$ycc + 17.2 + 2.0}]          ;# OUT's met4 line in the gap, up into XCX's top plate
+# VOUT: riser to the middle of XCC, met3 into its bottom plate (right side)
+m3 [expr {$xr(VOUT) - 0.25}] [expr {$yr(VOUT) - 0.25}] [expr {$xr(VOUT) + 0.25}] [expr {$ycc + 0.5}]
+m3 [expr {$xcr - 0.5}] [expr {$ycc - 0.5}] [expr {$xr(VOUT) + 0.25}] [expr {$ycc + 0.5}]
+# OUT: riser up to the gap, via3, met4 left and up into XCX's top plate
+m3 [expr {$xr(OUT) - 0.25}] [expr {$yr(OUT) - 0.25}] [expr {$xr(OUT) + 0.25}] [expr {$yg2 + 0.25}]
+v3 $xr(OUT) $yg2
+m4 [expr {$xcr - 9.0}] [expr {$yg2 - 0.25}] [expr {$xr(OUT) + 0.25}] [expr {$yg2 + 0.25}]
+m4 [expr {$xcr - 9.0}] [expr {$yg2 - 0.25}] [expr {$xcr - 8.0}] [expr {$ycx - 8.0}]
+# FOLDB: riser up to the middle of XCX, met3 into its bottom plate; via3 in the gap, met4 left and
+# down into XCC's top plate
+m3 [expr {$xr(FOLDB) - 0.25}] [expr {$yr(FOLDB) - 0.25}] [expr {$xr(FOLDB) + 0.25}] [expr {$ycx + 0.5}]
+m3 [expr {$xcr - 0.5}] [expr {$ycx - 0.5}] [expr {$xr(FOLDB) + 0.25}] [expr {$ycx + 0.5}]
+v3 $xr(FOLDB) $yg1
+m4 [expr {$xcr - 12.0}] [expr {$yg1 - 0.25}] [expr {$xr(FOLDB) + 0.25}] [expr {$yg1 + 0.25}]
+m4 [expr {$xcr - 12.0}] [expr {$ycc + 8.0}] [expr {$xcr - 11.0}] [expr {$yg1 + 0.25}]
+
+# --- ports, labelled on their met3 trunks in the top cell, in the schematic's order
+set k 1
+foreach n {VIN VSS FB VREF OUT VOUT VBN VBP VCN VCP EN} {
+    um_box [expr {$tx($n) - 0.2}] $ytop [expr {$tx($n) + 0.2}] [expr {$ytop + 0.4}]
+    label $n c metal3
+    port make $k
+    incr k
+}
+
+select top cell
+puts "main_amp: bounding box [box values] (internal units)"
+gds write $cell.gds
+quit -noprompt
