@@ -79,6 +79,108 @@ percent more pass current. Not fixed in this issue (no row misses);
 open for the datasheet's comparison: a steeper well path (more preamp gain, with the clamp still
 bounding it) or a faster edge would show what bulk modulation buys.
 
+## Second design review: the well path, the gate's local loop, mismatch (D1 to D6)
+
+Scratch runs are `signoff sim` of the named bench on a copy of the project with the change; "tt",
+"ss_cold", "ff_hot" are the locked corners.
+
+**CC's local loop rang at 60 MHz (D6).** Symptom: gate-loop bench (loop broken at the pass gate),
+first whole circuit, tt: 8 deg of margin at 5 mA, 64.7 MHz; fast bench: 8 to 9 cycles of ringing.
+Cause: above the folded node's pole (1/(2 pi CC/gm8), 15 MHz with 6 uA branches) CC's current no
+longer reaches the gate through a resistive node, and the local loop VOUT, CC, folded node, gate,
+pass device becomes a double integrator. What was tried (scratch runs, tt unless said):
+- CX across the output cascode (folded node to gate): 5 mA margin up, no-load margin down.
+- Folded branches from 6 to 24-26 uA (sinks 30 uA): both margins up; the top pfets had to grow with
+  them (8 units of 8/2), or they left triode headroom only: gate at most about 1.11 V, VOUT 2% high
+  at light load.
+- A 1 pF gate capacitor with CC 21 x 21 and a 4 uA tail: 61 to 64 deg at every load, but the fast
+  step's undershoot went from 63 to 260 mV: the gate follows VOUT through CC by the ratio CC/C_gate,
+  and that ratio, not the local loop's bandwidth, sets the undershoot at 100 ns edges. Not kept.
+- CC 30 / 26 / 24 um with CX 18 um and 8 uA tail: ringing 3.5 / 2.5 / 1.5 cycles, fast undershoot
+  63 / 70 / 76 mV, least gate margin over the loads 29 / 35 / 37 deg (at 0.2 to 0.5 mA).
+Fix: CX 18 x 18, 22-26 uA branches, CC 24 x 24 (34 x 34 once the tail became 16 uA, below).
+
+**The floor detector sat in its linear range at 1 mA (ss_cold).** Symptom: gate-loop bench, ss_cold,
+1 mA: 4.6 deg; with BULK_EN low 41.7 deg. Cause: XMG (nfet_01v8_lvt 1/1 against 0.5 uA) tripped near
+0.58 V at ss_cold, where the gate sits at 1 mA, and FD (0.2 pF) made the floor path fast: its unity
+gain lay near the loop's crossover. A 20/0.5 x 4 detector tripped lower but its gate capacitance
+raised the fast undershoot from 75 to 119 mV; a pfet level shift tracked the wrong way over corners
+(trip 0.24 / 0.37 / 0.55 V). Fix: XMG 20/0.5 against 0.1 uA (trip 0.37 / 0.31 / 0.22 V, DC sweep of
+the detector alone) and a slow servo: CFD a MOS capacitor of 15/15 on FD, XMFD 1/2.
+
+**PSRR at 10 kHz fell to 37 dB at ss_cold.** Symptom: psrr bench, ss_cold, with the detector tripping
+at 0.24 V: 37.2 dB, flat from 1 kHz to 1 MHz (limit 40). Cause: at 5 mA and VIN 1.6 V the gate sat at
+0.34 V, the folded node at 0.15 V: the output cascode and sink were near triode, and with branch
+currents four times the first cut's their conductance, referred to the input through the pair's gm,
+let VIN through. Fix: the trip above, so the well is about 150 mV forward-biased at 5 mA at ss_cold
+and the gate stays near 0.37 V: 48.7 dB.
+
+**The clamp's step read 341 mV at ss_cold without C_W.** Symptom: clamp bench, ss_cold: largest
+VIN - WELL 341 mV on a 300 mV row, against the static bound I_MAX x R_W of 275 mV. Cause: with C_W gone,
+the steering stage's common source recharges through XMS1 and R_W when the preamp flips. Fix: R_W from
+53 to 45 um (10.6 kOhm at tt): static bound 0.23 V at ss_cold, step 290 mV.
+
+**VOUT sat on VIN up to 1.355 V in the start-up ramp (ss_cold).** Symptom: startup bench, ss_cold,
+startup_alive 1.355 V (limit 1.3); with the first bulk_amp and the new main_amp 1.285 V. Cause:
+bulk_amp's 1 pF high-pass on FB behind the divider's nfet_01v8 switch tree, whose gates sit at VIN:
+near VIN 1.3 V the tree is MOhm, FB lagged VOUT by tens of mV and main_amp held the gate down. A
+smaller high-pass (0.25 pF) gave 1.302 V. Fix: nfet_01v8_lvt switches in the divider: 1.273 V.
+
+**The floor servo's capacitor was a transistor.** Found by the bulk_amp layout helper at LVS: the line
+`XCFD FD VSS VSS VSS` put the drain, not the gate, on FD: a junction of a few fF in place of the 1.9 pF
+that the servo's speed rests on. Fix: `XCFD VSS FD VSS VSS`, and the layout script draws it as a gate
+capacitor.
+
+**Untrimmed error 3 sigma 3.78% (D2).** Symptom: park bench, 30 samples at tt, with the sinks and
+sources written with mult equal to m: sigma 1.41%. Cause: with 22-26 uA branches, the sinks' and top
+pfets' threshold mismatch reaches the input multiplied by gm(sink)/gm(pair), about 7 with a 4 uA pair
+current. Tried (scratch runs, park bench at tt): four times the area of the sinks (8/4) and sources
+(16/4) alone: mean -0.83%; tail 16 uA alone: mean -0.25%; both: 3 sigma 1.23%, mean -0.45%, but no-load
+margin at ff_hot 41 deg with CC 30 x 30. Fix: both, with CC 34 x 34: 3 sigma 1.32%, mean -0.40%,
+no-load margin 52 deg at ff_hot.
+
+**main_amp's DC gain is 45 dB against the architecture's 60 dB.** Symptom: main_amp's own bench
+(signoff/main_amp.toml), first cut at tt: 46.3 dB. Cause: output resistance about 3.3 MOhm with
+22-26 uA branches: the top pfets near triode (VSD 0.24 V against 0.18 V of saturation) and the sinks
+at 0.17 V (measured by the layout helper on the schematic). Attempts, schematic, tt:
+1. first cut: 46.3 dB;
+2. sinks and sources at twice L with the 16 uA tail (kept, for mismatch): 45.4 dB;
+3. the cascode bias diode XMCP from 1/2 to 1/8 (more VSD for the top pfets): 53.6 dB, but the no-load
+   margin fell to 46 deg at ff_hot and the fast undershoot there rose from 89 to 103 mV;
+4. that and the cascodes at twice L: 61.2 dB (59.2 ss_cold, 59.6 ff_hot), no-load margin 38 deg at
+   ff_hot (limit 45), undershoot at ff_hot 54 against 25 mV.
+Not kept; the row stands pending with 45.4 dB. The whole loop's rows that the budget was for are met
+(PSRR, line, trimmed error; the untrimmed mean, which the finite gain sets through the gate's
+distance from the amplifier's balance point, is -0.40%).
+
+**Bulk modulation against a fast gate (D1).** The row bulk_step_gain (undershoot with bulk_amp off
+over on, 100 ns edges) needs 1.2. Three recorded attempts (fast bench, tt, scratch runs of the
+previous session on the high-pass well path, preamp gain about 7, well parked near 30 mV):
+1. the high-pass path alone: 1.001;
+2. with a 30 x 30 MIM speed-up capacitor from VOUT to FB in the divider: 1.088, ringing 6 cycles;
+3. that and a 32 uA preamp: 1.100, quiescent current 151 uA.
+As built, 1.00 at every corner, though the well moves 120 to 200 mV during the step. Analysis: the
+undershoot at 100 ns edges forms in the first ten nanoseconds, while CC moves the gate by CC/C_gate
+times VOUT's dip, several volts a volt; the well acts through gmb/gm of 0.25, so it would need 16 to
+36 V/V from VOUT at over 50 MHz to match, where the design review's idealised driver made the whole
+loop oscillate above a gain of 6 from FB. The one setting that showed 1.28 was the slowed gate above
+(260 mV undershoot), not kept. The row stays pending with its best figure; where the well path
+does earn its place is drive: bulk_drive_gain 1.16 at ss_cold (drive bench), from the floor servo.
+
+## Drawn blocks
+
+- **pass_array:** the generator call failed with "can't read poverlap" until its parameters were
+  merged with the device's `*_defaults` dict; at L 0.18 um (under 0.26 um) the generator contacts
+  the gates at alternate ends, so a poly bar and a li bar strap both ends.
+- **bulk_amp:** capm.11 (MIM to unrelated met3 1.34 um; a landing at 1.30 um moved to 1.8 um); the
+  ring taps had no via2 to their met3 column, so the VIN, TAIL and VREF wells floated (LVS); R_W's
+  met2 runs at the height of row tracks ending at the same columns shorted VIN to FBH (LVS), moved
+  0.65 um clear.
+- **main_amp:** LU.3 in Magic (p-diffusion more than 15 um from an n-tap) in the 16 um cascode row
+  that shared one ring with the source row: a VIN tap ring of its own around it.
+- The input pairs' dummies sit in the pair's n-well and are tied to TAIL, the well's own net, not to a
+  rail (a terminal on VIN would forward-bias the junction to that well).
+
 ## Departures from the plan
 
 - bias hands out mirror gate voltages (VBN, which is the IBIAS net itself, VBP, VCN, VCP) rather than
@@ -86,10 +188,14 @@ bounding it) or a faster edge would show what bulk modulation buys.
 - ldo_core has three FB ports (the divider's tap FBD and each amplifier's input, FBM and FBB), which
   ldo_top joins; the loop bench keeps them apart to break both loops with one probe and to measure
   each path alone.
-- bulk_amp's five-transistor preamp has two diode loads (pair, tail and two diodes), not a mirror:
-  its gain is a ratio of transconductances, about 3, so that the well's quiescent point is set by
-  design and not by the offsets (architecture, The well's operating point).
-- C_W (1 pF MIM, VIN to WELL) beside R_W, against the start-up kick above.
+- bulk_amp's five-transistor preamp has diode loads with cross-coupled devices beside them (gain about
+  7) behind a high-pass from FB, so the well's quiescent point is set by design and not by the offsets
+  (architecture, The well's operating point); the first cut's C_W is gone (RDY holds I_MAX off instead).
+- bulk_amp also has a floor servo (GATE low forward-biases the well) and the RDY delay: 37 uA with I_MAX.
+- main_amp draws 60 uA from VIN (plan 35 uA) and 20 uA of minimum load from VOUT, for the gate's local
+  loop and the mismatch (above); the quiescent row, 160 uA, holds it.
+- I_MAX x R_W is 0.21 V at tt (plan 0.25 V nominal): the clamp's step stays under 0.30 V at ss_cold.
+- fb_divider's switches are nfet_01v8_lvt (start-up ramp, above).
 - main_amp's pair has its n-well on the tail node, and its top devices are pfet_01v8_lvt.
 - The divider's pole at FB is 5.5 to 7.8 MHz with 0.5 pF, under the 20 MHz the plan set for the
   switch tree alone (which meets it, 43 MHz worst; divider bench, CI run); the loop's margins count it.
