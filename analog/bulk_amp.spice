@@ -96,9 +96,10 @@ XMIM STJ VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 mult=10
 * dummy: one XMIM unit at each end of its row (layout), every terminal on VSS.
 XDM1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 XDM2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
-* R_W: res_high_po 1.41 x 45 um, about 10.6 kOhm at tt, so I_MAX x R_W is about 0.21 V (0.23 V at ss_cold,
+* R_W: res_high_po 1.41 x 43 um, about 10.1 kOhm at tt, so I_MAX x R_W is about 0.20 V (0.22 V at ss_cold,
 * high resistors). The clamp bench's step reads about 60 mV above that while the steering stage's common
-* source recharges: 290 mV at ss_cold, under the 0.30 V bound; 53 um (0.25 V) read 341 mV there. With no
-* C_W the well's pole is R_W over the well's own capacitance (pass device junctions and the n-well).
-XRW VIN WELL VSS sky130_fd_pr__res_high_po w=1.41 l=45
+* source recharges: 287 mV at ss_cold extracted, under the 0.30 V bound; 45 um read 299.4 mV there
+* (extracted) and 53 um 341 mV (schematic). With no C_W the well's pole is R_W over the well's own
+* capacitance (pass device junctions and the n-well).
+XRW VIN WELL VSS sky130_fd_pr__res_high_po w=1.41 l=43
 .ends bulk_amp

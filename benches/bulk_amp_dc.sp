@@ -3,7 +3,9 @@ tobulkldo bulk_amp_dc: bulk_amp's clamp bound with the floor drive on (I_MAX x R
 * VIN, VREF 0.6 V, FB held at 0.6 V (no step: the high-pass passes none). The well is loaded only by
 * bulk_amp's own R_W, so VIN - WELL is the clamp's own figure.
 * EN rises from 0 to VIN at 0.1 us; RDY rises about 2 us later and lets I_MAX into the steering pair.
-* Each transient runs 10 us past EN's rise, so RDY's delay has passed, and reads VIN - WELL at its end.
+* Each transient runs 60 us past EN's rise and reads VIN - WELL at its end: RDY's delay has passed, and
+* the floor servo's FD, charged by 0.1 uA into CFD (about 1.9 pF), has reached VIN (about 20 us; a first
+* cut of this bench read at 10 us, when FD was still low, and printed the parking point, 21 mV at tt).
 *   fwd_bound_mv: VIN - WELL with GATE at 0 V: the floor drive (XMG off, FD high) turns XMFD on and
 *     steers all of I_MAX into R_W, the largest forward bias the clamp allows (row: <= 300 mV).
 *   fwd_park_mv: VIN - WELL with GATE at 1.0 V (floor drive off): the parking point, for the record.
@@ -22,14 +24,14 @@ vgate gate 0 {gate_v}
 .control
 set noaskquit
 save v(vin) v(well)
-tran 10n 10.1u
-meas tran fwd_end find v(well) at=10.1u
+tran 20n 60.1u
+meas tran fwd_end find v(well) at=60.1u
 let fwd_bound_mv = (v(vin)[0] - fwd_end)*1000
 echo "fwd_bound_mv = $&fwd_bound_mv"
 alterparam gate_v = 1.0
 reset
-tran 10n 10.1u
-meas tran park_end find v(well) at=10.1u
+tran 20n 60.1u
+meas tran park_end find v(well) at=60.1u
 let fwd_park_mv = (v(vin)[0] - park_end)*1000
 echo "fwd_park_mv = $&fwd_park_mv"
 .endc

@@ -10,7 +10,7 @@ tobulkldo loopgate: loop gain broken at the pass gate, Tian's method, from no lo
 * Loads: 0, 50 uA, 0.2, 0.5, 1, 2 and 5 mA: the local loop's crossover moves with the pass device's gm, and
 * its margin is least at the middle loads that a load step sweeps through.
 *   pm_gate_0_deg, pm_gate_5m_deg: the smaller margin at no load and at 5 mA (project rows, >= 45 deg).
-*   pm_gate_min_deg: the least margin over all seven loads (project row, >= 45 deg).
+*   pm_gate_min_deg: the least margin over all seven loads (project row pm_gate_min, >= 45 deg).
 *   ugf_gate_*_mhz: the last crossing's frequency; gm_gate_*_db: gain margin (400 if the phase never
 *   reaches -180 deg).
 .param iload=0 run=1

@@ -243,18 +243,19 @@ set ybA [next_yb $top [llength $sdA]]
 set top [row $ybA [list [list VIN p $dl]] $sdA $gA]
 foreach rb $ringboxes { if {[lindex $rb 2] > $xr0 - 1.5} { error "rows reach the right columns" } }
 
-# --- R_W: res_high_po 1.41 x 45 um as the one device of the schematic, upright, in the kit's p+ guard
+# --- R_W: res_high_po 1.41 x 43 um as the one device of the schematic, upright, in the kit's p+ guard
 # ring (VSS); VIN end at the top, WELL end at the bottom, each by met2 to its right-hand column.
 set xrw [expr {$xr0 + 8.0}]
 set yrw 45.0
-set p [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {w 1.41 l 45 guard 1}]
+set lrw 43
+set p [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] [list w 1.41 l $lrw guard 1]]
 load ${cell}_XRW -force
 snap internal
 box values 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_1p41_draw $p
 load $cell
 getcell ${cell}_XRW child 0 0 parent ${xrw}um ${yrw}um
-foreach {n dy dir} {VIN 23.5 -1 WELL -23.5 1} {
+foreach {n dy dir} [list VIN [expr {$lrw/2.0 + 1.0}] -1 WELL [expr {-$lrw/2.0 - 1.0}] 1] {
     # the via to met2 at a free height, reached by met1 from the end's pad along the body
     set yp [expr {$yrw + $dy}]
     set y [free_y $yp $dir]

@@ -16,10 +16,10 @@ cites them by title and section.
                          VIN 1.6-1.8 V
                              |
  VREF 0.6 V --+-->[ main_amp: folded cascode ]--gate-->[ pass_array 240/0.18 um ]--+--> VOUT 1.2 V, 0-5 mA
-              |   [ CC 1.8 pF: VOUT -> fold  ]<-------- own n-well (WELL)   ^       |
+              |   [ CC 34x34 um MIM: VOUT->fold]<------- own n-well (WELL)   ^       |
     FB -------+                                                          |       +-- load_cap 50 pF MIM
-              +-->[ bulk_amp: 5T preamp -> steering I_MAX 20 uA in R_W ]-+       |
-                   (the well clamp: VIN - WELL in [0, I_MAX x R_W])              |
+              +-->[ bulk_amp: high-pass -> preamp -> steering I_MAX 20 uA in R_W ]  |
+                   (the well clamp: VIN - WELL in [0, I_MAX x R_W]; floor servo from the gate)
     FB <------[ fb_divider: res_high_po string, 32 taps, nfet switch tree ]<-----+
                         ^ TRIM[4:0]
  VTARGET pad -->[ trim_comp: StrongARM + hold latch ]--CMP_OUT-->[ trim_sar (RTL) ]--> TRIM, DONE
@@ -29,28 +29,49 @@ cites them by title and section.
 
 | block | file | what it is |
 |---|---|---|
-| pass_array | analog/pass_array.spice | pfet_01v8, 240 um / 0.18 um, 48 fingers, body on WELL |
-| main_amp | analog/main_amp.spice | folded cascode, pfet_01v8_lvt pair and tail, cascode compensation into the folded node |
-| bulk_amp | analog/bulk_amp.spice | pfet_01v8_lvt preamp with diode loads, nfet_01v8_lvt steering pair, R_W and C_W |
-| fb_divider | analog/fb_divider.spice | 79 res_high_po units, 32 taps, 5-level nfet tree with local inverters |
+| pass_array | analog/pass_array.spice | pfet_01v8, 240 um / 0.18 um, 48 fingers, body on WELL; drawn (layout/pass_array.tcl) |
+| main_amp | analog/main_amp.spice | folded cascode, pfet_01v8_lvt pair (16 uA tail) and top devices, cascode compensation CC (34 x 34 um MIM) into the folded node, CX (18 x 18 um) from the output to it, 20 uA minimum load; drawn (layout/main_amp.tcl) |
+| bulk_amp | analog/bulk_amp.spice | FB into a pfet_01v8_lvt preamp through a high-pass (22 x 22 um MIM, pseudo-resistor), nfet_01v8_lvt steering pair, R_W (res_high_po 1.41 x 43 um), a floor servo that drives the well to its bound when the gate reaches its floor, and an RDY delay that holds I_MAX off until the loop regulates; drawn (layout/bulk_amp.tcl) |
+| fb_divider | analog/fb_divider.spice | 79 res_high_po units, 32 taps, 5-level nfet_01v8_lvt tree with local inverters |
 | load_cap | analog/load_cap.spice | 40 cap_mim_m3_1 units, 50 pF at tt |
 | trim_comp | analog/trim_comp.spice | StrongARM latch, nfet pair at 1.2 V, SR hold latch reset by CMP_RST |
 | bias | analog/bias.spice | 2 uA diode and its mirrors, EN gating |
 | ldo_core, ldo_top | analog/ldo_core.spice, analog/ldo_top.spice | wiring only, included by the benches |
 | trim_sar | logic/trim_sar.sv | 5-bit search: reset to code 16, five trials MSB first, SETTLE clocks, one strobe a trial |
 
+### Drawn blocks
+
+The core, pass_array, main_amp and bulk_amp, is drawn: one Magic Tcl script a block in layout/,
+placing the kit's device generators (sky130::*_draw) with the matching each block needs.
+`make build` writes their GDS to build/layout/ (not committed). Each has its own configuration of kind
+analog (signoff/pass_array.toml, signoff/main_amp.toml, signoff/bulk_amp.toml) with DRC, LVS and one
+row on the block alone; in the whole-circuit configuration every bench simulates their extracted
+netlists (capacitance only). Areas as `signoff run` of each block's configuration prints them
+(2026-12-25):
+
+| block | area | matching | picture |
+|---|---|---|---|
+| pass_array | 381 um2 | 48 fingers in one row, symmetric about its axis, in its own n-well, WELL tap ring, VSS substrate ring | layout/pass_array.png |
+| main_amp | 11796 um2 | input pair A B B A in one diffusion with dummies, in its own n-well on TAIL; sinks and sources interdigitated A B A B with dummies; cascodes A B B A | layout/main_amp.png |
+| bulk_amp | 14011 um2 | preamp pair in its own n-well, its loads symmetric about the pair's axis; steering row S2 S2 S2 S1 S2 S2 S2 with dummies; R_W in its own guard ring | layout/bulk_amp.png |
+
+The pictures are drawn by layout/png.py from build/layout/CELL.gds with KLayout's Python module.
+bulk_amp's and main_amp's configurations each plant a layout fault (a patch to the block's script, in
+tests/cases/faults/), which LVS catches.
+
 ## Tools the project needs
 
 - `signoff`, the machine's sign-off command. It is the project's sign-off: `make test` ends with its
   verdict for each configuration in signoff/, and only a last line reading **SIGNOFF PASS** is
   signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
-- ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog (iverilog), GNU make; the
-  sky130A kit under PDK_ROOT.
+- ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog (iverilog), GNU make, Magic (the
+  layout scripts), python3 (the trim bench's held-code step, benches/trim_drift.py); the sky130A kit
+  under PDK_ROOT. KLayout's Python module only for redrawing the layout pictures.
 
 ## Use
 
 ```
-make          # builds the co-simulated SAR, then runs the whole-circuit trim bench at typical
+make          # builds the co-simulated SAR and the drawn blocks' GDS, then runs the whole-circuit trim bench at typical
 make test     # builds, runs the project's logic case, then `signoff run` on each configuration
 ```
 
@@ -58,76 +79,121 @@ make test     # builds, runs the project's logic case, then `signoff run` on eac
 
 ## Results
 
-Every figure below is from the CI run, `signoff run signoff/tobulkldo.toml` as `make test` calls it,
-on 2026-12-24 (its SIGNOFF OPEN verdict; build/signoff/tobulkldo/spec/table.md and the bench logs).
-Every analog figure is from the schematic: no block is drawn yet, so none is extracted, and the
-specification's "after extraction" is still open (signoff/pending). Corners: tt (1.8 V, 27 C),
-ss_cold (ss, 1.6 V, 0 C, res and cap high), ff_hot (ff, 1.8 V, 85 C, res and cap low). Where a row runs
-mismatch samples, the cell gives the worst sample or the sigma, as the row judges.
+Two full runs of 2026-12-25, 8 cores, on the circuit and benches of this commit:
+- **extracted**: `signoff run signoff/tobulkldo.toml` as `make test` calls it (853 s of wall time;
+  SIGNOFF OPEN), with pass_array, main_amp and bulk_amp simulated from their extracted layouts
+  (capacitance only) and bias, fb_divider, load_cap and trim_comp from their SPICE netlists, as the
+  run's notes say. signoff's own table words its statuses "met on the schematic" in both runs;
+- **schematic**: the same command on a scratch copy of this commit whose configuration has the three
+  layout keys taken out (663 s).
+
+Each cell gives schematic / extracted. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap
+high), ff_hot (ff, 1.8 V, 85 C, res and cap low). Where a row runs mismatch samples, the cell gives
+the worst sample, the sigma or the spread, as the row judges.
 
 ### The specification's rows
 
-| row | limit | tt | ss_cold | ff_hot | status |
+| row | limit | tt | ss_cold | ff_hot | status (extracted) |
 |---|---|---|---|---|---|
-| trimmed error, 0 to 5 mA, 8 mismatch samples (worst) | <= 2 % | 0.29 | 0.39 | 0.39 | met on the schematic |
-| line: VOUT at 1.6 V against 1.8 V, 5 mA | <= 2 % | 0.036 | 0.043 | 0.0047 | met on the schematic |
-| undershoot, 50 uA to 5 mA in 1 us | <= 150 mV | 17.8 | 15.3 | 22.8 | met on the schematic |
-| undershoot, stretch (printed, not gated) | <= 100 mV | 17.8 | 15.3 | 22.8 | met on the schematic |
-| settling to 1 % from the step's start | <= 2 us | 0.065 | 0.031 | 0.101 | met on the schematic |
-| well forward bias during the step | <= 350 mV | 128 | 140 | 116 | met on the schematic |
-| phase margin, no load | >= 45 deg | 60.0 | 61.6 | 61.5 | met on the schematic |
-| phase margin, 50 uA | >= 45 deg | 80.1 | 80.2 | 79.8 | met on the schematic |
-| phase margin, 5 mA | >= 45 deg | 85.5 | 84.7 | 86.3 | met on the schematic |
-| PSRR at 10 kHz, 5 mA | >= 40 dB | 56.2 | 47.0 | 51.0 | met on the schematic |
-| quiescent current, no load (tt only) | <= 160 uA | 62.6 | - | - | met on the schematic |
-| comparator offset sigma, 30 mismatch samples | <= 2 mV | 0.96 | 0.98 | 1.01 | met on the schematic |
-| SAR self-checking bench around the model | 0 failures | pending | | | not built yet (comes with the model) |
-| Icarus reset test | 0 unknown bits | pending | | | not built yet (comes with the SAR bench) |
-| OpenROAD flow: violations, setup and hold slack | 0, >= 0, >= 0 | pending | | | not built yet (comes with the flow script) |
-| model's undershoot against the transistors | <= 15 % | pending | | | not built yet (comes with the model) |
-| every row after extraction | as above | pending | | | layouts not drawn yet |
+| trimmed error, 0 to 5 mA, 8 mismatch samples (worst) | <= 2 % | 0.49 / 0.43 | 0.69 / 0.59 | 0.41 / 0.47 | met |
+| line: VOUT at 1.6 V against 1.8 V, 5 mA | <= 2 % | 0.139 / 0.139 | 0.137 / 0.128 | 0.081 / 0.081 | met |
+| undershoot, 50 uA to 5 mA in 1 us | <= 150 mV | 17.7 / 21.8 | 15.8 / 19.4 | 23.0 / 28.5 | met |
+| undershoot, stretch (printed, not gated) | <= 100 mV | 17.7 / 21.8 | 15.8 / 19.4 | 23.0 / 28.5 | met |
+| settling to 1 % from the step's start | <= 2 us | 0.035 / 0.075 | 0 (1) / 0.039 | 0.075 / 0.113 | met |
+| well forward bias during the step | <= 350 mV | 54 / 59 | 62 / 68 | 45 / 45 | met |
+| phase margin, no load | >= 45 deg | 58.3 / 54.2 | 61.7 / 58.1 | 54.4 / 50.0 | met |
+| phase margin, 50 uA | >= 45 deg | 67.8 / 65.5 | 69.8 / 68.1 | 64.4 / 61.6 | met |
+| phase margin, 5 mA | >= 45 deg | 73.2 / 72.6 | 73.2 / 71.6 | 71.2 / 70.2 | met |
+| PSRR at 10 kHz, 5 mA | >= 40 dB | 44.8 / 44.8 | 46.0 / 46.5 | 55.5 / 55.6 | met |
+| quiescent current, no load (tt only) | <= 160 uA | 156.6 / 156.7 | - | - | met |
+| comparator offset sigma, 30 mismatch samples (trim_comp not drawn) | <= 2 mV | 0.96 / 0.96 | 0.98 / 0.98 | 1.01 / 1.01 | met |
+| SAR self-checking bench around the model | 0 failures | - | | | not built yet (comes with the model) |
+| Icarus reset test | 0 unknown bits | - | | | not built yet (comes with the SAR bench) |
+| OpenROAD flow: violations, setup and hold slack | 0, >= 0, >= 0 | - | | | not built yet (comes with the flow script) |
+| model's undershoot against the transistors | <= 15 % | - | | | not built yet (comes with the model) |
+
+(1) At ss_cold on the schematic VOUT never leaves the 1 % band about its 5 mA value: its dip below
+the value before the step, 15.8 mV, is mostly the 6.7 mV of load regulation.
 
 ### The project's own rows
 
-| row | limit | tt | ss_cold | ff_hot | status |
+| row | limit | tt | ss_cold | ff_hot | status (extracted) |
 |---|---|---|---|---|---|
-| whole_tt: whole circuit trimmed by its own SAR, no mismatch | <= 2 % | 0.12 (code 16) | - | - | met on the schematic |
-| fb_divider smallest / largest step | 0.2 to 0.3 % | 0.237 / 0.260 | 0.237 / 0.260 | 0.237 / 0.260 | met on the schematic |
-| fb_divider monotonic | 1 | 1 | 1 | 1 | met on the schematic |
-| main_amp tail VSD at VIN 1.6 V | >= 100 mV | 424 | 303 | 595 | met on the schematic |
-| well clamp bound, input overdriven both ways | <= 300 mV | 240 | 264 | 214 | met on the schematic |
-| pass leakage, gate at main_amp's highest output, 0.22 V well bias (ff_hot only) | <= 5 uA | - | - | 0.116 | met on the schematic |
-| well forward bias at enable and VIN ramp | <= 300 mV | 251 | 291 | 224 | met on the schematic |
-| lowest VIN at which the loop holds VOUT | <= 1.3 V | 1.232 | 1.293 | 1.190 | met on the schematic |
+| whole_tt: whole circuit trimmed by its own SAR, no mismatch | <= 2 % | 0.22 / 0.22 (code 17) | - | - | met |
+| fb_divider smallest / largest step | 0.2 to 0.3 % | 0.237 / 0.260 | 0.237 / 0.260 | 0.237 / 0.260 | met (same in both runs) |
+| fb_divider monotonic | 1 | 1 | 1 | 1 | met |
+| main_amp tail VSD at VIN 1.6 V | >= 100 mV | 365 / 364 | 251 / 250 | 524 / 524 | met |
+| well clamp bound, input overdriven both ways | <= 300 mV | 228 / 231 | 277 / 287 | 188 / 186 | met |
+| pass leakage, gate at main_amp's highest output, 0.22 V well bias (ff_hot only) | <= 5 uA | - | - | 0.60 / 0.61 | met |
+| well forward bias at enable and VIN ramp | <= 300 mV | 78 / 68 | 130 / 117 | 37 / 36 | met |
+| lowest VIN at which the loop holds VOUT | <= 1.3 V | 1.194 / 1.194 | 1.280 / 1.282 | 1.191 / 1.191 | met |
+| pm_gate_0: margin at no load, loop broken at the pass gate (D6) | >= 45 deg | 50.7 / 53.5 | 51.9 / 56.4 | 48.7 / 49.1 | met |
+| pm_gate_5m: the same at 5 mA | >= 45 deg | 47.9 / 50.5 | 49.8 / 52.4 | 50.0 / 52.7 | met |
+| pm_gate_min: the least over 0, 0.05, 0.2, 0.5, 1, 2, 5 mA | >= 45 deg | 32.6 / 38.5 | 32.9 / 38.7 | 33.4 / 39.1 | **not met**, pending (2) |
+| ring_fast: cycles above 2 mV after 50 uA to 5 mA in 100 ns | <= 3 | 2.5 / 1.5 | 2.5 / 1.5 | 2.5 / 1.5 | met |
+| bulk_step_gain: undershoot bulk_amp off / on, 100 ns edges | >= 1.2 | 1.005 / 1.001 | 1.003 / 1.001 | 1.005 / 1.001 | **not met**, pending (3) |
+| bulk_drive_gain: largest load within 2 %, on / off, VIN 1.6 V (ss_cold only) | >= 1.12 | - | 1.155 / 1.155 | - | met |
+| well_park: quiescent VIN - WELL, 30 mismatch samples at tt | 0 to 100 mV | 11.4 to 64.9 / 10.5 to 48.7 | - | - | met |
+| untrimmed_3sigma: mean +- 3 sigma of the untrimmed error, 30 samples at tt | <= 2.5 % | -2.15 to 1.27 / -1.82 to 1.07 | - | - | met |
+| untrimmed_mean: mean of the same | +-0.5 % | -0.44 / -0.38 | - | - | met |
+| toggle_fwd: VIN - WELL while BULK_EN falls and rises under 5 mA | <= 350 mV | 28 / 28 | 155 / 179 | 25 / 25 | met |
+| trim_drift: code trimmed at 27 C held, 0 and 85 C, 8 samples at tt (worst) | <= 2 % | 0.66 / 0.51 | - | - | met |
 
-### Other figures of the same run (printed by the benches, no row)
+(2) Least at 0.5 mA, where CC's local loop crosses near 30 MHz; three recorded attempts (design
+notes, The gate's margin at middle loads) traded it against the fast undershoot and the 5 mA margin.
+Best figure kept 38.5 deg (extracted, tt). The ringing it would show after the step is ring_fast's.
+
+(3) The well path does not earn its place on a fast load step: the gate, moved through CC, sets the
+undershoot in the first ten nanoseconds. Best figure in three recorded attempts 1.10 at tt (not kept:
+6 cycles of ringing and 151 uA); as built 1.00 (design notes, Bulk modulation against a fast gate).
+Where it does earn its place is drive at low VIN: 1.155 x the load at ss_cold (10.38 against
+8.99 mA).
+
+Each drawn block's own configuration (`signoff run signoff/CELL.toml`, 2026-12-25; DRC and LVS clean;
+the planted layout faults of bulk_amp and main_amp caught):
+
+| block | row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| pass_array | on-current at the sizing point: gate 0.25 V, drain 1.224 V, source and well at VIN | >= 6 mA | 16.7 | 6.69 | 20.2 | met, SIGNOFF PASS |
+| bulk_amp | clamp bound with the floor drive on | <= 300 mV | 200.6 | 217.5 | 179.0 | met, SIGNOFF PASS |
+| main_amp | DC gain (architecture's budget) | >= 60 dB | 45.4 | 42.2 | 47.2 | **not met**, pending (4) |
+
+(4) Four recorded attempts (design notes, main_amp's DC gain); 61.2 dB was reached at tt at the cost of
+38 deg of no-load margin at ff_hot. The whole loop's rows that the budget served (PSRR, line,
+trimmed error) are met.
+
+### Other figures of the extracted run (printed by the benches, no row)
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| untrimmed error, 8 mismatch samples (least to largest), % | 0.26 to 2.74 | 0.31 to 3.20 | 0.17 to 2.51 |
-| trim codes reached, 8 samples | 12 to 27 | 12 to 28 | 12 to 26 |
-| loop crossover, no load / 5 mA, MHz | 2.09 / 2.19 | 1.84 / 1.92 | 2.06 / 2.30 |
-| gain margin, no load / 50 uA / 5 mA, dB | 14.1 / 13.4 / 17.3 | 13.8 / 15.0 / 21.8 | 14.0 / 13.1 / 16.1 |
-| gate path alone: loop gain at 10 kHz, 5 mA, dB | 46.8 | 45.6 | 47.2 |
-| well path alone: DC loop gain K at no load | 2.40 | 2.89 | 1.73 |
-| gate slew during the step, V/us | 4.8 | 4.4 | 5.4 |
-| overshoot at the 5 mA to 50 uA release, mV | 20.7 | 19.5 | 25.5 |
-| quiescent well forward bias (clamp bench, FB = VREF), mV | 117 | 129 | 105 |
-| FB span steering the well from 10 % to 90 %, mV | 147 | 142 | 171 |
-| start-up: EN to VOUT within 1 %, us | 0.91 | 0.70 | 0.87 |
-| divider current at 1.2 V, uA | 12.3 | 11.1 | 13.9 |
-| comparator decision at 3 mV overdrive (sample 1), ns | 8.8 | 11.6 | 9.0 |
-| same step with bulk_amp off (BULK_EN low, well on VIN): undershoot, mV | 17.6 | 15.1 | 22.7 |
-| same step with bulk_amp off: settling to 1 %, us | 0.065 | 0.031 | 0.099 |
+| untrimmed error, 8 trim samples (least to largest), % | 0.07 to 1.03 | 0.01 to 1.16 | 0.02 to 1.07 |
+| trim codes reached, 8 samples | 15 to 20 | 15 to 20 | 15 to 20 |
+| loop crossover, no load / 5 mA, MHz | 2.48 / 2.49 | 2.25 / 2.22 | 2.47 / 2.53 |
+| gain margin, no load / 50 uA / 5 mA, dB | 12.8 / 15.5 / 27.7 | 13.4 / 15.7 / 28.8 | 9.9 / 15.6 / 29.1 |
+| gate path alone: loop gain at 10 kHz, 5 mA, dB | 48.2 | 46.2 | 48.4 |
+| gate slew during the step, V/us | 3.2 | 2.9 | 3.6 |
+| overshoot at the 5 mA to 50 uA release, mV | 27.4 | 27.5 | 33.1 |
+| quiescent well forward bias (clamp bench, FB = VREF), mV | 27 | 30 | 25 |
+| well gain from FB, V/V; its high-pass corner, kHz; its pole, MHz (clamp bench) | 2.9; 38; 12.1 | 3.8; 10; 10.7 | 1.5; 83; 15.8 |
+| well forward bias with the gate at its floor (clamp bench), mV | 201 | 218 | 179 |
+| start-up: EN to VOUT within 1 %, us | 3.14 | 3.44 | 2.80 |
+| 1 us step, bulk_amp on / off: undershoot, mV | 21.8 / 22.6 | 19.4 / 20.0 | 28.5 / 29.2 |
+| 1 us step, bulk_amp on / off: settling to 1 %, us | 0.075 / 0.085 | 0.039 / 0.043 | 0.113 / 0.111 |
+| 100 ns step, bulk_amp on / off: undershoot, mV | 77.9 / 78.0 | 69.9 / 69.9 | 98.3 / 98.4 |
+| 100 ns step: largest well forward bias, mV | 140 | 168 | 93 |
+| output impedance at 5 mA: peak over the bare 50 pF, dB (near 79 MHz) | 1.3 | 0.0 | 2.0 |
+| BULK_EN toggled under 5 mA: VOUT dip, mV | 24 | 36 | 26 |
+| extracted WELL to VSS capacitance of pass_array (the 150 fF wire load it replaced) | 44.9 fF | | |
 
-The step bench runs the specified step twice, the second time with bulk_amp off. As first cut here,
-the well path buys nothing measurable on that step: the gate loop's 2 MHz crossover already follows
-a 1 us edge, and the well moves only about 25 mV during it (design notes). The datasheet with this
-comparison is pending.
+The well path's clamp, parking point, floor drive and start-up hold at every corner; what it does not
+do is catch a fast load step before the gate: the first whole circuit's review asked for 1.2 x less
+undershoot at 100 ns edges and the circuit gives 1.00 (above). The datasheet with these comparisons
+is pending (signoff/pending).
 
 ## Layout of the repository
 
 - analog/: one subcircuit a block; benches/: one ngspice deck a bench; logic/: trim_sar and its
   co-simulation wrapper; signoff/: the configuration, the locked limits' copy and the pending list;
   tests/cases/: the project's own test inputs (the co-simulation order case, the planted faults);
+  layout/: one Magic Tcl script a drawn block, its picture and the picture's generator;
   docs/: design notes and the design review table.

@@ -100,6 +100,24 @@ pass device becomes a double integrator. What was tried (scratch runs, tt unless
   63 / 70 / 76 mV, least gate margin over the loads 29 / 35 / 37 deg (at 0.2 to 0.5 mA).
 Fix: CX 18 x 18, 22-26 uA branches, CC 24 x 24 (34 x 34 once the tail became 16 uA, below).
 
+**The gate's margin at middle loads stays under 45 deg.** Symptom: gate-loop bench, least margin over
+its seven loads 38.5 / 38.7 / 39.1 deg (tt / ss_cold / ff_hot, extracted run of 2026-12-25; 32.6 /
+32.9 / 33.4 in the schematic run the same day), least at 0.5 mA with the last crossing near 30 MHz,
+while no load and 5 mA hold 49 to 57 deg. Cause: CC's local loop is a double integrator above the
+folded node's pole; the pass device's gm at middle loads puts its crossover where the folded node and
+the gate add their phase. Attempts (scratch runs, schematic, tt, least margin over the loads):
+1. CC 30 / 26 / 24 um with CX 18 um (above): 29 / 35 / 37 deg;
+2. a resistor in series with CC, for a zero near 30 MHz, 1 / 2.5 / 5 kOhm (ideal): 24.2 / 15.1 /
+   4.8 deg: with the cascode compensation the resistor takes away the folded node's feedback at the
+   frequencies where the local loop needs it;
+3. a capacitor from the gate to VIN, 0.25 / 0.5 pF (ideal): 36.2 / 38.0 deg, the 5 mA margin down to
+   46.1 / 45.3 deg and the fast undershoot up from 67.9 to 88.5 / 108.9 mV;
+and before them a 1 pF gate capacitor: 61 to 64 deg at every load with 260 mV of fast undershoot.
+Analysis: what damps the local loop at middle loads is a slower gate, and the gate's speed through
+CC (the ratio CC/C_gate) is what holds the fast undershoot and the 5 mA margin. Not kept; the row
+pm_gate_min stands pending with 38.5 deg, and the ringing it would show is counted by ring_fast
+(1.5 cycles after the 5 mA step, which sweeps through these loads).
+
 **The floor detector sat in its linear range at 1 mA (ss_cold).** Symptom: gate-loop bench, ss_cold,
 1 mA: 4.6 deg; with BULK_EN low 41.7 deg. Cause: XMG (nfet_01v8_lvt 1/1 against 0.5 uA) tripped near
 0.58 V at ss_cold, where the gate sits at 1 mA, and FD (0.2 pF) made the floor path fast: its unity
@@ -120,6 +138,13 @@ VIN - WELL 341 mV on a 300 mV row, against the static bound I_MAX x R_W of 275 m
 the steering stage's common source recharges through XMS1 and R_W when the preamp flips. Fix: R_W from
 53 to 45 um (10.6 kOhm at tt): static bound 0.23 V at ss_cold, step 290 mV.
 
+**The clamp met its bound by 0.6 mV once extracted.** Symptom: first full run with the three blocks
+extracted (`signoff run`, 2026-12-25, before this fix): clamp bound 299.4 mV at ss_cold (limit 300),
+tt 241 mV. Cause: the drawn steering stage's common source and WELL carry more capacitance than the
+schematic, so the step over the static bound grew. Fix: R_W from 45 to 43 um (10.1 kOhm at tt), in the
+schematic and in the layout script: 286.6 mV at ss_cold, 231.0 at tt, 186.1 at ff_hot (scratch runs,
+clamp bench, extracted); the drive gain at ss_cold went from 1.163 to 1.155 (limit 1.12).
+
 **VOUT sat on VIN up to 1.355 V in the start-up ramp (ss_cold).** Symptom: startup bench, ss_cold,
 startup_alive 1.355 V (limit 1.3); with the first bulk_amp and the new main_amp 1.285 V. Cause:
 bulk_amp's 1 pF high-pass on FB behind the divider's nfet_01v8 switch tree, whose gates sit at VIN:
@@ -137,7 +162,8 @@ pfets' threshold mismatch reaches the input multiplied by gm(sink)/gm(pair), abo
 current. Tried (scratch runs, park bench at tt): four times the area of the sinks (8/4) and sources
 (16/4) alone: mean -0.83%; tail 16 uA alone: mean -0.25%; both: 3 sigma 1.23%, mean -0.45%, but no-load
 margin at ff_hot 41 deg with CC 30 x 30. Fix: both, with CC 34 x 34: 3 sigma 1.32%, mean -0.40%,
-no-load margin 52 deg at ff_hot.
+no-load margin 52 deg at ff_hot. With the finished circuit (R_W 43 um) the full runs of 2026-12-25 gave
+3 sigma 1.45% about a mean of -0.38% (extracted run) and 1.71% about -0.44% (schematic run).
 
 **main_amp's DC gain is 45 dB against the architecture's 60 dB.** Symptom: main_amp's own bench
 (signoff/main_amp.toml), first cut at tt: 46.3 dB. Cause: output resistance about 3.3 MOhm with
@@ -159,13 +185,15 @@ previous session on the high-pass well path, preamp gain about 7, well parked ne
 1. the high-pass path alone: 1.001;
 2. with a 30 x 30 MIM speed-up capacitor from VOUT to FB in the divider: 1.088, ringing 6 cycles;
 3. that and a 32 uA preamp: 1.100, quiescent current 151 uA.
-As built, 1.00 at every corner, though the well moves 120 to 200 mV during the step. Analysis: the
+As built, 1.00 at every corner (1.001 in the extracted run of 2026-12-25, 1.003 to 1.005 in the
+schematic run), though the well moves 93 to 168 mV during the step (extracted run). Analysis: the
 undershoot at 100 ns edges forms in the first ten nanoseconds, while CC moves the gate by CC/C_gate
 times VOUT's dip, several volts a volt; the well acts through gmb/gm of 0.25, so it would need 16 to
 36 V/V from VOUT at over 50 MHz to match, where the design review's idealised driver made the whole
 loop oscillate above a gain of 6 from FB. The one setting that showed 1.28 was the slowed gate above
 (260 mV undershoot), not kept. The row stays pending with its best figure; where the well path
-does earn its place is drive: bulk_drive_gain 1.16 at ss_cold (drive bench), from the floor servo.
+does earn its place is drive: bulk_drive_gain 1.155 at ss_cold (drive bench, extracted run), from the
+floor servo.
 
 ## Drawn blocks
 
@@ -178,6 +206,12 @@ does earn its place is drive: bulk_drive_gain 1.16 at ss_cold (drive bench), fro
   0.65 um clear.
 - **main_amp:** LU.3 in Magic (p-diffusion more than 15 um from an n-tap) in the 16 um cascode row
   that shared one ring with the source row: a VIN tap ring of its own around it.
+- **bulk_amp's own row read the parking point.** bulk_amp's configuration, row bulk_amp_bound (the
+  clamp's bound with the floor drive on), printed 20.7 / 47.8 / 29.4 mV (tt / ss_cold / ff_hot): its
+  bench read VIN - WELL 10 us after EN, while the floor servo's FD, charged by 0.1 uA into about 1.9 pF,
+  was still low, so the figure was the well's parking point, not the bound. Found while reading the
+  figures for the README. Fix: the bench reads at 60 us: 200.6 / 217.5 / 179.0 mV (`signoff run
+  signoff/bulk_amp.toml`, 2026-12-25), the same as the clamp bench's floor figure.
 - The input pairs' dummies sit in the pair's n-well and are tied to TAIL, the well's own net, not to a
   rail (a terminal on VIN would forward-bias the junction to that well).
 
@@ -194,7 +228,7 @@ does earn its place is drive: bulk_drive_gain 1.16 at ss_cold (drive bench), fro
 - bulk_amp also has a floor servo (GATE low forward-biases the well) and the RDY delay: 37 uA with I_MAX.
 - main_amp draws 60 uA from VIN (plan 35 uA) and 20 uA of minimum load from VOUT, for the gate's local
   loop and the mismatch (above); the quiescent row, 160 uA, holds it.
-- I_MAX x R_W is 0.21 V at tt (plan 0.25 V nominal): the clamp's step stays under 0.30 V at ss_cold.
+- I_MAX x R_W is 0.20 V at tt (plan 0.25 V nominal): the clamp's step stays under 0.30 V at ss_cold, extracted.
 - fb_divider's switches are nfet_01v8_lvt (start-up ramp, above).
 - main_amp's pair has its n-well on the tail node, and its top devices are pfet_01v8_lvt.
 - The divider's pole at FB is 5.5 to 7.8 MHz with 0.5 pF, under the 20 MHz the plan set for the

@@ -1,23 +1,28 @@
 # Design review table
 
-Each finding of the design review of the architecture plan (R1 to R10), and each case of the second
-review of the plan, with the test or run that shows it in this project and its result. Results name
-the run that made them: "CI run" is `signoff run signoff/tobulkldo.toml` as `make test` calls it;
-"scratch run" is `signoff sim` of the same blocks and bench while designing.
+Each finding of the design review of the architecture plan (R1 to R10), each case of the second
+review of the plan, and each finding of the design review of the first whole circuit (D1 to D6), with
+the test or run that shows it in this project and its result. Results name the run that made them:
+"extracted run" is `signoff run signoff/tobulkldo.toml` of this commit on 2026-12-25, with pass_array,
+main_amp and bulk_amp simulated from their extracted layouts (capacitance only) and the other blocks
+from their SPICE netlists (853 s of wall time on 8 cores; build/signoff/tobulkldo/spec/table.md,
+values.csv and the bench logs); "schematic run" is the same command on a scratch copy of this commit
+whose configuration has the three layout keys taken out, the same day; "scratch run" is `signoff sim`
+of one bench while designing.
 
 ## Design review of the architecture plan
 
 | id | finding | test or run in this project | result |
 |---|---|---|---|
-| R1 | well clamp against bulk gain | bulk_amp is a diode-loaded preamp driving a steering stage (I_MAX into R_W); clamp bench overdrives FB from 0.3 to 0.9 V at every corner (row clamp_bound); step bench's well figure (locked row); startup bench's well figure (row startup_well) | CI run: clamp bound 240 / 264 / 214 mV (tt / ss_cold / ff_hot, limit 300); step well forward bias at most 140 mV (limit 350); start-up at most 291 mV (limit 300), after C_W was added (design notes) |
-| R2 | PSRR lost to a Miller capacitor on the gate | cascode compensation into main_amp's folded node, no capacitor on the gate; psrr bench (locked row); loop bench's gate-path gain at 10 kHz, 5 mA | CI run: PSRR at 10 kHz 56.2 / 47.0 / 51.0 dB (limit 40); gate-path gain at 10 kHz 46.8 / 45.6 / 47.2 dB (plan: 46; 0.4 dB short at ss_cold) |
-| R3 | gate slew through a large compensation capacitor | no Miller capacitor on the gate; step bench prints the gate's slew beside undershoot and settling (locked rows) | CI run: gate slew 4.8 / 4.4 / 5.4 V/us (plan: 1); undershoot at most 22.8 mV, settling at most 0.10 us |
-| R4 | pass leakage at ff_hot, no load, forward-biased well | pass device L 0.18 um (design notes); leak bench (row pass_leakage); trim bench's no-load point at ff_hot | CI run: 0.116 uA at ff_hot with main_amp's output 78 mV below VIN and 0.22 V of well bias (limit 5); the trimmed error, no-load point included, at most 0.39 % at ff_hot |
-| R5 | trim trials faster than VOUT can fall | trim at 2.5 mA after 3 us of settled reset; SETTLE 5 clocks at 1 MHz; trim bench with 8 mismatch samples at three corners (locked row) and whole_tt | CI run: trimmed error at most 0.29 / 0.39 / 0.39 %; whole_tt 0.12 %. The SAR bench around a model that falls only as fast as the load discharges it is not built yet (comes with the model) |
-| R6 | main_amp input pair without headroom at ss_cold | pfet_01v8_lvt pair and tail, pair n-well on its tail; line bench at ss_cold (locked row) with the tail VSD (row tail_headroom); startup bench's VIN at which the loop holds (row startup_alive) | CI run: line 0.043 % at ss_cold; tail VSD 303 mV at ss_cold, VIN 1.6 V (plan: 100); loop holds from VIN 1.293 V at ss_cold (plan: 1.3), after three recorded attempts (design notes) |
-| R7 | comparator hold latch undefined between strobes | CMP_RST forces the hold latch and CMP_OUT low; every bench starts from reset; iq bench (locked row) with the comparator in reset; trim bench prints CMP_OUT before the first strobe; comparator bench prints OUT under reset | CI run: quiescent current 62.6 uA at tt (limit 160); CMP_OUT before the first strobe is at ground in every trim sample (cmp_pre_v in the trim logs); comparator idle current under 1 nA |
-| R8 | n-well capacitance absent from the schematic | a 150 fF wire load on WELL in ldo_core (planned outline 40 x 20 um at 0.12 fF/um2, rounded up), in every whole-circuit bench; comparing it with the extracted WELL net waits for the drawn pass array | CI run: loop and step rows met with the wire load; the extracted comparison is pending (comes with the layout) |
-| R9 | whole-circuit runs too slow for CI | the comparator fires only on the SAR's five strobes; trim runs from an operating point with reset held, one transient, static holds; comparator bench 221 strobes at 10 MHz over +-8 mV; `make test` prints each configuration's wall time | clean-clone CI run of the commit that brought the bulk_amp-off step (`bash .ci/run`, 8 cores): `signoff run` 339 s of wall time, `make test` 340 s (one trim run about 25 s of one core, one comparator run about 19 s, in scratch runs) |
+| R1 | well clamp against bulk gain | bulk_amp is a preamp behind a high-pass, driving a steering stage (I_MAX into R_W); the RDY delay holds I_MAX off until the loop regulates (C_W is gone); clamp bench overdrives FB from 0.3 to 0.9 V at every corner (row clamp_bound); step bench's well figure (locked row); startup bench's well figure (row startup_well) | extracted run: clamp bound 231 / 287 / 186 mV (tt / ss_cold / ff_hot, limit 300) with R_W 43 um, after 299.4 mV at ss_cold with 45 um (design notes); step well forward bias at most 68 mV (limit 350); start-up at most 117 mV (limit 300) |
+| R2 | PSRR lost to a Miller capacitor on the gate | cascode compensation into main_amp's folded node, no capacitor on the gate; psrr bench (locked row); loop bench's gate-path gain at 10 kHz, 5 mA | extracted run: PSRR at 10 kHz 44.8 / 46.5 / 55.6 dB (limit 40); gate-path gain at 10 kHz 48.2 / 46.2 / 48.4 dB (plan: 46) |
+| R3 | gate slew through a large compensation capacitor | no Miller capacitor on the gate; step bench prints the gate's slew beside undershoot and settling (locked rows) | extracted run: gate slew 3.2 / 2.9 / 3.6 V/us (plan: 1); undershoot at most 28.5 mV, settling at most 0.113 us |
+| R4 | pass leakage at ff_hot, no load, forward-biased well | pass device L 0.18 um (design notes); leak bench (row pass_leakage); trim bench's no-load point at ff_hot | extracted run: 0.61 uA at ff_hot with main_amp's output 168 mV below VIN and 0.22 V of well bias (limit 5); the trimmed error, no-load point included, at most 0.47 % at ff_hot |
+| R5 | trim trials faster than VOUT can fall | trim at 2.5 mA after 3 us of settled reset; SETTLE 5 clocks at 1 MHz; trim bench with 8 mismatch samples at three corners (locked row) and whole_tt | extracted run: trimmed error at most 0.43 / 0.59 / 0.47 %; whole_tt 0.22 %. The SAR bench around a model that falls only as fast as the load discharges it is not built yet (comes with the model) |
+| R6 | main_amp input pair without headroom at ss_cold | pfet_01v8_lvt pair and tail, pair n-well on its tail; line bench at ss_cold (locked row) with the tail VSD (row tail_headroom); startup bench's VIN at which the loop holds (row startup_alive) | extracted run: line 0.128 % at ss_cold; tail VSD 250 mV at ss_cold, VIN 1.6 V (plan: 100); loop holds from VIN 1.282 V at ss_cold (plan: 1.3), after the divider's switches became nfet_01v8_lvt (design notes) |
+| R7 | comparator hold latch undefined between strobes | CMP_RST forces the hold latch and CMP_OUT low; every bench starts from reset; iq bench (locked row) with the comparator in reset; trim bench prints CMP_OUT before the first strobe; comparator bench prints OUT under reset | extracted run: quiescent current 156.7 uA at tt (limit 160; main_amp's 60 uA and 20 uA minimum load and bulk_amp's 37 uA, design notes); CMP_OUT before the first strobe at most 2.2 nV in every trim sample (cmp_pre_v in the trim logs); comparator idle current under 1 nA |
+| R8 | n-well capacitance absent from the schematic | first a 150 fF wire load on WELL in ldo_core; pass_array drawn (own n-well, WELL tap ring), the wire load removed, every whole-circuit bench simulates the extracted pass_array | extracted run: pass_array's extracted netlist (cells.spice in each bench folder) holds 44.9 fF from WELL to VSS, against the 150 fF it stood for (plus 21 fF of wiring from WELL to S, D and G); loop and step rows met with it |
+| R9 | whole-circuit runs too slow for CI | the comparator fires only on the SAR's five strobes; trim runs from an operating point with reset held, one transient, static holds; comparator bench 221 strobes at 10 MHz over +-8 mV; `make test` prints each configuration's wall time | extracted run: `signoff run signoff/tobulkldo.toml` 853 s of wall time on 8 cores, with 16 benches and the three blocks extracted; .ci/run prints each configuration's wall time |
 | R10 | linear model cannot track the step's undershoot | the model with a fitted I(VSG, VSW), a slewing gate integrator and a bounded well path | not built yet: comes with the model (signoff/pending) |
 
 ## Second review of the plan
@@ -25,3 +30,14 @@ the run that made them: "CI run" is `signoff run signoff/tobulkldo.toml` as `mak
 | case | what the review found | state | where |
 |---|---|---|---|
 | 1 | The plan's model settles to the same VOUT at 0 and 5 mA and at VIN 1.6 and 1.8 V, because its gate path is an ideal integrator; the transistors shift (0.2% load and 0.2% line in the plan's budget), and only the undershoot compares the two. | not built yet: the model comes with a later issue. Its pending row carries the rule: the model takes a measured finite DC gain or output-resistance and line terms, and its settled VOUT is compared with the transistors at 0 and 5 mA and at VIN 1.6 and 1.8 V. | signoff/pending, row of model_undershoot |
+
+## Design review of the first whole circuit
+
+| id | finding | test or run in this project | result |
+|---|---|---|---|
+| D1 | the well path is inert: the gate, through CC, acts about 40 times harder | bulk_amp redesigned: FB into the preamp through a high-pass (its corner 10 to 83 kHz), the well parked near zero forward bias, a floor servo that drives the well to its bound when main_amp's output reaches its floor, no C_W; fast bench, both modes (row bulk_step_gain); drive bench (row bulk_drive_gain); park bench, 30 samples (row well_park); step bench, both modes | extracted run: bulk_step_gain 1.001 / 1.001 / 1.001 (limit 1.2), **not met**, pending after three recorded attempts (best 1.10 at tt, not kept; design notes, Bulk modulation against a fast gate); bulk_drive_gain 1.155 at ss_cold (limit 1.12; 10.38 against 8.99 mA); well_park 10.5 to 48.7 mV over 30 samples (limit 0 to 100); clamp bench well gain from FB 2.9 / 3.8 / 1.5 V/V, pole 12 / 11 / 16 MHz; 1 us step 21.8 mV on, 22.6 mV off at tt |
+| D2 | mismatch not drawn device by device; the untrimmed spread fills the trim span | matched devices with mult equal to m or as separate instances; main_amp's sinks and sources at four times the area, tail 16 uA; park bench, 30 samples at tt (rows untrimmed_3sigma, untrimmed_mean) | extracted run: untrimmed error mean -0.38 % (limit +-0.5), mean +- 3 sigma -1.82 to +1.07 % (limit 2.5); trim codes 15 to 20 in the trim bench's 24 samples |
+| D3 | the trim never held over temperature | trim bench's post-script holds the code that the SAR left at 27 C and reads VOUT at 2.5 mA, 5 mA and no load at 0 and 85 C (row trim_drift, 8 samples at tt) | extracted run: 0.26 to 0.51 % (limit 2) |
+| D4 | enable steers the whole clamp into the well; C_W slows it | C_W removed; the RDY delay holds I_MAX off until the loop regulates; startup bench (row startup_well); toggle bench, BULK_EN falling and rising under 5 mA (row toggle_fwd) | extracted run: start-up forward bias 68 / 117 / 36 mV (limit 300); toggle forward bias 28 / 179 / 25 mV (limit 350), VOUT dip 24 / 36 / 26 mV |
+| D5 | the lowest margin rests on a pole that the drawn layout moves | the loop bench on the extracted blocks, the no-load case first (locked row) | extracted run: no-load margin 54.2 / 58.1 / 50.0 deg (schematic run 58.3 / 61.7 / 54.4), 50 uA 65.5 / 68.1 / 61.6, 5 mA 72.6 / 71.6 / 70.2 deg (limit 45) |
+| D6 | CC's local loop rings at about 60 MHz, and no bench breaks it | CX from OUT to the folded node, 22-26 uA branches, CC 34 x 34 um (design notes); loopgate bench, Tian's probe at the pass gate (rows pm_gate_0, pm_gate_5m, pm_gate_min); fast bench (row ring_fast) with the output impedance at 5 mA printed | extracted run: gate margin no load 53.5 / 56.4 / 49.1 deg, 5 mA 50.5 / 52.4 / 52.7 deg (limit 45); least gate margin over the bench's seven loads (row pm_gate_min) 38.5 / 38.7 / 39.1 deg, **not met** (limit 45; schematic run 32.6 / 32.9 / 33.4), pending after three recorded attempts (design notes, The gate's margin at middle loads); ringing 1.5 / 1.5 / 1.5 cycles (limit 3); output impedance peak 1.3 / 0.0 / 2.0 dB above the bare 50 pF near 79 MHz (review: 12 to 17 dB) |
