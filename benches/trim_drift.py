@@ -75,10 +75,9 @@ for m in re.finditer(r"^hold (\S+) (\S+) ([-0-9.e+]+)\s*$", r.stdout, re.M):
     vals[(float(m.group(1)), float(m.group(2)))] = float(m.group(3))
 if len(vals) != 9:
     sys.exit(f"trim_drift: {len(vals)} of 9 operating points read, see hold.log")
-errs = [abs(v - 1.2) / 1.2 * 100 for (t, _), v in vals.items() if t in (0.0, 85.0)]
+worst = {t: max(abs(vals[(t, i)] - 1.2) / 1.2 * 100 for i in (2.5e-3, 5e-3, 0.0)) for t in (0.0, 85.0)}
 print(f"held_code = {code}")
-print(f"drift_err_pct = {max(errs):.5g}")
+print(f"drift_err_pct = {max(worst.values()):.5g}")
 print(f"hold_check_mv = {(vals[(27.0, 2.5e-3)] - v25) * 1000:.5g}")
 for t in (0.0, 85.0):
-    worst = max(abs(vals[(t, i)] - 1.2) / 1.2 * 100 for i in (2.5e-3, 5e-3, 0.0))
-    print(f"drift_err_{int(t)}c_pct = {worst:.5g}")
+    print(f"drift_err_{int(t)}c_pct = {worst[t]:.5g}")

@@ -49,6 +49,28 @@ proc dev {name type w l nf x yb stripes gates} {
 }
 # half width of a device's diffusion, for placing rows left to right with 1.5 um between devices
 proc hw {l nf} { return [expr {$nf * ($l + 0.29) / 2.0 + 0.145}] }
+# A row's devices placed left to right from x = 24 um, 1.5 um between diffusions. specs: name type w l
+# nf stripes gates, seven items a device; returns the device list that row takes.
+proc pack_left {specs} {
+    set cx 24.0
+    set dl {}
+    foreach {nm ty w l nf st gs} $specs {
+        set h [hw $l $nf]
+        set x [r2 [expr {$cx + $h}]]
+        lappend dl [list $nm $ty $w $l $nf $x $st $gs]
+        set cx [expr {$x + $h + 1.5}]
+    }
+    return $dl
+}
+# met2 at height y from x to one of the net's met3 columns (which: 0 the left one, end the right one),
+# with the via2 on the column, recorded so that the column reaches it.
+proc to_column {net which x y} {
+    global col cpts
+    set cx [lindex $col($net) $which]
+    via2_at $cx $y
+    rect m2 [expr {$cx-0.15}] [expr {$y-0.15}] $x [expr {$y+0.15}]
+    lappend cpts($net,$cx) $y
+}
 
 # met3 columns: left, one a net (D1 and D2 nearest the devices); right, for R_W and the capacitors.
 set lcols {VSS VIN WELL VBN VBP BULK_EN EN GATE RR RRB RDY ENB BENB FD ST VREF FBH TAIL D2 D1}
@@ -85,10 +107,7 @@ proc row {yb groups sd gt} {
         sky130::mcon_draw vert
         set ys [r2 [expr {($ry1 + $ry2) / 2.0 + $gi}]]
         via1_at $rx1 $ys
-        set cx [lindex $col($rnet) 0]
-        rect m2 [expr {$cx-0.15}] [expr {$ys-0.15}] $rx1 [expr {$ys+0.15}]
-        via2_at $cx $ys
-        lappend cpts($rnet,$cx) $ys
+        to_column $rnet 0 $rx1 $ys
         incr gi
         lappend ::ringboxes [list $rx1 $ry1 $rx2 $ry2]
     }
@@ -153,9 +172,7 @@ foreach n {VIN WELL VSS FBH RR} k {0 1 2 3 4} { lappend col($n) [expr {$xr0 + $k
 # (15/15, a MOS capacitor: gate FD, source, drain and body VSS).
 set sdE {VSS STJ STI ST RR BENB ENB RRB RDY FD}
 set gE  {VSS VBN RDY BULK_EN ENB EN RR RRB FD}
-set cx 24.0
-set dl {}
-foreach {nm ty w l nf st gs} [list \
+set dl [pack_left [list \
     XMIM $N 4 2 12 {VSS VSS STJ VSS STJ VSS STJ VSS STJ VSS STJ VSS VSS} {VSS VBN VBN VBN VBN VBN VBN VBN VBN VBN VBN VSS} \
     XMI2 $N 2 0.15 1 {STJ STI} {RDY} \
     XMI  $N 2 0.15 1 {STI ST} {BULK_EN} \
@@ -164,12 +181,7 @@ foreach {nm ty w l nf st gs} [list \
     XMRN $N 0.42 0.15 1 {RR VSS} {ENB} \
     XIR1_N $N 0.42 1 1 {VSS RRB} {RR} \
     XIR2_N $N 0.42 0.15 1 {VSS RDY} {RRB} \
-    XCFD $N 15 15 1 {VSS VSS} {FD}] {
-    set h [hw $l $nf]
-    set x [r2 [expr {$cx + $h}]]
-    lappend dl [list $nm $ty $w $l $nf $x $st $gs]
-    set cx [expr {$x + $h + 1.5}]
-}
+    XCFD $N 15 15 1 {VSS VSS} {FD}]]
 set ybE 12.0
 set top [row $ybE [list [list VSS n $dl]] $sdE $gE]
 
@@ -222,9 +234,7 @@ set top [row $ybB [list $g1 $g2] $sdB $gB]
 # source XMRP; the inverters' pfets.
 set sdA {VIN PT TAIL FDP FD RR BENB ENB RRB RDY}
 set gA  {VIN VBP BENB BULK_EN EN RR RRB}
-set cx 24.0
-set dl {}
-foreach {nm ty w l nf st gs} [list \
+set dl [pack_left [list \
     XMT $PL 4 1 10 {VIN VIN PT VIN PT VIN PT VIN PT VIN VIN} {VIN VBP VBP VBP VBP VBP VBP VBP VBP VIN} \
     XMTS $P 4 0.15 1 {PT TAIL} {BENB} \
     XMFP $PL 1 5 1 {VIN FDP} {VBP} \
@@ -233,12 +243,7 @@ foreach {nm ty w l nf st gs} [list \
     XIB_P $P 0.84 0.15 1 {VIN BENB} {BULK_EN} \
     XIE_P $P 0.84 0.15 1 {VIN ENB} {EN} \
     XIR1_P $P 0.42 1 1 {VIN RRB} {RR} \
-    XIR2_P $P 0.84 0.15 1 {VIN RDY} {RRB}] {
-    set h [hw $l $nf]
-    set x [r2 [expr {$cx + $h}]]
-    lappend dl [list $nm $ty $w $l $nf $x $st $gs]
-    set cx [expr {$x + $h + 1.5}]
-}
+    XIR2_P $P 0.84 0.15 1 {VIN RDY} {RRB}]]
 set ybA [next_yb $top [llength $sdA]]
 set top [row $ybA [list [list VIN p $dl]] $sdA $gA]
 foreach rb $ringboxes { if {[lindex $rb 2] > $xr0 - 1.5} { error "rows reach the right columns" } }
@@ -261,19 +266,13 @@ foreach {n dy dir} [list VIN [expr {$lrw/2.0 + 1.0}] -1 WELL [expr {-$lrw/2.0 - 
     set y [free_y $yp $dir]
     rect m1 [expr {$xrw-0.5}] [expr {min($yp,$y)-0.2}] [expr {$xrw+0.5}] [expr {max($yp,$y)+0.2}]
     via1_at $xrw $y
-    set cx [lindex $col($n) end]
-    via2_at $cx $y
-    rect m2 [expr {$cx-0.15}] [expr {$y-0.15}] $xrw [expr {$y+0.15}]
-    lappend cpts($n,$cx) $y
+    to_column $n end $xrw $y
 }
 um_box [r2 [expr {$xrw-1.355}]] [expr {$yrw-20}] [r2 [expr {$xrw-1.185}]] [expr {$yrw+20}]
 sky130::mcon_draw vert
-set cx [lindex $col(VSS) end]
 set y [free_y [expr {$yrw+1.0}] 1]
 via1_at [expr {$xrw-1.27}] $y
-via2_at $cx $y
-rect m2 [expr {$cx-0.15}] [expr {$y-0.15}] [expr {$xrw-1.27}] [expr {$y+0.15}]
-lappend cpts(VSS,$cx) $y
+to_column VSS end [expr {$xrw-1.27}] $y
 
 # --- MIM capacitors right of R_W: CRDY (30 x 30, top RR, bottom VSS) and CHP above it (22 x 22, top
 # FB, bottom FBH, so the bottom plate's substrate parasitic hangs on FBH, not on the divider's tap).
@@ -288,15 +287,11 @@ proc mim {name w x y} {
 }
 # bottom plate: a met3 tab out of the plate's left edge, a via2 and met2 to the column
 proc bottom_tab {net w x y} {
-    global col cpts
     set xe [expr {$x - $w/2.0 - 0.93}]
     set y [free_y $y 1]
     rect m3 [expr {$xe-1.3}] [expr {$y-0.3}] [expr {$xe+0.1}] [expr {$y+0.3}]
     via2_at [expr {$xe-1.0}] $y
-    set cx [lindex $col($net) end]
-    via2_at $cx $y
-    rect m2 [expr {$cx-0.15}] [expr {$y-0.15}] [expr {$xe-1.0}] [expr {$y+0.15}]
-    lappend cpts($net,$cx) $y
+    to_column $net end [expr {$xe-1.0}] $y
 }
 set xc [expr {$xrw + 1.6 + 3.0 + 16.0 + 1.0}]
 set yc1 [expr {$ybE + 3.0}]
@@ -310,10 +305,7 @@ via3_at $xt $yt
 set xe [expr {$xc - 15.93 - 1.0}]
 rect m3 [expr {$xe-0.2}] [expr {$yt-0.2}] [expr {$xt+0.2}] [expr {$yt+0.2}]
 via2_at $xe $yt
-set cx [lindex $col(RR) end]
-via2_at $cx $yt
-rect m2 [expr {$cx-0.15}] [expr {$yt-0.15}] $xe [expr {$yt+0.15}]
-lappend cpts(RR,$cx) $yt
+to_column RR end $xe $yt
 set yc2 [expr {$yt + 12.8}]
 mim XCHP 22 $xc $yc2
 bottom_tab FBH 22 $xc $yc2
