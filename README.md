@@ -112,8 +112,9 @@ the worst sample, the sigma or the spread, as the row judges.
 | OpenROAD flow: violations, setup and hold slack | 0, >= 0, >= 0 | - | | | not built yet (comes with the flow script) |
 | model's undershoot against the transistors | <= 15 % | - | | | not built yet (comes with the model) |
 
-(1) At ss_cold on the schematic VOUT never leaves the 1 % band about its 5 mA value: its dip below
-the value before the step, 15.8 mV, is mostly the 6.7 mV of load regulation.
+(1) At ss_cold on the schematic VOUT never leaves the 1 % band about its 5 mA value: its least value
+lies 15.8 mV below the value before the step but only 9.1 mV (0.76 %) below its 5 mA value, which sits
+6.7 mV lower (load regulation).
 
 ### The project's own rows
 
