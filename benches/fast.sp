@@ -9,6 +9,9 @@ tobulkldo fast: a 50 uA to 5 mA step with 100 ns edges, bulk_amp on and off, and
 *   ring_cycles, ring_cycles_off: half the number of VOUT's extrema after 2 us that lie more than 2 mV from
 *     VOUT at 5.9 us (project row ring_fast, <= 3, bulk on).
 *   well_fwd_fast_mv: the largest VIN - WELL over the run with bulk_amp on.
+*   settle_fast_us, settle_fast_off_us: from the edge's start (2 us) until VOUT stays within 1% of its value
+*     at 5.9 us, measured as the step bench measures settle_us.
+*   fast_on.dat, fast_off.dat (wrdata, in the run's own folder): time (s), v(vout) (V), fwd (VIN - WELL, V).
 * Then AC at 5 mA, bulk_amp on: a 1 A AC current into VOUT, so v(VOUT) is the output impedance.
 *   zout_over_cap_db: the largest ratio, 1 MHz to 1 GHz, of the output impedance over the bare 50 pF's
 *     impedance at the same frequency, dB (a resonance shows as a peak above 0 dB).
@@ -29,6 +32,8 @@ vt0 t0 0 0
 il vout 0 dc {5m*iac} ac {iac} pwl(0 50u 2u 50u 2.1u 5m 6u 5m)
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 save v(vout) v(vin) v(xcore.well)
 tran 0.2n 6u 0 0.2n
 set pon = $curplot
@@ -49,6 +54,12 @@ let ring_cycles = mean(cb)*length(cb)/2
 echo "undershoot_fast_mv = $&undershoot_fast_mv"
 echo "ring_cycles = $&ring_cycles"
 echo "well_fwd_fast_mv = $&well_fwd_fast_mv"
+let err = abs(v(vout) - vfin)
+let out = (err gt 0.01*vfin) * (time gt 2u) * (time lt 5.9u)
+let tlast = vecmax(time*out)
+let settle_fast_us = (tlast gt 2u)*(tlast - 2u)*1e6
+echo "settle_fast_us = $&settle_fast_us"
+wrdata fast_on.dat v(vout) fwd
 alterparam ben_on=0
 reset
 tran 0.2n 6u 0 0.2n
@@ -69,6 +80,13 @@ let bulk_step_gain = undershoot_fast_off_mv/ufm
 echo "undershoot_fast_off_mv = $&undershoot_fast_off_mv"
 echo "ring_cycles_off = $&ring_cycles_off"
 echo "bulk_step_gain = $&bulk_step_gain"
+let err_off = abs(v(vout) - vfin_off)
+let out_off = (err_off gt 0.01*vfin_off) * (time gt 2u) * (time lt 5.9u)
+let tlast_off = vecmax(time*out_off)
+let settle_fast_off_us = (tlast_off gt 2u)*(tlast_off - 2u)*1e6
+echo "settle_fast_off_us = $&settle_fast_off_us"
+let fwd = v(vin) - v(xcore.well)
+wrdata fast_off.dat v(vout) fwd
 alterparam ben_on=1
 alterparam iac=1
 reset

@@ -6,6 +6,8 @@ tobulkldo loop: loop gain broken at the divider tap, Tian's method, at no load, 
 * of known gain.
 * mode 0: both paths; mode 1: gate path alone (bulk_amp's input held at its DC point); mode 2: well path
 * alone (main_amp's input held).
+* loop_0.dat, loop_50u.dat, loop_5m.dat (wrdata, in the run's own folder): mode 0 at each load, frequency (Hz),
+* tdb (|T|, dB) and tph (phase of T, deg, unwrapped), the vectors the margins below are read from.
 .param iload=0 run=1 mode=0
 .include analog/ldo_core.spice
 xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fbd fbm fbb gate gate ldo_core
@@ -33,6 +35,8 @@ rba fbp fbb {mode==1 ? 1e12 : 1e-3}
 rbf fz fbb {mode==1 ? 1e-3 : 1e12}
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 * Each case runs the two injections at one load and mode, then prints for it: ugf (Hz), pm (deg; the
 * phase at crossover is wrapped into (-360, 0] first, so a loop that crosses with positive phase reads
 * a negative margin), gm_db (least -|T| in dB where the phase is at or past -180 deg; 400 if it never
@@ -74,15 +78,18 @@ foreach mode 0 1 2
         echo "pm_0_deg = $&pm"
         echo "ugf_0_mhz = $&fm"
         echo "gm_0_db = $&gm_db"
+        wrdata loop_0.dat tdb tph
       end
       if kl = 1
         echo "pm_50u_deg = $&pm"
         echo "gm_50u_db = $&gm_db"
+        wrdata loop_50u.dat tdb tph
       end
       if kl = 2
         echo "pm_5m_deg = $&pm"
         echo "ugf_5m_mhz = $&fm"
         echo "gm_5m_db = $&gm_db"
+        wrdata loop_5m.dat tdb tph
       end
     end
     if km = 1

@@ -5,6 +5,8 @@ tobulkldo step: 50 uA to 5 mA load step with 1 us edges, well and gate monitored
 * well_fwd_mv: the largest VIN - WELL (source-to-well forward bias of the pass device) over the run.
 * Then the same step again with BULK_EN low (bulk_amp off, well tied to VIN: the conventional LDO with
 * the same pass device), for the datasheet's comparison: undershoot_bulk_off_mv, settle_bulk_off_us.
+* Waveforms for the datasheet's plot, written with wrdata into the run's own folder (the working directory):
+* step_on.dat and step_off.dat, columns time (s), v(vout) (V), fwd (VIN - WELL, V); bulk_amp on and off.
 .param ben_on=1
 .include analog/ldo_core.spice
 xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
@@ -21,6 +23,8 @@ vt0 t0 0 0
 il vout 0 pwl(0 50u 2u 50u 3u 5m 12u 5m 13u 50u)
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
 save v(vout) v(vin) v(xcore.well) v(gate)
 tran 2n 20u
 meas tran vpre find v(vout) at=1.95u
@@ -46,6 +50,7 @@ echo "well_fwd_least_mv = $&well_fwd_least_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "gate_slew_v_per_us = $&gate_slew_v_per_us"
 echo "vout_5m_v = $&vfin"
+wrdata step_on.dat v(vout) fwd
 alterparam ben_on=0
 reset
 tran 2n 20u
@@ -59,5 +64,7 @@ let tlast_off = vecmax(time*out_off)
 let settle_bulk_off_us = (tlast_off gt 2u)*(tlast_off - 2u)*1e6
 echo "undershoot_bulk_off_mv = $&undershoot_bulk_off_mv"
 echo "settle_bulk_off_us = $&settle_bulk_off_us"
+let fwd = v(vin) - v(xcore.well)
+wrdata step_off.dat v(vout) fwd
 .endc
 .end

@@ -23,10 +23,11 @@ vrst rst_n 0 pwl(0 0 3u 0 3.001u {vdd})
 vcr cmprst 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 vst start 0 pwl(0 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0)
 * trim_sar through d_cosim (Icarus); bit orders as checked by the project's cosim_order case:
-* din = {clk, rst_n, start, cmp}, dout = {done, strobe, code[4:0]}, MSB first on the listed nodes
-ain [clk rst_n start cmpout] [clk_d rst_n_d start_d cmp_d] madc
+* din = {clk, rst_n, en, start, cmp}, dout = {done, strobe, code[4:0]}, MSB first on the listed
+* nodes; en is the regulator's EN, which resets the search while low
+ain [clk rst_n en start cmpout] [clk_d rst_n_d en_d start_d cmp_d] madc
 .model madc adc_bridge in_low={vdd/2} in_high={vdd/2}
-asar [clk_d rst_n_d start_d cmp_d] [done_d strobe_d c4_d c3_d c2_d c1_d c0_d] msar
+asar [clk_d rst_n_d en_d start_d cmp_d] [done_d strobe_d c4_d c3_d c2_d c1_d c0_d] msar
 .model msar d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/trim_sar_cosim.vvp"]
 aout [done_d strobe_d c4_d c3_d c2_d c1_d c0_d] [done strobe t4 t3 t2 t1 t0] mdac
 .model mdac dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n

@@ -17,15 +17,40 @@
 // A search is five trials: 5 x (SETTLE + 1) clocks from the clock edge that sees start rise
 // (30 us at SETTLE = 5 and a 1 MHz clock). The comparator is strobed only on those five pulses.
 //
-// start is sampled synchronously; its rising edge (start high at an edge, low at the one
-// before) starts a search, also in the middle of one (a restart from code 16). A level held
-// high starts one search only. done rises with the fifth decision and holds the final code
-// until the next reset or start. An unknown cmp counts as 0 (bit kept), so no X reaches code.
+// Reset: rst_n (the tester's) and en (the regulator's EN) both reset the search. While either
+// is low, code is 16, strobe 0 and done 0, so a search that EN cuts leaves no done and no code.
+// Implementation: asynchronous assertion, synchronous release, through one release flop (rel).
+//   - Asynchronous assertion, because EN is the regulator's own pin, asynchronous to the tester's
+//     clock, and the clock may be stopped while EN is low: the reset state must not wait for a
+//     clock edge.
+//   - Synchronous release, because EN and rst_n rise at any time against the clock: released
+//     directly, a rise near an edge would let some state flops leave reset at that edge and
+//     others one edge later. rel leaves reset one edge after rst_n & en rise, and every state
+//     flop is released by rel's output, a path the flow times (recovery and removal, clk to clk).
+//   - One release stage, not two: rel's output is read one full clock period after it can go
+//     metastable (1 us in the trim bench, 100 ns at the flow's clock), against rel's own clock to
+//     output delay of 0.67 ns at the slow corner (the flow's timing report); and a second stage
+//     would move the first clock edge that can see start one period later, past the trim bench's
+//     start pulse (4 to 5 us, reset released at 3 us).
+//
+// start is sampled synchronously; its rising edge (start low at one edge and high at the next,
+// rst_n and en high at both) starts a search, also in the middle of one (a restart from code 16).
+// start_q, the sample of start at the edge before, is set to 1 while rst_n or en is low and is
+// released with them (not through rel): the edge that releases rel takes start's first sample,
+// so a start pulse that rises one clock after reset is released is seen (the trim bench's), and a
+// start held high through a reset or while en is low starts nothing until it falls and rises
+// again. start may rise after the first clock edge that follows the rise of rst_n and en by more
+// than a flip-flop's recovery time (0.5 us in the trim bench); a release closer to an edge may move
+// rel's release, and start_q's first sample, to the next edge, and a start edge then is missed.
+// A level held high starts one search only. done rises with the fifth decision and holds the
+// final code until the next reset or start. An unknown cmp counts as 0 (bit kept), so no X
+// reaches code.
 module trim_sar #(
   parameter int SETTLE = 5          // clocks each trial code is held before its strobe (>= 1)
 ) (
   input  logic       clk,
-  input  logic       rst_n,         // asynchronous assert, active low
+  input  logic       rst_n,         // asynchronous assert, synchronous release, active low
+  input  logic       en,            // regulator EN (VIN logic): low resets the search, as rst_n
   input  logic       start,
   input  logic       cmp,           // 1: VOUT > VTARGET (trim_comp's latched decision)
   output logic [4:0] code,
@@ -44,21 +69,33 @@ module trim_sar #(
   state_t          state;
   logic [4:0]      mask;            // one-hot trial bit, MSB first
   logic [CW-1:0]   cnt;             // settle clocks left
-  logic            start_q;         // start at the previous edge
+  logic            start_q;         // start at the previous edge (1 in reset)
+  logic            rel;             // reset release: 0 in reset, 1 from the first edge after it
 
-  wire go = start & ~start_q;
+  wire arst_n = rst_n & en;         // either input low resets at once
+  wire go     = start & ~start_q;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // Release flop: cleared at once by rst_n or en, set by the first clock edge after both are high.
+  always_ff @(posedge clk or negedge arst_n) begin
+    if (!arst_n) rel <= 1'b0;
+    else         rel <= 1'b1;
+  end
+
+  // start's previous sample, released with rst_n and en themselves (see the header).
+  always_ff @(posedge clk or negedge arst_n) begin
+    if (!arst_n) start_q <= 1'b1;
+    else         start_q <= start;
+  end
+
+  always_ff @(posedge clk or negedge rel) begin
+    if (!rel) begin
       state   <= IDLE;
       mask    <= 5'b10000;
       cnt     <= '0;
-      start_q <= 1'b0;
       code    <= 5'b10000;          // nominal tap until a search runs
       strobe  <= 1'b0;
       done    <= 1'b0;
     end else begin
-      start_q <= start;
       if (go) begin
         state  <= HOLD;
         mask   <= 5'b10000;

@@ -37,7 +37,8 @@ cites them by title and section.
 | trim_comp | analog/trim_comp.spice | StrongARM latch, nfet pair at 1.2 V, SR hold latch reset by CMP_RST |
 | bias | analog/bias.spice | 2 uA diode and its mirrors, EN gating |
 | ldo_core, ldo_top | analog/ldo_core.spice, analog/ldo_top.spice | wiring only, included by the benches |
-| trim_sar | logic/trim_sar.sv | 5-bit search: reset to code 16, five trials MSB first, SETTLE clocks, one strobe a trial |
+| trim_sar | logic/trim_sar.sv | 5-bit search: reset to code 16 (by rst_n or EN low), five trials MSB first, SETTLE clocks, one strobe a trial; routed on sky130_fd_sc_hd by logic/flow/flow.sh: 96 cells, 969.7 um2 of cells in a 2432.3 um2 core (flow bench of the extracted run below) |
+| ldo_model | model/ldo_model.sv | real-number SystemVerilog model of VOUT (load, line, trim code, enable, bulk enable), its parameters fitted from block runs by the model bench, benches/model.py |
 
 ### Drawn blocks
 
@@ -65,27 +66,36 @@ tests/cases/faults/), which LVS catches.
   verdict for each configuration in signoff/, and only a last line reading **SIGNOFF PASS** is
   signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 - ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog (iverilog), GNU make, Magic (the
-  layout scripts), python3 (the trim bench's held-code step, benches/trim_drift.py); the sky130A kit
-  under PDK_ROOT. KLayout's Python module only for redrawing the layout pictures.
+  layout scripts), python3 (the trim bench's held-code step, benches/trim_drift.py, and the model
+  bench, benches/model.py), OpenROAD-flow-scripts in FLOW_HOME with openroad and yosys (the trim
+  logic's flow), matplotlib for python3 (the datasheet's plots, docs/plots/); the sky130A kit under
+  PDK_ROOT. KLayout's Python module only for redrawing the layout pictures.
 
 ## Use
 
 ```
 make          # builds the co-simulated SAR and the drawn blocks' GDS, then runs the whole-circuit trim bench at typical
-make test     # builds, runs the project's logic case, then `signoff run` on each configuration
+make test     # builds, runs the project's logic case, then `signoff run` on each configuration, then draws the plots into build/plots
+make plots    # redraws docs/img/ from the last `signoff run` of signoff/tobulkldo.toml
 ```
+
+The product's datasheet is docs/datasheet.md.
 
 `.ci/run` installs what is missing and calls `make test`; it prints each configuration's wall time.
 
 ## Results
 
 Two full runs of 2026-12-25, 8 cores, on the circuit and benches of this commit:
-- **extracted**: `signoff run signoff/tobulkldo.toml` as `make test` calls it (853 s of wall time;
+- **extracted**: `signoff run signoff/tobulkldo.toml` as `make test` calls it (969 s of wall time;
   SIGNOFF OPEN), with pass_array, main_amp and bulk_amp simulated from their extracted layouts
   (capacitance only) and bias, fb_divider, load_cap and trim_comp from their SPICE netlists, as the
   run's notes say. signoff's own table words its statuses "met on the schematic" in both runs;
 - **schematic**: the same command on a scratch copy of this commit whose configuration has the three
-  layout keys taken out (663 s).
+  layout keys taken out (864 s).
+
+The circuit is that of the drawn core's issue; its figures are the same in these runs as in that
+issue's. The datasheet, docs/datasheet.md, gives every figure with the model's beside them and the
+comparison with bulk_amp off.
 
 Each cell gives schematic / extracted. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap
 high), ff_hot (ff, 1.8 V, 85 C, res and cap low). Where a row runs mismatch samples, the cell gives
@@ -107,10 +117,10 @@ the worst sample, the sigma or the spread, as the row judges.
 | PSRR at 10 kHz, 5 mA | >= 40 dB | 44.8 / 44.8 | 46.0 / 46.5 | 55.5 / 55.6 | met |
 | quiescent current, no load (tt only) | <= 160 uA | 156.6 / 156.7 | - | - | met |
 | comparator offset sigma, 30 mismatch samples (trim_comp not drawn) | <= 2 mV | 0.96 / 0.96 | 0.98 / 0.98 | 1.01 / 1.01 | met |
-| SAR self-checking bench around the model | 0 failures | - | | | not built yet (comes with the model) |
-| Icarus reset test | 0 unknown bits | - | | | not built yet (comes with the SAR bench) |
-| OpenROAD flow: violations, setup and hold slack | 0, >= 0, >= 0 | - | | | not built yet (comes with the flow script) |
-| model's undershoot against the transistors | <= 15 % | - | | | not built yet (comes with the model) |
+| SAR self-checking bench around the model (no corner) | 0 failures | 0 / 0 (20 cases) | | | met |
+| Icarus reset test (no corner) | 0 unknown bits | 0 / 0 | | | met |
+| OpenROAD flow: violations, setup and hold slack (no corner; slow and fast Liberty, 5 % derate) | 0, >= 0, >= 0 | 0, 77.78 ns, 0.144 ns | | | met |
+| model's undershoot against the transistors (tt) | <= 15 % | 1.14 / 5.39 % | - | - | met |
 
 (1) At ss_cold on the schematic VOUT never leaves the 1 % band about its 5 mA value: its least value
 lies 15.8 mV below the value before the step but only 9.1 mV (0.76 %) below its 5 mA value, which sits
@@ -139,6 +149,10 @@ lies 15.8 mV below the value before the step but only 9.1 mV (0.76 %) below its 
 | untrimmed_mean: mean of the same | +-0.5 % | -0.44 / -0.38 | - | - | met |
 | toggle_fwd: VIN - WELL while BULK_EN falls and rises under 5 mA | <= 350 mV | 28 / 28 | 155 / 179 | 25 / 25 | met |
 | trim_drift: code trimmed at 27 C held, 0 and 85 C, 8 samples at tt (worst) | <= 2 % | 0.66 / 0.51 | - | - | met |
+| model_undershoot_off: the model's undershoot against the transistors', bulk_amp off (tt) | <= 15 % | 1.40 / 5.32 | - | - | met |
+| model_settled: settled VOUT, model against transistors, 0 and 5 mA, VIN 1.6 and 1.8 V (tt) | <= 0.2 % | 0.013 / 0.012 | - | - | met |
+| model_own_undershoot: the model's own undershoot of the specified step (tt) | <= 150 mV | 17.5 / 20.7 | - | - | met |
+| model_trim_step: the model's trim step, fitted to the divider's taps (tt) | 0.2 to 0.3 % | 0.249 / 0.249 | - | - | met |
 
 (2) Least at 0.5 mA, where CC's local loop crosses near 30 MHz; three recorded attempts (design
 notes, The gate's margin at middle loads) traded it against the fast undershoot and the 5 mA margin.
@@ -189,12 +203,21 @@ trimmed error) are met.
 The well path's clamp, parking point, floor drive and start-up hold at every corner; what it does not
 do is catch a fast load step before the gate: the first whole circuit's review asked for 1.2 x less
 undershoot at 100 ns edges and the circuit gives 1.00 (above). The datasheet with these comparisons
-is pending (signoff/pending).
+is docs/datasheet.md.
 
 ## Layout of the repository
 
-- analog/: one subcircuit a block; benches/: one ngspice deck a bench; logic/: trim_sar and its
-  co-simulation wrapper; signoff/: the configuration, the locked limits' copy and the pending list;
-  tests/cases/: the project's own test inputs (the co-simulation order case, the planted faults);
-  layout/: one Magic Tcl script a drawn block, its picture and the picture's generator;
-  docs/: design notes and the design review table.
+- analog/: one subcircuit a block; benches/: one ngspice deck a bench, and the model bench
+  (benches/model.py with its decks benches/model_*.sp); model/: the real-number model of VOUT;
+  logic/: trim_sar, its co-simulation wrapper, its self-checking bench around the model (tb_sar.sv),
+  its reset test (tb_reset.sv) and its flow script (logic/flow/); signoff/: the configurations, the
+  locked limits' copy and the pending list; tests/cases/: the project's own test inputs (the
+  co-simulation order case, the planted faults); layout/: one Magic Tcl script a drawn block, its
+  picture and the picture's generator; docs/: the datasheet, design notes, the design review table,
+  the plot scripts (docs/plots/) and the plots they drew (docs/img/).
+- Planted faults, each a patch in tests/cases/faults/ that signoff applies to a copy: in the circuit,
+  bias_vcn_wl_swapped (W and L of the VCN diode swapped, which drops PSRR under its locked row) and
+  divider_shunt_half (a mistyped shunt length in fb_divider, which moves the model's fitted trim step
+  past its row); in the logic, sar_en_gates_start_only (EN only gating the start edge, which the SAR
+  bench catches); in the layout, cc_on_wrong_fold (main_amp) and steer_to_vin (bulk_amp), which LVS
+  catches.

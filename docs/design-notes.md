@@ -267,3 +267,79 @@ floor servo.
 - At the operating point the d_cosim outputs read 0 (code 0, -4% tap) and become code 16 about
   20 ns later, when Icarus has applied reset. The trim bench holds reset for 3 us so that VOUT
   settles at code 16 before the search.
+
+## The real-number model
+
+Figures from the model bench (`signoff sim signoff/tobulkldo.toml model --corner tt`, scratch runs while it
+was written, pass_array, main_amp and bulk_amp extracted).
+
+- **The pass current's fit missed by 25 % in moderate inversion.** The EKV form with the square law
+  (ln^2) left 6 % rms and 25 % at worst between 15 uA and 12 mA. Cause: pfet_01v8 at L 0.18 um has |Vth|
+  near 0.9 V and a slope factor near 1.6, which the square-law interpolation does not follow. Fix: a
+  fitted exponent (ALPHA about 1.38): 3.0 % rms, gm within 1.6 % at both gates.
+- **main_amp's DC sweep stepped gmin at every point.** The bench took 23 to 43 s, and the point at a
+  0.25 V gate failed. Cause: the servo that holds the gate (1 mS into a floating node) left the matrix
+  singular where main_amp's output saturates. Fix: 1 uS with 1 GOhm to VREF, 25 mV steps over 0.3 V to
+  VIN - 0.2 V: 8 s.
+- **The slew test read main_amp's own pole as the falling slew (2.5 V/us).** Cause: FB only returned to
+  its starting value, so the gate settled at main_amp's open-loop pole. Fix: FB steps 100 mV below its
+  start: 15.3 V/us.
+- **The model's undershoot error stands at 5.4 %, over the 5 % aim (limit 15 %).** Three recorded
+  attempts on the CC path, undershoot error bulk_amp on: (1) CC's path as one pole: 5.52 %; (2) with the
+  capacitive plateau above that pole (about 0.5 V/V) fitted to 300 MHz and the pass device's gate-drain
+  capacitance: 8.36 %, the plateau made the model's gate respond too hard and was dropped; (3) one pole
+  fitted from 30 kHz to 30 MHz, with the gate-drain capacitance and the high-pass starting at VREF:
+  5.39 %, kept. A 0.1 ns step reads about 0.09 mV more undershoot (about 4.9 %); 0.25 ns is kept so that
+  the SAR bench stays fast.
+- **The model fault: four bias slips did not move the model's own undershoot past 150 mV.** Searched on
+  copies for a slip that moves a figure of the model: XMNR l 2 to 0.5 um gave 26.4 mV (transistors
+  26.9 mV); XMCN W/L 1/4 to 4/1 71.2 mV (72.9 mV); XMCN 8/0.5 114 mV (102 mV; bulk_amp off 173 mV both);
+  XMCP 1/2 to 16/1 110.6 mV against the transistors' 83.9 mV (31.8 %, where main_amp's top devices leave
+  saturation, which the model does not follow). The planted fault is a divider slip instead (a mistyped
+  shunt length), which moves the model's fitted trim step out of the plan's 0.25 % +- 0.05 %.
+
+## trim_sar and its benches
+
+- **EN cut a search and done rose on a wrong code.** In the review run, EN low for 2 us mid-search gave
+  done on code 24 (+1.9 %) at every corner, and only a new start recovered. Cause: trim_sar had no EN
+  input, and trim_comp is held cleared while EN is low, so the trials decided then kept their bits. Fix:
+  an en input that resets the search at once (asynchronous assertion) and releases it through one flop,
+  rel, at the next edge; start_q is set while in reset, so a start counts only if it rises with EN high.
+  Checked by cosim_order's EN case and the SAR bench's EN case.
+- **A two-stage release synchroniser would have missed the trim bench's start** (found by reading the
+  timing, not in a run). With reset released at 3.0 us and start high from 4.0 to 5.0 us, two stages
+  release the state flops only after the 4.5 us edge, too late to see start go low then high. Fix: one
+  stage, which has the 1 us period to settle against rel's 0.67 ns clock-to-output delay at the slow
+  corner; start_q is released with the raw inputs.
+- **The fall check's lower bound failed on every 8-code fall.** First SAR bench run: VOUT fell at
+  0.255 V/us against a sink limit of 50.65 V/us, under the 90 % bound the check first had. Cause: the
+  bound came from the plan's figures for design review R5, which are a thousand times low (2.5 mA into
+  50 pF is about 50 V/us, not 50 mV/us; 50 uA gives 1 V/us, not 1.2 mV/us). Fix: the bench checks only
+  the upper bound (never faster than the sinks, within 2 %) and prints the ratio.
+- **The SAR bench's reset-state check raced the stimulus.** It failed "in reset: code 11000" at 38.7 us,
+  the instant rst_n fell, since the check sampled at the stimulus's own 100 ns instants. Fix: sample
+  50 ns past each; a strobe-width check that fired on the X-to-0 edge at reset now judges widths only
+  after a rising edge.
+
+## Start-up from EN
+
+**EN to VOUT within 1 % takes 3.14 us at tt (extracted run of 2026-12-25), where the first whole circuit
+took 0.91 us.** No row bounds it (the specification has no start-up time). Read in a scratch run of the
+startup bench at tt with the bias nodes saved: (1) the 2 uA bias charges the nfet mirror gates on VBN
+(main_amp's sinks, made four times larger for mismatch, bulk_amp's I_MAX mirror) for about 1.4 us before
+the loop starts to regulate; (2) VOUT then overshoots by about 50 mV, which only the load and the divider
+discharge; (3) about 3 us after EN, RDY switches I_MAX on: its mirror (ten 4/2 units, drain at 0 V with
+no current) comes out of triode and injects charge into VBN (+4.5 mV), which raises main_amp's sink
+currents for about 100 ns and pulls the gate down 30 mV, so VOUT jumps 25 mV above the 1 % band at
+5.06 us. A scratch change with XMI2's gate on RR (the RDY ramp before its inverters), so that I_MAX
+comes on over about a microsecond, read 2.12 us against 2.85 us on the schematic at tt; not kept in
+this issue (bulk_amp's layout would change with it). Open: keep I_MAX's mirror in saturation before
+RDY, or isolate its gates from VBN.
+
+## The second circuit fault
+
+Searched on copies (`signoff sim` at tt, scratch runs) for a slip in a block simulated from its netlist
+that fails a row of the loop on a short bench: load_cap with m=4 in place of m=40 (5 pF) left every
+margin met and raised the no-load margin to 71.3 deg, PSRR unchanged at 44.8 dB; W and L of bias's VCN
+diode swapped (4/1 for 1/4) gave PSRR 27.9 dB at 10 kHz (limit 40) and a no-load margin of 46.6 deg.
+The second is the planted fault bias_vcn_wl_swapped.
