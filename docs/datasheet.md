@@ -22,6 +22,9 @@ commit):
   The model is compared with the transistors at tt only, as the specification asks.
 - **flow**: the OpenROAD flow bench of the extracted run (logic/flow/flow.sh).
 
+The clean-clone CI run of this commit (`.ci/run`, empty HOME) printed the same figures as the extracted
+run: all 1474 figures of the bench logs compared, only the flow's own wall time differs.
+
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.8 V,
 85 C, resistors and capacitors low). VIN is the corner's supply. Cells read schematic / extracted.
 Where a row runs mismatch samples, the cell gives what the row judges (the worst sample, a sigma or a
@@ -131,8 +134,9 @@ from FB is about 3 V/V and its effect on the pass current is scaled by gmb/gm (0
 volt of well bias in the model's fit); the 100 ns step's undershoot moves by under 1 % (row
 bulk_step_gain, not met, below). Where it earns its place is the slow, cold, low-VIN corner: with the
 gate at its floor the floor servo forward-biases the well, so the same pass device carries 1.155 times
-the load within 2 %, and main_amp's output stage stays out of triode at 5 mA, which keeps PSRR at
-46.5 dB where the conventional LDO gives 32.9 dB (under the 40 dB limit). Its price is 35.5 uA of
+the load within 2 %, and PSRR at 10 kHz and 5 mA is 46.5 dB where the conventional LDO gives 32.9 dB
+(under the 40 dB limit): the servo holds the gate near its trip, which keeps main_amp's output stage
+out of triode (bulk_amp's netlist comments; the output stage was not probed in this run). Its price is 35.5 uA of
 quiescent current and 14011 um2.
 
 ## Plots

@@ -20,7 +20,7 @@ is the one of the drawn core's issue: its figures in the extracted run are the s
 | R2 | PSRR lost to a Miller capacitor on the gate | cascode compensation into main_amp's folded node, no capacitor on the gate; psrr bench (locked row); loop bench's gate-path gain at 10 kHz, 5 mA | extracted run: PSRR at 10 kHz 44.8 / 46.5 / 55.6 dB (limit 40); gate-path gain at 10 kHz 48.2 / 46.2 / 48.4 dB (plan: 46) |
 | R3 | gate slew through a large compensation capacitor | no Miller capacitor on the gate; step bench prints the gate's slew beside undershoot and settling (locked rows) | extracted run: gate slew 3.2 / 2.9 / 3.6 V/us (plan: 1); undershoot at most 28.5 mV, settling at most 0.113 us |
 | R4 | pass leakage at ff_hot, no load, forward-biased well | pass device L 0.18 um (design notes); leak bench (row pass_leakage); trim bench's no-load point at ff_hot | extracted run: 0.61 uA at ff_hot with main_amp's output 168 mV below VIN and 0.22 V of well bias (limit 5); the trimmed error, no-load point included, at most 0.47 % at ff_hot |
-| R5 | trim trials faster than VOUT can fall | trim at 2.5 mA after 3 us of settled reset; SETTLE 5 clocks at 1 MHz; trim bench with 8 mismatch samples at three corners (locked row) and whole_tt; the SAR's self-checking bench around the real-number model (locked row sar_bench), whose model's VOUT is discharged only by the load, the divider and main_amp's minimum load, with a search at the trim load and one at 50 uA, checking after every downward trial that VOUT never falls faster than those sinks allow | extracted run: trimmed error at most 0.43 / 0.59 / 0.47 %; whole_tt 0.22 %; SAR bench 0 failures in 20 cases (46 falls checked: VOUT fell at 0.6 to 10 % of the sink limit, set by the gate loop). Found while building it: the plan's fall rates (the architecture, Budgets; this finding's failing case) are a thousand times low: 50 uA into 50 pF is 1 V/us, not 1.2 mV/us, and 2.5 mA about 50 V/us, not 50 mV/us; the trim at 2.5 mA and SETTLE 5 stand, now with margin. Reported to the lead (the plan is not the project's to edit) |
+| R5 | trim trials faster than VOUT can fall | trim at 2.5 mA after 3 us of settled reset; SETTLE 5 clocks at 1 MHz; trim bench with 8 mismatch samples at three corners (locked row) and whole_tt; the SAR's self-checking bench around the real-number model (locked row sar_bench), whose model's VOUT is discharged only by the load, the divider and main_amp's minimum load, with a search at the trim load and one at 50 uA, checking after every downward trial that VOUT never falls faster than those sinks allow | extracted run: trimmed error at most 0.43 / 0.59 / 0.47 %; whole_tt 0.22 %; SAR bench 0 failures in 20 cases (46 falls checked: VOUT fell at 0.55 to 9.9 % of the sink limit, set by the gate loop). Found while building it: the plan's fall rates (the architecture, Budgets; this finding's failing case) are a thousand times low: 50 uA into 50 pF is 1 V/us, not 1.2 mV/us, and 2.5 mA about 50 V/us, not 50 mV/us; the trim at 2.5 mA and SETTLE 5 stand, now with margin. Reported to the lead (the plan is not the project's to edit) |
 | R6 | main_amp input pair without headroom at ss_cold | pfet_01v8_lvt pair and tail, pair n-well on its tail; line bench at ss_cold (locked row) with the tail VSD (row tail_headroom); startup bench's VIN at which the loop holds (row startup_alive) | extracted run: line 0.128 % at ss_cold; tail VSD 250 mV at ss_cold, VIN 1.6 V (plan: 100); loop holds from VIN 1.282 V at ss_cold (plan: 1.3), after the divider's switches became nfet_01v8_lvt (design notes) |
 | R7 | comparator hold latch undefined between strobes | CMP_RST forces the hold latch and CMP_OUT low; every bench starts from reset; iq bench (locked row) with the comparator in reset; trim bench prints CMP_OUT before the first strobe; comparator bench prints OUT under reset | extracted run: quiescent current 156.7 uA at tt (limit 160; main_amp's 60 uA and 20 uA minimum load and bulk_amp's 37 uA, design notes); CMP_OUT before the first strobe at most 2.2 nV in every trim sample (cmp_pre_v in the trim logs); comparator idle current under 1 nA |
 | R8 | n-well capacitance absent from the schematic | first a 150 fF wire load on WELL in ldo_core; pass_array drawn (own n-well, WELL tap ring), the wire load removed, every whole-circuit bench simulates the extracted pass_array | extracted run: pass_array's extracted netlist (cells.spice in each bench folder) holds 44.9 fF from WELL to VSS, against the 150 fF it stood for (plus 21 fF of wiring from WELL to S, D and G); loop and step rows met with it |
@@ -53,7 +53,7 @@ met but thin. Each is stated in the datasheet (Open items) with its best figure.
 |---|---|---|---|
 | bulk_step_gain | the well path moves the 100 ns step's undershoot by under 1 % (row limit 1.2 x) | fast bench, bulk_amp on and off (row bulk_step_gain, pending) | extracted run: 1.001 / 1.001 / 1.001, **not met**; best of three recorded attempts 1.10 at tt, not kept (design notes, Bulk modulation against a fast gate); stated in the datasheet with the drive gain, where bulk modulation does earn its place (1.155 x at ss_cold) |
 | pm_gate_min | the gate loop's least margin, at 0.5 mA (row limit 45 deg) | loopgate bench over seven loads (row pm_gate_min, pending) | extracted run: 38.5 / 38.7 / 39.1 deg, **not met**; three recorded attempts (design notes, The gate's margin at middle loads); ringing after the 100 ns step 1.5 cycles (row ring_fast, met); stated in the datasheet |
-| main_amp_gain | main_amp's DC gain against the architecture's 60 dB budget | main_amp's own configuration, DC gain bench (pending) | 45.4 / 42.2 / 47.2 dB in the drawn core's run of main_amp's configuration (not rerun here: main_amp is unchanged; the clean-clone CI of this commit reruns it); four recorded attempts; the loop's rows that the budget served are met; the model bench's fitted DC gain 176 to 182 V/V (45 dB) at tt; stated in the datasheet, with PSRR flat at about 45 dB from 100 Hz to 100 kHz as its consequence |
+| main_amp_gain | main_amp's DC gain against the architecture's 60 dB budget | main_amp's own configuration, DC gain bench (pending) | 45.4 / 42.2 / 47.2 dB in main_amp's configuration (clean-clone CI run of this commit, as in the drawn core's run); four recorded attempts; the loop's rows that the budget served are met; the model bench's fitted DC gain 176 to 182 V/V (45 dB) at tt; stated in the datasheet, with PSRR flat at about 45 dB from 100 Hz to 100 kHz as its consequence |
 | quiescent current | 156.7 uA of the 160 uA limit | iq bench (locked row), and with BULK_EN low | extracted run: 156.66 uA (met, 2 % margin); 121.14 uA with bulk_amp off, so bulk_amp costs 35.5 uA; stated in the datasheet |
 | clamp bound | 287 mV of the 300 mV row at ss_cold | clamp bench (row clamp_bound) | extracted run: 231 / 287 / 186 mV, met; stated in the datasheet |
 | PSRR | 44.8 dB at tt against 40 dB | psrr bench (locked row), and with BULK_EN low | extracted run: 44.8 / 46.5 / 55.6 dB, met; 44.7 dB at tt with bulk_amp off; stated in the datasheet |
@@ -64,8 +64,8 @@ met but thin. Each is stated in the datasheet (Open items) with its best figure.
 
 | id | finding | test or run in this project | result |
 |---|---|---|---|
-| L1 | EN pulled low for 2 us in the middle of a search: done rose on code 24 (+1.9 %) at every corner, and only a new start recovered the right code | trim_sar has an en input that resets the search while EN is low (asynchronous assertion, release at the next clock edge); cosim_order's EN case; the SAR bench's EN case (locked row sar_bench); the planted logic fault sar_en_gates_start_only (EN only gating the start edge), which the SAR bench must catch | extracted run: SAR bench 0 failures in 20 cases, the EN case among them; the planted fault caught (faults check 2 of 2); cosim_order passes in `make test`; the trim bench with the new port: code 17 and 0.22 % at tt, as before |
+| L1 | EN pulled low for 2 us in the middle of a search: done rose on code 24 (+1.9 %) at every corner, and only a new start recovered the right code | trim_sar has an en input that resets the search while EN is low (asynchronous assertion, release at the next clock edge); cosim_order's EN case; the SAR bench's EN case (locked row sar_bench); the planted logic fault sar_en_gates_start_only (EN only gating the start edge), which the SAR bench must catch | extracted run: SAR bench 0 failures in 20 cases, the EN case among them; the planted fault caught (faults check 3 of 3 in the clean-clone CI run of this commit); cosim_order passes in `make test`; the trim bench with the new port: code 17 and 0.22 % at tt, as before |
 | L2 | the reset must leave no unknown output | Icarus reset test from an X-initialised state (locked row reset_test), reset by rst_n and by en | extracted run: 0 unknown bits; all 57 register bits were X before reset |
 | L3 | the search must close through the stock flow | logic/flow/flow.sh on sky130_fd_sc_hd, CORNERS slow fast, 5 % derate, clock 100 ns (locked rows flow_violations, flow_setup_slack, flow_hold_slack) | extracted run: 0 violations; setup slack 77.78 ns, hold slack 0.144 ns (removal from the release flop at the fast corner); 96 cells, 969.7 um2 of cells in a 2432.3 um2 core |
-| L4 | a model fault must move a figure of the model | the planted circuit fault divider_shunt_half (a mistyped shunt length in fb_divider); the model bench fits the trim step to the divider's taps (row model_trim_step) | extracted run: caught (faults check 2 of 2); the model's trim step 0.249 % clean, 0.193 % with the slip in the helper's scratch run |
-| L5 | the specification asks for two circuit slips; with main_amp drawn, the first issue's circuit slip became a layout slip (LVS) | the planted circuit fault bias_vcn_wl_swapped: the VCN diode's W and L swapped in bias, a block simulated from its netlist (locked row psrr_10k) | scratch run at tt with the patch: PSRR at 10 kHz 27.9 dB (limit 40), no-load margin 46.6 deg; caught in the faults check (below) |
+| L4 | a model fault must move a figure of the model | the planted circuit fault divider_shunt_half (a mistyped shunt length in fb_divider); the model bench fits the trim step to the divider's taps (row model_trim_step) | caught (faults check 3 of 3 in the clean-clone CI run of this commit); the model's trim step 0.249 % clean, 0.193 % with the slip in the helper's scratch run |
+| L5 | the specification asks for two circuit slips; with main_amp drawn, the first issue's circuit slip became a layout slip (LVS) | the planted circuit fault bias_vcn_wl_swapped: the VCN diode's W and L swapped in bias, a block simulated from its netlist (locked row psrr_10k) | scratch run at tt with the patch: PSRR at 10 kHz 27.9 dB (limit 40), no-load margin 46.6 deg; caught (faults check 3 of 3 in the clean-clone CI run of this commit) |
