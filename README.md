@@ -94,10 +94,11 @@ Two full runs of 2026-12-25, 8 cores, on the circuit and benches of this commit:
   layout keys taken out (864 s).
 
 The circuit is that of the drawn core's issue; its figures are the same in these runs as in that
-issue's. The clean-clone CI run of this commit (`.ci/run`, empty HOME, 8 cores) was green: `make test`
-took 1131 s, of which signoff/tobulkldo.toml 1024 s (the planted faults 128 s), main_amp 80 s,
-bulk_amp 10 s and pass_array 4 s; its tobulkldo figures equal the extracted run's (all 1474 figures of
-the bench logs compared; only the flow's own wall time differs). The datasheet, docs/datasheet.md, gives every figure with the model's beside them and the
+issue's. The clean-clone CI runs (`.ci/run`, empty HOME, 8 cores) of commits bd4097c and 1b43122,
+which hold this circuit, these benches and this logic, were green: `make test` took 1131 s and
+1078 s; in the first, signoff/tobulkldo.toml took 1024 s (the planted faults 128 s), main_amp 80 s,
+bulk_amp 10 s and pass_array 4 s. Their tobulkldo figures equal the extracted run's (all 1474
+figures of the bench logs compared; only the flow's own wall time differs). The datasheet, docs/datasheet.md, gives every figure with the model's beside them and the
 comparison with bulk_amp off.
 
 Each cell gives schematic / extracted. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap

@@ -22,8 +22,9 @@ commit):
   The model is compared with the transistors at tt only, as the specification asks.
 - **flow**: the OpenROAD flow bench of the extracted run (logic/flow/flow.sh).
 
-The clean-clone CI run of this commit (`.ci/run`, empty HOME) printed the same figures as the extracted
-run: all 1474 figures of the bench logs compared, only the flow's own wall time differs.
+The clean-clone CI runs of commits bd4097c and 1b43122 (`.ci/run`, empty HOME) printed the same figures
+as the extracted run: all 1474 figures of the bench logs compared, only the flow's own wall time
+differs.
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.8 V,
 85 C, resistors and capacitors low). VIN is the corner's supply. Cells read schematic / extracted.

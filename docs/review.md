@@ -10,7 +10,10 @@ other blocks from their SPICE netlists (969 s of wall time on 8 cores, 845 s of 
 the planted faults; build/signoff/tobulkldo/spec/table.md, values.csv and the bench logs); "schematic
 run" is the same command on a scratch copy of this commit whose configuration has the three layout
 keys taken out, the same day; "scratch run" is `signoff sim` of one bench while designing. The circuit
-is the one of the drawn core's issue: its figures in the extracted run are the same as that issue's.
+is the one of the drawn core's issue: its figures in the extracted run are the same as that issue's. The
+clean-clone CI runs of commits bd4097c and 1b43122 (`.ci/run` with an empty HOME) printed the same
+figures as the extracted run (all 1474 figures of the bench logs compared; only the flow's own wall
+time differs).
 
 ## Design review of the architecture plan
 
@@ -53,7 +56,7 @@ met but thin. Each is stated in the datasheet (Open items) with its best figure.
 |---|---|---|---|
 | bulk_step_gain | the well path moves the 100 ns step's undershoot by under 1 % (row limit 1.2 x) | fast bench, bulk_amp on and off (row bulk_step_gain, pending) | extracted run: 1.001 / 1.001 / 1.001, **not met**; best of three recorded attempts 1.10 at tt, not kept (design notes, Bulk modulation against a fast gate); stated in the datasheet with the drive gain, where bulk modulation does earn its place (1.155 x at ss_cold) |
 | pm_gate_min | the gate loop's least margin, at 0.5 mA (row limit 45 deg) | loopgate bench over seven loads (row pm_gate_min, pending) | extracted run: 38.5 / 38.7 / 39.1 deg, **not met**; three recorded attempts (design notes, The gate's margin at middle loads); ringing after the 100 ns step 1.5 cycles (row ring_fast, met); stated in the datasheet |
-| main_amp_gain | main_amp's DC gain against the architecture's 60 dB budget | main_amp's own configuration, DC gain bench (pending) | 45.4 / 42.2 / 47.2 dB in main_amp's configuration (clean-clone CI run of this commit, as in the drawn core's run); four recorded attempts; the loop's rows that the budget served are met; the model bench's fitted DC gain 176 to 182 V/V (45 dB) at tt; stated in the datasheet, with PSRR flat at about 45 dB from 100 Hz to 100 kHz as its consequence |
+| main_amp_gain | main_amp's DC gain against the architecture's 60 dB budget | main_amp's own configuration, DC gain bench (pending) | 45.4 / 42.2 / 47.2 dB in main_amp's configuration (both clean-clone CI runs, as in the drawn core's run); four recorded attempts; the loop's rows that the budget served are met; the model bench's fitted DC gain 176 to 182 V/V (45 dB) at tt; stated in the datasheet, with PSRR flat at about 45 dB from 100 Hz to 100 kHz as its consequence |
 | quiescent current | 156.7 uA of the 160 uA limit | iq bench (locked row), and with BULK_EN low | extracted run: 156.66 uA (met, 2 % margin); 121.14 uA with bulk_amp off, so bulk_amp costs 35.5 uA; stated in the datasheet |
 | clamp bound | 287 mV of the 300 mV row at ss_cold | clamp bench (row clamp_bound) | extracted run: 231 / 287 / 186 mV, met; stated in the datasheet |
 | PSRR | 44.8 dB at tt against 40 dB | psrr bench (locked row), and with BULK_EN low | extracted run: 44.8 / 46.5 / 55.6 dB, met; 44.7 dB at tt with bulk_amp off; stated in the datasheet |
@@ -64,8 +67,8 @@ met but thin. Each is stated in the datasheet (Open items) with its best figure.
 
 | id | finding | test or run in this project | result |
 |---|---|---|---|
-| L1 | EN pulled low for 2 us in the middle of a search: done rose on code 24 (+1.9 %) at every corner, and only a new start recovered the right code | trim_sar has an en input that resets the search while EN is low (asynchronous assertion, release at the next clock edge); cosim_order's EN case; the SAR bench's EN case (locked row sar_bench); the planted logic fault sar_en_gates_start_only (EN only gating the start edge), which the SAR bench must catch | extracted run: SAR bench 0 failures in 20 cases, the EN case among them; the planted fault caught (faults check 3 of 3 in the clean-clone CI run of this commit); cosim_order passes in `make test`; the trim bench with the new port: code 17 and 0.22 % at tt, as before |
+| L1 | EN pulled low for 2 us in the middle of a search: done rose on code 24 (+1.9 %) at every corner, and only a new start recovered the right code | trim_sar has an en input that resets the search while EN is low (asynchronous assertion, release at the next clock edge); cosim_order's EN case; the SAR bench's EN case (locked row sar_bench); the planted logic fault sar_en_gates_start_only (EN only gating the start edge), which the SAR bench must catch | extracted run: SAR bench 0 failures in 20 cases, the EN case among them; the planted fault caught (faults check 3 of 3 in both clean-clone CI runs); cosim_order passes in `make test`; the trim bench with the new port: code 17 and 0.22 % at tt, as before |
 | L2 | the reset must leave no unknown output | Icarus reset test from an X-initialised state (locked row reset_test), reset by rst_n and by en | extracted run: 0 unknown bits; all 57 register bits were X before reset |
 | L3 | the search must close through the stock flow | logic/flow/flow.sh on sky130_fd_sc_hd, CORNERS slow fast, 5 % derate, clock 100 ns (locked rows flow_violations, flow_setup_slack, flow_hold_slack) | extracted run: 0 violations; setup slack 77.78 ns, hold slack 0.144 ns (removal from the release flop at the fast corner); 96 cells, 969.7 um2 of cells in a 2432.3 um2 core |
-| L4 | a model fault must move a figure of the model | the planted circuit fault divider_shunt_half (a mistyped shunt length in fb_divider); the model bench fits the trim step to the divider's taps (row model_trim_step) | caught (faults check 3 of 3 in the clean-clone CI run of this commit); the model's trim step 0.249 % clean, 0.193 % with the slip in the helper's scratch run |
-| L5 | the specification asks for two circuit slips; with main_amp drawn, the first issue's circuit slip became a layout slip (LVS) | the planted circuit fault bias_vcn_wl_swapped: the VCN diode's W and L swapped in bias, a block simulated from its netlist (locked row psrr_10k) | scratch run at tt with the patch: PSRR at 10 kHz 27.9 dB (limit 40), no-load margin 46.6 deg; caught (faults check 3 of 3 in the clean-clone CI run of this commit) |
+| L4 | a model fault must move a figure of the model | the planted circuit fault divider_shunt_half (a mistyped shunt length in fb_divider); the model bench fits the trim step to the divider's taps (row model_trim_step) | caught (faults check 3 of 3 in both clean-clone CI runs); the model's trim step 0.249 % clean, 0.193 % with the slip in the helper's scratch run |
+| L5 | the specification asks for two circuit slips; with main_amp drawn, the first issue's circuit slip became a layout slip (LVS) | the planted circuit fault bias_vcn_wl_swapped: the VCN diode's W and L swapped in bias, a block simulated from its netlist (locked row psrr_10k) | scratch run at tt with the patch: PSRR at 10 kHz 27.9 dB (limit 40), no-load margin 46.6 deg; caught (faults check 3 of 3 in both clean-clone CI runs) |
