@@ -549,10 +549,10 @@ if us_tr_on <= 0 or us_tr_off <= 0:
     fail("transistor undershoot not positive")
 err_on = abs(us_m_on - us_tr_on) / us_tr_on * 100.0
 err_off = abs(us_m_off - us_tr_off) / us_tr_off * 100.0
-pairs = {(0, 1.8): (0.0, 1.8), (5, 1.8): (5.0, 1.8), (5, 1.6): (5.0, 1.6), (0, 1.6): (0.0, 1.6)}
-settled_errs = {}
-for (ma, vv), key in pairs.items():
-    settled_errs[(ma, vv)] = abs(m_settled[key] - tr_settled[(float(ma), vv)]) / 1.2 * 100.0
+# both keyed by (load in mA, VIN in V)
+if set(m_settled) != set(tr_settled):
+    fail("the model's settled points are not the transistors' (%s, %s)" % (sorted(m_settled), sorted(tr_settled)))
+settled_errs = {k: abs(m_settled[k] - tr_settled[k]) / 1.2 * 100.0 for k in tr_settled}
 settled_err = max(settled_errs.values())
 with open(os.path.join(D, "model_step.csv"), "w") as cf:
     cf.write("time_us,vout_model_on,vout_tr_on,vout_model_off,vout_tr_off\n")
@@ -561,7 +561,7 @@ with open(os.path.join(D, "model_step.csv"), "w") as cf:
         cf.write("%.3f,%.6f,%.6f,%.6f,%.6f\n" % (t * 1e6, interp(m_step, 1, t * 1e9), interp(tr_on, 1, t),
                                                  interp(m_step, 2, t * 1e9), interp(tr_off, 1, t)))
 note("settled (mA, VIN): model / transistors: " + ", ".join(
-    "%s: %.5f / %.5f" % (k, m_settled[pairs[k]], tr_settled[(float(k[0]), k[1])]) for k in pairs))
+    "%s: %.5f / %.5f" % (k, m_settled[k], tr_settled[k]) for k in sorted(tr_settled)))
 note("bench wall time %.1f s" % (time.time() - T_START))
 LOG.close()
 

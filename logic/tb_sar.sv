@@ -61,6 +61,10 @@ package sar_bench_pkg;
   localparam real T_END   = 108000.0;   // ns, final checks
   localparam real T_HOLD  = 8000.0;     // ns, reference hold a code
   localparam real TRIM_LAW = 0.0025;    // VOUT step a code (the architecture, Ports), for the walk's first guess
+  // the offset grid: vos = -33 mV + 4.4 mV x i
+  function automatic real vos_of(input int i);
+    return -0.033 + 0.0044 * i;
+  endfunction
 endpackage
 
 // ---------------------------------------------------------------------------------------------------
@@ -230,7 +234,7 @@ module sar_case #(parameter int IDX = 0, parameter int KIND = 0, parameter real 
                      ($realtime - t_code) / 1000.0));
   end
   always @(negedge strobe)
-    if (t_strobe >= 0.0 && $realtime - t_strobe < TCLK - 1.0 || $realtime - t_strobe > TCLK + 1.0)
+    if (t_strobe >= 0.0 && ($realtime - t_strobe < TCLK - 1.0 || $realtime - t_strobe > TCLK + 1.0))
       fail($sformatf("strobe %.3f us wide", ($realtime - t_strobe) / 1000.0));
 
   // VOUT's fall after each downward trial (design review R5): never faster than the sinks allow; a
@@ -369,23 +373,23 @@ module tb_sar;
   logic ready_l;
 
   for (genvar i = 0; i < NOFF; i++) begin : g_off
-    ref_walk #(.VOS(-0.033 + 0.0044 * i)) u_ref (.acc_lo(acc_lo[i]), .acc_hi(acc_hi[i]), .c_exp(c_exp[i]),
+    ref_walk #(.VOS(vos_of(i))) u_ref (.acc_lo(acc_lo[i]), .acc_hi(acc_hi[i]), .c_exp(c_exp[i]),
                                                .ready(ready[i]), .unsettled(unsettled[i]));
-    sar_case #(.IDX(i), .KIND(0), .VOS(-0.033 + 0.0044 * i)) u_case (.clk(clk), .acc_lo(acc_lo[i]),
+    sar_case #(.IDX(i), .KIND(0), .VOS(vos_of(i))) u_case (.clk(clk), .acc_lo(acc_lo[i]),
                                                .acc_hi(acc_hi[i]), .ref_ready(ready[i]));
   end
   // the cases of restart (offset 11, +15.4 mV), reset (offset 10, +11 mV) and EN (offset 6, -6.6 mV),
   // chosen to land inside the trim span
-  sar_case #(.IDX(16), .KIND(1), .VOS(-0.033 + 0.0044 * 11)) u_restart (.clk(clk), .acc_lo(acc_lo[11]),
+  sar_case #(.IDX(16), .KIND(1), .VOS(vos_of(11))) u_restart (.clk(clk), .acc_lo(acc_lo[11]),
                                                .acc_hi(acc_hi[11]), .ref_ready(ready[11]));
-  sar_case #(.IDX(17), .KIND(2), .VOS(-0.033 + 0.0044 * 10)) u_reset (.clk(clk), .acc_lo(acc_lo[10]),
+  sar_case #(.IDX(17), .KIND(2), .VOS(vos_of(10))) u_reset (.clk(clk), .acc_lo(acc_lo[10]),
                                                .acc_hi(acc_hi[10]), .ref_ready(ready[10]));
-  sar_case #(.IDX(18), .KIND(3), .VOS(-0.033 + 0.0044 * 6)) u_en (.clk(clk), .acc_lo(acc_lo[6]),
+  sar_case #(.IDX(18), .KIND(3), .VOS(vos_of(6))) u_en (.clk(clk), .acc_lo(acc_lo[6]),
                                                .acc_hi(acc_hi[6]), .ref_ready(ready[6]));
   // a search at 50 uA (design review R5's failing load), offset 7 (-2.2 mV), with its own reference
-  ref_walk #(.VOS(-0.033 + 0.0044 * 7), .IL(50.0e-6)) u_ref_light (.acc_lo(acc_lo_l), .acc_hi(acc_hi_l),
+  ref_walk #(.VOS(vos_of(7)), .IL(50.0e-6)) u_ref_light (.acc_lo(acc_lo_l), .acc_hi(acc_hi_l),
                                                .c_exp(c_exp_l), .ready(ready_l), .unsettled(unsettled_l));
-  sar_case #(.IDX(19), .KIND(0), .VOS(-0.033 + 0.0044 * 7), .IL(50.0e-6)) u_light (.clk(clk),
+  sar_case #(.IDX(19), .KIND(0), .VOS(vos_of(7)), .IL(50.0e-6)) u_light (.clk(clk),
                                                .acc_lo(acc_lo_l), .acc_hi(acc_hi_l), .ref_ready(ready_l));
   step_check u_step ();
 
