@@ -5,11 +5,13 @@
 * Polarity: FB drives the pair device on the mirror side (FOLDA), so FB up -> less current in XM1 ->
 * more in the mirror -> OUT (gate) up -> less pass current -> VOUT down. CC works the same way: VOUT up
 * pushes current into FOLDB, XM8 takes less, OUT rises.
-* Currents: tail 16 uA, sinks 30 uA, each folded branch 22 uA: 60 uA from VIN (over the plan's 35 uA;
-* the quiescent row's 160 uA holds it): the branch current sets the folded node's impedance 1/gm8 that
-* CC's current meets, and with it the damping of CC's local loop (VOUT, CC, folded node, gate, pass device;
-* design review of the first whole circuit, D6). The sinks exceed the whole tail, so a folded branch never
-* starves while the pair is slewing.
+* Currents (operating point, probe at tt / ss_cold / ff_hot, no load and 5 mA alike): tail 16.8 / 14.4 / 18.1 uA,
+* sinks 28.2 / 28.0 / 28.6 uA, each folded branch 19.8 / 20.8 / 19.5 uA: about 56 uA from VIN at tt. The sinks are
+* fifteen units of the bias diode's own geometry (4/2), so the ratio is 15 by construction (design review of the
+* drawn core, F4: 8/4 units on a 4/2 diode gave 39.7 uA). The branch current sets the folded node's impedance
+* 1/gm8 that CC's current meets, and with it the damping of CC's local loop (VOUT, CC, folded node, gate, pass
+* device; design review of the first whole circuit, D6). The sinks exceed the whole tail, so a folded branch
+* never starves while the pair is slewing.
 * The minimum load XMLD (20 uA on VOUT) keeps the pass device's no-load pole up.
 .subckt main_amp VIN VSS FB VREF OUT VOUT VBN VBP VCN VCP EN
 * tail: eight pfet_01v8_lvt units (4/1) of the bias's 2 uA diode: 16 uA; sets the pair's gm, and with CC the
@@ -21,11 +23,13 @@ XMT TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8
 * Their n-well is tied to TAIL, not VIN: no body effect, so the tail keeps its headroom down to low VIN.
 XM1 FOLDA FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2
 XM2 FOLDB VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2
-* sinks: fifteen nfet units (8/4) each, 30 uA: moderate inversion, VDS down to about 0.1 V, so the output
-* reaches 0.25 V. mult equal to m: one draw scaled as fifteen independent units, so the sinks' mismatch
-* (the largest part of the offset after the pair) is the whole device's, not one unit's (D2).
-XM5 FOLDA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=15 mult=15
-XM6 FOLDB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=15 mult=15
+* sinks: fifteen nfet units (4/2), the bias diode's W and L, so each mirrors its 2 uA exactly: 28.2 uA at tt
+* (VDS 0.18 V against the diode's 0.5 V). Moderate inversion, VDS down to about 0.1 V, so the output reaches
+* 0.25 V. mult equal to m: one draw scaled as fifteen independent units, so the sinks' mismatch (the largest part
+* of the offset after the pair) is the whole device's, not one unit's (D2); 120 um2 a side left the untrimmed
+* spread at -2.12 to +1.76 % (park bench, 30 samples at tt, limit 2.5).
+XM5 FOLDA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 mult=15
+XM6 FOLDB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 mult=15
 * nfet cascodes: four 8/0.5 units at 22 uA, near weak inversion: low VGS, and a gm (about 0.6 mS) that keeps the
 * folded node's impedance low for CC.
 XM7 MIRA VCN FOLDA VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=4 mult=4
@@ -58,8 +62,8 @@ XCX OUT FOLDB sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=1
 XMLD VOUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 mult=10
 * EN low pulls the gate to VIN (pass device off).
 XMOFF OUT EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15
-* dummy: sink rows (layout), one nfet 8/4 at each end of both 15-finger XM5/XM6 rows; all terminals on VSS.
-XDN VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=4 mult=4
+* dummy: sink rows (layout), one nfet 4/2 at each end of both 15-finger XM5/XM6 rows; all terminals on VSS.
+XDN VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4
 * dummy: one nfet 4/2 at each end of the XMLD row; all terminals on VSS.
 XDL VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2
 * dummy: input pair row (layout), one pfet_01v8_lvt 10/2 at each end in the pair's n-well; all terminals
