@@ -3,7 +3,7 @@
 # Floor plan (um), five rows of devices stacked from VSS (bottom) to VIN (top), each pushed right
 # against a channel of vertical met3 trunks (one a net); the two MIM capacitors fill the room left of
 # the narrow rows N2, P1 and P2, next to N2's OUT, FOLDB and VOUT buses:
-#   N1  sinks XM5/XM6 (two rows of 15 fingers, drains A B A B ... and B A B A ...), dummies
+#   N1  sinks XM5/XM6 (two rows of 15 fingers 4/2, drains A B A B ... and B A B A ...), dummies
 #   N2  nfet cascodes XM7/XM8, two-finger units A B B A; minimum load XMLD beside them, dummies
 #   P1  input pair XM1/XM2 (one diffusion, fingers A B B A, dummies) in its n-well on TAIL; tail XMT
 #   P2  pfet cascodes XM11/XM12, two-finger units A B B A
@@ -42,9 +42,9 @@ proc mkdev {name type params} {
 }
 # nfet: gate contact 0.275 um past the diffusion, the device drawn 0.155 um below its centre;
 # pfet: 0.32 and 0.1775. Stripe k of an nf-finger device sits at x = (k - nf/2) (l + 0.29).
-mkdev snk  sky130_fd_pr__nfet_01v8     {w 8 l 4 nf 15}     ;# one of the two sink rows, 15 fingers
+mkdev snk  sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 15}     ;# one of the two sink rows, 15 fingers of the bias diode's 4/2
 mkdev ld   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 10}     ;# XMLD, 10 fingers
-mkdev dn   sky130_fd_pr__nfet_01v8     {w 8 l 4 nf 1 viagate 0}   ;# dummy of the sink rows (XDN)
+mkdev dn   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 1 viagate 0}   ;# dummy of the sink rows (XDN)
 mkdev dl   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 1 viagate 0}   ;# dummy of the XMLD row (XDL)
 mkdev cn   sky130_fd_pr__nfet_01v8     {w 8 l 0.5 nf 2}    ;# one unit pair of XM7 or XM8
 mkdev pr   sky130_fd_pr__pfet_01v8_lvt {w 10 l 2 nf 4}     ;# XM1 + XM2, two 10/2 fingers each
@@ -122,33 +122,33 @@ proc ring {kind x1 y1 x2 y2 net} {
     tie1 $net $y1 [expr {$x2 - 0.8}]
 }
 
-# ============ N1: sinks XM5 (A, FOLDA) / XM6 (B, FOLDB), two rows of 15 fingers 8/4, dummies ============
-# One row of 30 8/4 fingers would be 140 um wide, so two 15-finger rows (one diffusion each) share a
-# ring. In each row the eight drain stripes (even stripes, the odd ones are sources on VSS) alternate:
+# ============ N1: sinks XM5 (A, FOLDA) / XM6 (B, FOLDB), two rows of 15 fingers 4/2, dummies ============
+# The bias diode's own geometry, so the mirror ratio is the finger count (design review of the drawn core,
+# F4). Two 15-finger rows (one diffusion each) share a ring. In each row the eight drain stripes (even stripes, the odd ones are sources on VSS) alternate:
 # row a A B A B ... (A 7 fingers, B 8), row b B A B A ... (A 8, B 7), so the rows mirror each other and
 # both devices have their centroid at the rows' centre, 15 fingers each. Buses below each row: 0 VSS,
 # 1 FOLDA, 2 FOLDB; gate bar (VBN) over each row's gate contacts. Dummies (XDN, all VSS) at both ends
 # of both rows. The widest rows with P3: no shift.
 set r0 0.0
 set p 2.29                                  ;# stripe pitch at l 2
-set p4 4.29                                 ;# stripe pitch at l 4
+set p4 4.29                                 ;# stripe pitch at l 4 (P3)
 set yb [expr {$r0 + 1.6 + 1.8}]
 foreach first {A B} {
-    place snk 0 $yb 8 n
+    place snk 0 $yb 4 n
     for {set k 0} {$k <= 15} {incr k} {
-        set x [expr {($k - 7.5) * $p4}]
+        set x [expr {($k - 7.5) * $p}]
         set d [expr {(($k / 2) % 2 == 0) == ($first eq "A") ? 1 : 2}]
         if {$k % 2} { stripe $x $yb 0 } else { stripe $x $yb $d }
     }
-    foreach x {-34.925 34.925} { dummy dn $x $yb 8 4 n 0 }
-    set py [pady $yb 8 n]
-    tie1 VBN $py -32.4                    ;# gate bar over the row's gate contacts
-    bus VSS   $yb 0 -37.5
-    bus FOLDA $yb 1 -32.6
-    bus FOLDB $yb 2 -32.6
+    foreach x {-18.925 18.925} { dummy dn $x $yb 4 2 n 0 }
+    set py [pady $yb 4 n]
+    tie1 VBN $py -17.4                    ;# gate bar over the row's gate contacts
+    bus VSS   $yb 0 -20.5
+    bus FOLDA $yb 1 -17.6
+    bus FOLDB $yb 2 -17.6
     set yb [expr {$py + 3.4}]
 }
-ring p -38.6 $r0 38.6 [expr {$py + 0.9}] VSS
+ring p -21.6 $r0 21.6 [expr {$py + 0.9}] VSS
 set r0 [expr {$py + 0.9 + 2.0}]
 
 # ============ N2: cascodes XM7 (A: FOLDA -> MIRA) and XM8 (B: FOLDB -> OUT), units A B B A ============
