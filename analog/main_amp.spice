@@ -5,8 +5,9 @@
 * Polarity: FB drives the pair device on the mirror side (FOLDA), so FB up -> less current in XM1 ->
 * more in the mirror -> OUT (gate) up -> less pass current -> VOUT down. CC works the same way: VOUT up
 * pushes current into FOLDB, XM8 takes less, OUT rises.
-* Currents (operating point, probe at tt / ss_cold / ff_hot, no load and 5 mA alike): tail 16.8 / 14.4 / 18.1 uA,
-* sinks 28.2 / 28.0 / 28.6 uA, each folded branch 19.8 / 20.8 / 19.5 uA: about 56 uA from VIN at tt. The sinks are
+* Currents (operating point, probe at tt / ss_cold / ff_hot, no load and 5 mA alike): tail 16.8 / 15.7 / 17.2 uA,
+* sinks 28.2 / 28.0 / 28.6 uA, each folded branch 19.9 / 20.1 / 20.0 uA, the tail's own diode 2.1 uA: about 58.6 uA
+* from VIN at tt. The sinks are
 * fifteen units of the bias diode's own geometry (4/2), so the ratio is 15 by construction (design review of the
 * drawn core, F4: 8/4 units on a 4/2 diode gave 39.7 uA). The branch current sets the folded node's impedance
 * 1/gm8 that CC's current meets, and with it the damping of CC's local loop (VOUT, CC, folded node, gate, pass
@@ -14,10 +15,21 @@
 * never starves while the pair is slewing.
 * The minimum load XMLD (20 uA on VOUT) keeps the pass device's no-load pole up.
 .subckt main_amp VIN VSS FB VREF OUT VOUT VBN VBP VCN VCP EN
-* tail: eight pfet_01v8_lvt units (4/1) of the bias's 2 uA diode: 16 uA; sets the pair's gm, and with CC the
-* loop's crossover (about 1.7 MHz, which carries the PSRR row through the loop gain at 10 kHz). 16 uA rather
-* than 8: the sinks' and sources' mismatch reaches the input divided by gm of the pair (D2).
-XMT TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8
+* tail: eight pfet_01v8_lvt units of 16/4 on a local diode of the same 16/4 (XMTD), fed 2 uA by one unit of the
+* bias's nfet diode (XMTR, 4/2 on VBN): 16.8 / 15.7 / 17.2 uA at tt / ss_cold / ff_hot (operating point); sets the
+* pair's gm, and with CC the loop's crossover. 16 uA rather than 8: the sinks' and sources' mismatch reaches the
+* input divided by gm of the pair (D2). L 4 rather than the bias's 4/1 (design review of the drawn core, F1): at
+* VIN 1.6 V the tail has only VIN - VREF - VSG of the pair, 0.32 V at tt 0 C and 0.24 V at ss_cold, and a 4/1 tail
+* there moved 6.1 uS of current with VIN (1.9 uS now, 0.75 uS at tt). That common-mode ripple reaches the gate only
+* through the imbalance of the two folded halves, so PSRR at VIN 1.6 V rested on a cancellation that mismatch
+* undoes: psrr bench, tt, 1.6 V, 0 C, 30 samples, 36.1 to 62.7 dB with the 4/1 tail, 42.7 to 50.1 with this one
+* (an ideal 16 uA source gave 43.9 to 49.4; 8/2 units 41.9 to 50.8). Its own diode keeps the mirror at one L (the
+* bias's VBP diode is 4/1 and serves bulk_amp too); VBP is no longer used here. XMTS pulls VBPL to VIN with EN
+* low, as the bias does VBP.
+XMTR VBPL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
+XMTD VBPL VBPL VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4
+XMTS VBPL EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMT TAIL VBPL VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=8 mult=8
 * input pair, separate instances: 20/2 each, 40 um2 for offset (design target sigma <= 3 mV overall);
 * weak inversion at 8 uA gives gm about 0.2 mS, which with CC sets the crossover (beta gm / 2 pi CC).
 * Their n-well is tied to TAIL, not VIN: no body effect, so the tail keeps its headroom down to low VIN.

@@ -41,7 +41,10 @@ set wr_vecnames
 * phase at crossover is wrapped into (-360, 0] first, so a loop that crosses with positive phase reads
 * a negative margin), gm_db (least -|T| in dB where the phase is at or past -180 deg; 400 if it never
 * gets there), g10k_db (|T| at 10 kHz) and dcg (|T| at 10 Hz).
+* pm_min_deg: the least of pm_0_deg, pm_50u_deg and pm_5m_deg (project row pm_span judges it over VIN and
+* temperature inside each corner).
 let km = 0
+let pmmin = 1000
 foreach mode 0 1 2
   let kl = 0
   foreach il 0 50e-6 5e-3
@@ -74,6 +77,9 @@ foreach mode 0 1 2
       echo "mode $mode load $il: ugf_mhz $&fm pm_deg $&pm gm_db $&gm_db dc_gain_db $&dcg gain_10k_db $&g10k"
     end
     if km = 0
+      if pm < pmmin
+        let pmmin = pm
+      end
       if kl = 0
         echo "pm_0_deg = $&pm"
         echo "ugf_0_mhz = $&fm"
@@ -111,5 +117,6 @@ foreach mode 0 1 2
   end
   let km = km + 1
 end
+echo "pm_min_deg = $&pmmin"
 .endc
 .end
