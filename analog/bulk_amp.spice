@@ -13,7 +13,10 @@
 * Polarity: FB falls -> FBH falls -> more current in the FB-side pair device XMP1 -> D1 rises -> XMS1
 * steers more of I_MAX into R_W -> WELL falls (forward bias) -> |Vth| falls -> more pass current.
 * Currents (tt): preamp 16 uA, I_MAX 20 uA, floor detector 0.1 uA, RDY ramp 0.5 uA until RDY: 37 uA
-* (plan: at most 50 uA with I_MAX).
+* (plan: at most 50 uA with I_MAX); the servo gate's XMNP (a 0.42/1 unit of VBP) adds a fraction of a microamp, within
+* the change that the iq bench reads for the current limit and the servo gate together (main_amp's header).
+* Revised for a short on VOUT (design review of the drawn core, F2): C_W from VIN to WELL, and a gate that holds the
+* floor servo off while FB is far below VREF.
 .subckt bulk_amp VIN VSS FB VREF WELL VBN VBP BULK_EN EN GATE
 * BULK_EN and EN inverters from VIN; small, they switch only at mode changes.
 XIB_P BENB BULK_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -102,4 +105,25 @@ XDM2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 * (extracted) and 53 um 341 mV (schematic). With no C_W the well's pole is R_W over the well's own
 * capacitance (pass device junctions and the n-well).
 XRW VIN WELL VSS sky130_fd_pr__res_high_po w=1.41 l=43
+* C_W: MIM 14 x 14 um (about 0.4 pF at tt) from VIN to WELL beside R_W, bottom plate (with its substrate parasitic)
+* on VIN. A fast VOUT edge couples through the pass device's drain junction and channel into WELL, which R_W
+* (10 kOhm) and about 45 fF alone could not hold: a short under 5 mA read 521 mV of forward bias for under 1 ns at
+* ss_cold (design review of the drawn core, F2). The first circuit's reason to leave C_W out, I_MAX charging it at
+* enable, no longer holds: RDY keeps I_MAX off until the loop regulates. Size: C_W slows the well path, which CC's
+* local loop passes too, and a small one lets the short's edge through. Least pm_gate_0 over the corners (loopgate
+* bench) and short_fwd at ss_cold under 5 mA (short bench, where the floor servo has the well 157 mV forward-biased
+* before the short), schematic: 10 x 10 um 46.3 deg and 352.2 mV (over the 350 mV bound); 12 x 12 um 46.2 deg and
+* 324.2 mV; 14 x 14 um 46.0 deg and 299.9 mV; 20 x 20 um 245.7 mV at ss_cold but 43.0 deg at tt before XMLR in
+* main_amp, and about 3 deg under 10 x 10 um with it (scratch runs of the loopgate deck at no load, tt).
+XCW WELL VIN sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=1
+* servo gate: the floor servo is held off while FB is far below VREF (a short on VOUT or the start-up ramp), where
+* the gate runs to its floor because VOUT is low, not because the pass device lacks headroom: driving the well to
+* its bound there only adds pass current (F2). XMND (nfet_01v8_lvt 4/1) pulls FBLO to VSS against XMNP
+* (pfet_01v8_lvt 0.42/1: a bias unit's L, about a tenth of its W/L) once FB is near its set point; below the trip FBLO rises to VIN and
+* XMFK (nfet_01v8 1/0.5, a separate device from the detector XMG) holds FD at VSS, so XMFD steers nothing into
+* R_W. The trip, FB where FBLO crosses VIN / 2 (vload bench, as VOUT falls into the current limit), is 0.42 V at
+* tt, 0.46 V at ss_cold and 0.36 V at ff_hot: well below the 0.588 V of FB at the drive bench's 2 % point.
+XMNP FBLO VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+XMND FBLO FB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XMFK FD FBLO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
 .ends bulk_amp

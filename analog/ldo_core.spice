@@ -7,9 +7,12 @@
 * circuit, D6).
 .subckt ldo_core VIN VSS VOUT VREF IBIAS EN BULK_EN T4 T3 T2 T1 T0 FBD FBM FBB GO GP
 xbias VIN VSS IBIAS EN VBP VCN VCP bias
-xmain VIN VSS FBM VREF GO VOUT IBIAS VBP VCN VCP EN main_amp
+xmain VIN VSS FBM VREF GO VOUT IBIAS VCN VCP EN SNSM main_amp
 xbulk VIN VSS FBB VREF WELL IBIAS VBP BULK_EN EN GP bulk_amp
-xpass VIN GP VOUT WELL VSS pass_array
+xpass VIN GP VOUT WELL VSS SNS pass_array
+* The current limit's sense finger (pass_array's SNS) drains into main_amp's limit (SNSM) through an ammeter, vsns,
+* so that a bench reads the sense current on the schematic and on the extracted netlists alike.
+vsns SNS SNSM 0
 xdiv VOUT VSS FBD T4 T3 T2 T1 T0 VIN fb_divider
 xload VOUT VSS load_cap
 * No wire load on WELL: pass_array is drawn, and the whole-circuit benches simulate its extracted netlist,

@@ -14,7 +14,10 @@
 * device; design review of the first whole circuit, D6). The sinks exceed the whole tail, so a folded branch
 * never starves while the pair is slewing.
 * The minimum load XMLD (20 uA on VOUT) keeps the pass device's no-load pole up.
-.subckt main_amp VIN VSS FB VREF OUT VOUT VBN VBP VCN VCP EN
+* The current limit (at the end of this file) adds no current at no load: its replica diode carries XMLD's 20 uA, and
+* its sink and mirrors carry only the sense finger's current (0.48 uA at no load, vload bench, tt); the iq bench read
+* 133.3 uA at tt against 133.7 before it (schematic).
+.subckt main_amp VIN VSS FB VREF OUT VOUT VBN VCN VCP EN SNS
 * tail: eight pfet_01v8_lvt units of 16/4 on a local diode of the same 16/4 (XMTD), fed 2 uA by one unit of the
 * bias's nfet diode (XMTR, 4/2 on VBN): 16.8 / 15.7 / 17.2 uA at tt / ss_cold / ff_hot (operating point); sets the
 * pair's gm, and with CC the loop's crossover. 16 uA rather than 8: the sinks' and sources' mismatch reaches the
@@ -24,7 +27,7 @@
 * through the imbalance of the two folded halves, so PSRR at VIN 1.6 V rested on a cancellation that mismatch
 * undoes: psrr bench, tt, 1.6 V, 0 C, 30 samples, 36.1 to 62.7 dB with the 4/1 tail, 42.7 to 50.1 with this one
 * (an ideal 16 uA source gave 43.9 to 49.4; 8/2 units 41.9 to 50.8). Its own diode keeps the mirror at one L (the
-* bias's VBP diode is 4/1 and serves bulk_amp too); VBP is no longer used here. XMTS pulls VBPL to VIN with EN
+* bias's VBP diode is 4/1 and serves bulk_amp too); VBP is not a port of main_amp any more. XMTS pulls VBPL to VIN with EN
 * low, as the bias does VBP.
 XMTR VBPL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 XMTD VBPL VBPL VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4
@@ -78,8 +81,9 @@ XCC FOLDB VOUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34 m=1
 * ends (design notes).
 XCX OUT FOLDX sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=1
 XRX FOLDX FOLDB VSS sky130_fd_pr__res_high_po w=1.41 l=37
-* minimum load: ten nfet units (4/2) of the bias diode, 20 uA from VOUT; off with EN (VBN to VSS).
-XMLD VOUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 mult=10
+* minimum load: ten nfet units (4/2) of the bias diode, 20 uA from VOUT; off with EN (VBN to VSS). It takes its
+* current through the current limit's replica diode XMRP (RPL = VOUT - VSG), so the limit costs no current of its own.
+XMLD RPL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 mult=10
 * EN low pulls the gate to VIN (pass device off).
 XMOFF OUT EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * dummy: sink rows (layout), one nfet 4/2 at each end of both 15-finger XM5/XM6 rows; all terminals on VSS.
@@ -91,4 +95,40 @@ XDL VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2
 XDP TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=2 mult=2
 * dummy: pfet source row (layout), one pfet_01v8_lvt 16/4 at each end of the XM9/XM10 row; all terminals on VIN.
 XDS VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 mult=2
+* --- current limit (design review of the drawn core, F2). pass_array's sense finger (1/240 of the pass device by
+* width, drain SNS, through ldo_core's ammeter vsns to SNS here) feeds the cascode XMCS, whose gate is the replica
+* diode's RPL = VOUT - VSG, so SNS sits near VOUT and the finger sees the pass device's VSD while the loop regulates.
+* Its current meets the sink XMLK; below the threshold XMLK takes all of it in triode and LX stays near VSS, so the
+* diode XMLJ is off; above it LX rises, and the excess, mirrored twice (XMLJ to XMLM, XMLP to XMLQ), is pushed into
+* FOLDB, where it takes current from XM8 and pulls the gate towards VIN as CC does. In a short the input pair is
+* fully unbalanced, and FOLDB needs about the tail's current before the gate moves: the mirror's gain of 2 halves
+* the excess that this costs. Figures (vload bench, DC, schematic, tt): the limit's onset, where VOUT has fallen
+* 2 %, at 11.1 mA with a load-to-sense ratio of 234; 16.4 mA into 1 Ohm with a ratio of 281 (there the finger's
+* drain sits at LX plus the cascode's drop, well above VOUT, so its VSD is the smaller); 0.48 uA at no load.
+* Short bench (20 us, 1 Ohm): mean VIN current 16.5 / 18.3 / 14.8 mA at tt / ss_cold / ff_hot, sense current 58 / 57 / 59 uA; at ss_cold the gate
+* sits at 0.09 V, near its floor, so there the pass device's own strength is the limit.
+* No current of its own at no load: the replica takes XMLD's 20 uA, the sink and the mirrors carry only the sense
+* current; under load the finger takes about 1/240 of the pass current from VIN (isense_5m_ua, vload bench).
+* replica diode: pfet_01v8_lvt 4/0.5 on VOUT, in its own n-well on VOUT, fed by XMLD's 20 uA.
+XMRP RPL RPL VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
+* cascode: two replica units in their own n-well on SNS, at about twice the replica's current near the threshold
+* (47 uA at the onset, vload bench), so its VSG is about the replica's there and SNS is near VOUT.
+XMCS LX RPL SNS SNS sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 mult=2
+* threshold sink: 24 nfet units (4/2) of the bias diode, its own geometry; the sense current at the onset is 47 uA
+* (vload bench, tt). 24 units put the onset above the 11.4 mA that bulk_drive_gain needs at ss_cold (drive bench,
+* schematic) and the short under 20 mA. Its gate VBL is VBN through XMLR (nfet_01v8 0.42/10 with its gate on VIN: a
+* long, fully-on channel that carries no DC current): at no load XMLK sits in triode with the sense current in it,
+* and its gate capacitance coupled LX's ripple into VBN and so into XM6's current; the resistor and XMLK's own gate
+* capacitance filter it out: pm_gate_0 45.9 deg without XMLR, 48.1 with it (scratch runs of the loopgate deck at no
+* load, tt, schematic, without C_W).
+XMLR VBN VIN VBL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10
+XMLK LX VBL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=24 mult=24
+* excess path: nfet_01v8 2/1 diode XMLJ and its mirror XMLM of two units (gain 2), pfet_01v8 2/1 diode XMLP and
+* mirror XMLQ (gain 1) into FOLDB; every mirror at its diode's L. XMLJ to VSS keeps LX, and with it the finger's
+* drain, lower in a short than a first cut whose excess went through one diode straight into FOLDB: that one read
+* 21.1 mA at tt (short bench, schematic) with the excess costing the whole tail current.
+XMLJ LX LX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XMLM LP LX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2
+XMLP LP LP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1
+XMLQ FOLDB LP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1
 .ends main_amp

@@ -38,9 +38,9 @@ vacomp vin_s vs_comp 0
 vamlo vout_s vo_main 0
 vadvo vout_s vo_div 0
 xbias_s vs_bias 0 ibias_s en vbp_s vcn_s vcp_s bias
-xmain_s vs_main 0 fb_s vref gate_s vo_main ibias_s vbp_s vcn_s vcp_s en main_amp
+xmain_s vs_main 0 fb_s vref gate_s vo_main ibias_s vcn_s vcp_s en sns_s main_amp
 xbulk_s vs_bulk 0 fb_s vref well_s ibias_s vbp_s ben en gate_s bulk_amp
-xpass_s vin_s gate_s vout_s well_s 0 pass_array
+xpass_s vin_s gate_s vout_s well_s 0 sns_s pass_array
 xdiv_s vo_div 0 fb_s t4 t3 t2 t1 t0 vs_div fb_divider
 xload_s vout_s 0 load_cap
 xcomp_s vs_comp 0 vout_s vtarget strobe cmprst cmpout_s trim_comp

@@ -6,10 +6,11 @@ tobulkldo leak: pass device leakage with the gate at main_amp's highest output a
 * Operating point. The project judges it at ff_hot only; it runs at every corner.
 * leak_ua: the pass device's drain current into the 1.2 V source, uA (budget <= 5 uA at ff_hot); it includes the
 *   drain-to-well junction's leakage, which reaches VOUT the same way.
+* The current limit's sense finger (pass_array's SNS) drains into main_amp's limit as in ldo_core, not into vd.
 * out_high_mv: VIN - OUT, mV (plan: main_amp's output high >= VIN - 0.15 V, that is <= 150).
 xbias vin 0 ibias en vbp vcn vcp bias
-xmain vin 0 fb vref out vcc ibias vbp vcn vcp en main_amp
-xpass vin out vd well 0 pass_array
+xmain vin 0 fb vref out vcc ibias vcn vcp en sns main_amp
+xpass vin out vd well 0 sns pass_array
 vin vin 0 {vdd}
 iib vin ibias 2u
 ven en 0 {vdd}

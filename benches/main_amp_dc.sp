@@ -4,10 +4,11 @@ tobulkldo main_amp_dc: main_amp's open-loop DC gain, FB to OUT
 * no DC and XMLD sinks its 20 uA from that source; OUT loaded by nothing else.
 * FB is swept around VREF twice: a coarse sweep (0.1 mV steps) finds the FB at which OUT crosses its
 * mid-range, 0.75 V; a fine sweep (1 uV steps, +-1 mV about that point) gives dOUT/dFB there.
+* SNS (the current limit's sense input) on VSS: no sense finger here, so the limit's cascode carries nothing.
 *   gain_db: open-loop DC gain FB to OUT at OUT = 0.75 V, dB (architecture budget: at least 60 dB).
 *   fb_mv: the FB - VREF at which OUT is at 0.75 V, mV (systematic offset, for information).
 .include analog/bias.spice
-xamp vin 0 fb vref out vout ibias vbp vcn vcp en main_amp
+xamp vin 0 fb vref out vout ibias vcn vcp en 0 main_amp
 xbias vin 0 ibias en vbp vcn vcp bias
 vin vin 0 {vdd}
 iib vin ibias 2u

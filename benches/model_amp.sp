@@ -20,9 +20,9 @@ tobulkldo model_amp: main_amp's gate path for the model (DC transfer, AC from FB
 vp50u p50u 0 {vg50u}
 vp5m p5m 0 {vg5m}
 xbias vin 0 ibias en vbp vcn vcp bias
-xamp vin 0 fb vref out vop ibias vbp vcn vcp en main_amp
+xamp vin 0 fb vref out vop ibias vcn vcp en sns main_amp
 vsense vout vop 0
-xpass vin out vout vin 0 pass_array
+xpass vin out vout vin 0 sns pass_array
 vvout vout 0 dc 1.2 ac 0
 vin vin 0 {vinv}
 iib vin ibias 2u

@@ -11,9 +11,9 @@ tobulkldo model_fb: the FB node and the well path for the model (divider's pole,
 * Parsed by the model bench (benches/model.py): log line "fb_op WELL_FWD FB", files as named; no figures here.
 .param vinv=1.8
 xbias vin 0 ibias en vbp vcn vcp bias
-xmain vin 0 fb vref gate vout ibias vbp vcn vcp en main_amp
+xmain vin 0 fb vref gate vout ibias vcn vcp en sns main_amp
 xbulk vin 0 fb vref well ibias vbp en en gate bulk_amp
-xpass vin gate vout well 0 pass_array
+xpass vin gate vout well 0 sns pass_array
 xdiv vout 0 fb t4 t3 t2 t1 t0 vin fb_divider
 vvout vout 0 dc 1.2 ac 1 pwl(0 1.2 0.5u 1.2 0.501u 1.1 2u 1.1)
 vin vin 0 {vinv}

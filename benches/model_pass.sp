@@ -6,7 +6,9 @@ tobulkldo model_pass: pass_array's DC current for the model's fitted I(VSG, VSW,
 * Written by benches/model.py's run: one file a combination, pass_<vsw mV>_<vsd mV>.dat, columns
 * v(g) and the drain current (A, into the drain's source). Nothing is printed as a figure here.
 .param vinv=1.8
-xpass s g d w 0 pass_array
+xpass s g d w 0 sn pass_array
+* the current limit's sense finger (SNS) on its own source at the drain's voltage: the fit is the pass current into VOUT
+vsn sn 0 1.2
 vs s 0 {vinv}
 vg g 0 0
 vd d 0 1.2
@@ -21,6 +23,7 @@ foreach vsw 0 0.1 0.2 0.3
     let dv = vin_v - $vsd
     alter vw = $&wv
     alter vd = $&dv
+    alter vsn = $&dv
     dc vg 0.2 $&vin_v 0.01
     let idr = i(vd)
     let tag_w = $vsw*1000

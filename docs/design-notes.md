@@ -268,6 +268,14 @@ floor servo.
   20 ns later, when Icarus has applied reset. The trim bench holds reset for 3 us so that VOUT
   settles at code 16 before the search.
 
+- The short bench first ran with a 0.2 ns maximum step over 32 us: 16 min at tt. A 2 ns maximum with
+  pulse trains on spare nodes that put a breakpoint every 0.4 ns in the 400 ns after the short and the 1 us
+  after its opening reads the same on the base circuit (36.006 against 36.006 mA, 395.5 against 395.9 mV,
+  1.4777 against 1.4778 V, 0.501 against 0.513 us) in 2.5 min. A pulse train with a zero pulse width set no
+  breakpoints after its first period in a small test deck: give it a width.
+- `pow` is a B-source function, not a control-language one: in a `.control` block, `pow(10, x)` stops the
+  deck ("no function as pow with that arity"); write `exp(2.302585093*x)`.
+
 ## The real-number model
 
 Figures from the model bench (`signoff sim signoff/tobulkldo.toml model --corner tt`, scratch runs while it
@@ -343,3 +351,45 @@ that fails a row of the loop on a short bench: load_cap with m=4 in place of m=4
 margin met and raised the no-load margin to 71.3 deg, PSRR unchanged at 44.8 dB; W and L of bias's VCN
 diode swapped (4/1 for 1/4) gave PSRR 27.9 dB at 10 kHz (limit 40) and a no-load margin of 46.6 deg.
 The second is the planted fault bias_vcn_wl_swapped.
+
+## A limit on a short at VOUT (design review of the drawn core, F2)
+
+All figures on the schematic (the three drawn blocks changed and their layout keys are out); `signoff sim`
+of the named bench unless a scratch run is named. Before: the base commit in the same clone, same benches.
+
+**The first limit let 21.1 mA into the short at tt.** Symptom: short bench (its first, 32 us version), tt:
+21.1 mA mean from VIN (row short_current, at most 20). The first cut took the sense finger's excess over the
+threshold sink through one diode nfet (LX to FOLDB) straight into the folded node. Cause, read in a scratch
+operating point with 1 Ohm on VOUT at tt: (1) the finger's drain sat at 1.16 V, above FOLDB (0.20 V) by the
+diode's 0.85 V and the cascode's drop, so its VSD was 0.64 V against the pass device's 1.78 V and the
+pass-to-sense ratio was 315, not 240; (2) in a short the input pair is fully unbalanced, and FOLDB takes about
+the tail's current (18.1 uA) before the gate moves, so the limit sat at 315 x (49.8 + 18.1) uA. Fix: the
+excess goes into a diode nfet to VSS (LX lower, the finger's drain with it) and, mirrored with a gain of 2
+through a pfet mirror, into FOLDB: 16.5 / 18.3 / 14.8 mA at tt / ss_cold / ff_hot (short bench).
+
+**The limit and the well capacitor took 5 deg of pm_gate_0.** Symptom: loopgate bench, tt: pm_gate_0 43.0 deg
+(row at least 45) against 48.05 before. Causes, from scratch runs of the loopgate deck at no load, tt: (1) at
+no load the threshold sink XMLK (24 units of 4/2) sits in triode with the sense finger's 0.5 uA in it, and its
+gate capacitance coupled LX's ripple into VBN, and so into XM6's current: 45.9 deg without C_W, 48.1 with
+XMLK's gate fed from VBN through XMLR (a long, fully-on nfet, no DC current) and so filtered; (2) C_W slows
+the well path, which CC's local loop passes too: 48.1 deg without C_W, 47.2 with 10 x 10 um, 45.0 with
+20 x 20 um. Fix: XMLR, and C_W 14 x 14 um (next note).
+
+**C_W of 10 x 10 um let the well reach 352 mV in a short at ss_cold.** Symptom: short bench, ss_cold, 5 mA:
+short_fwd 352.2 mV (at most 350), at the short's edge. Cause: at ss_cold under 5 mA the floor servo holds the
+well 157 mV forward-biased before the short, and VOUT's fall couples about 195 mV more into WELL through the
+pass device in the 3 ns in which VOUT collapses. C_W 20 x 20 um read 245.7 mV there, but cost 3.1 deg of
+pm_gate_0 (note above). Attempts at ss_cold (short_fwd) and over the three corners (least pm_gate_0):
+10 x 10 um 352.2 mV, 46.3 deg; 12 x 12 um 324.2 mV, 46.2 deg; 14 x 14 um 299.9 mV, 46.0 deg (kept).
+
+**Drive at tt and ff_hot is now the limit's.** Not a failure: drive bench, the largest load within 2 % with
+bulk_amp on / off fell from 22.38 / 20.74 mA to 11.37 / 11.36 mA at tt and from 24.72 / 23.41 to 10.28 /
+10.26 mA at ff_hot, so bulk_drive_gain reads 1.00 there; its row is at ss_cold only, where the onset (vload
+bench: no injection before 12.5 mA in a scratch sweep) lies above the 11.39 mA of the natural 2 % point and
+the row reads 1.140, as before.
+
+**At ss_cold the limit works near the gate's floor.** In the short at ss_cold the gate sits at 0.09 V (short
+bench), near main_amp's floor: at VIN 1.6 V and 0 C the pass device reaches the limit's 18.3 mA only just.
+With the planted fault sense_sink_count_swapped (42 sink units for 24) the gate goes to its floor (0.03 V)
+and the short takes 21.1 mA there, the most that the pass device gives: a fault of the limit can fail
+short_current at ss_cold by about 1 mA and no more (28.2 and 25.9 mA at tt and ff_hot).
