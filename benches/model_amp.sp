@@ -15,14 +15,17 @@ tobulkldo model_amp: main_amp's gate path for the model (DC transfer, AC from FB
 *      slew both ways (main_amp's peak current into the gate's capacitance), amp_slew.dat.
 * Log lines "amp_op TAG GATE FB I_VOUT" (I_VOUT: the DC current into main_amp's VOUT pin, its minimum load).
 * The gate targets are the model bench's (benches/model.py), from its pass device fit; no figures here.
+* The current limit is off here: main_amp's SNS on VSS (its cascode carries nothing) and pass_array's sense finger
+* drains into VOUT's source, so that the DC transfer swept to low gate voltages (tens of mA in the pass device) is
+* the amplifier's own, not the limit's; the limit engages only above the loads that the model covers.
 .param vinv=1.8 vg50u=1.2 vg5m=0.6
 * the two gate targets as sources, so that the control block can read them
 vp50u p50u 0 {vg50u}
 vp5m p5m 0 {vg5m}
 xbias vin 0 ibias en vbp vcn vcp bias
-xamp vin 0 fb vref out vop ibias vcn vcp en sns main_amp
+xamp vin 0 fb vref out vop ibias vcn vcp en 0 main_amp
 vsense vout vop 0
-xpass vin out vout vin 0 sns pass_array
+xpass vin out vout vin 0 vout pass_array
 vvout vout 0 dc 1.2 ac 0
 vin vin 0 {vinv}
 iib vin ibias 2u

@@ -152,6 +152,13 @@ Drawn by the scripts in docs/plots/ (`make plots`) from the extracted run's outp
   (docs/plots/plot_loop.py).
 - PSRR against frequency at 5 mA, bulk_amp on and off, tt: docs/img/psrr.png (docs/plots/plot_psrr.py).
 - The model's load step against the transistors', tt: docs/img/model_step.png (docs/plots/plot_model.py).
+- VOUT against load from no load through the current limit to a 1 Ohm short, three corners, DC:
+  docs/img/vload.png (docs/plots/plot_vload.py, from the vload bench). The picture in this commit is drawn
+  from schematic runs (`signoff sim ... vload`), since pass_array, main_amp and bulk_amp changed after they
+  were drawn: onset (VOUT 2 % low) 11.09 / 11.30 / 10.03 mA, 16.39 / 17.16 / 14.62 mA into 1 Ohm at
+  tt / ss_cold / ff_hot. A 20 us short of 1 Ohm (short bench, schematic) draws 16.5 / 18.3 / 14.8 mA from
+  VIN on average, keeps the well within 226 / 300 / 210 mV of forward bias, and VOUT peaks at 1.229 /
+  1.202 / 1.238 V after it, back within 1 % in 0.62 / 0.23 / 0.71 us.
 - The drawn layouts: layout/pass_array.png, layout/main_amp.png, layout/bulk_amp.png (layout/png.py,
   from build/layout/CELL.gds).
 
@@ -159,6 +166,7 @@ Drawn by the scripts in docs/plots/ (`make plots`) from the extracted run's outp
 ![loop gain](img/loop.png)
 ![PSRR](img/psrr.png)
 ![model against transistors](img/model_step.png)
+![VOUT against load](img/vload.png)
 
 ## Other figures (extracted run; printed by the benches, most with no row)
 

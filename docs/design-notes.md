@@ -384,9 +384,16 @@ pm_gate_0 (note above). Attempts at ss_cold (short_fwd) and over the three corne
 
 **Drive at tt and ff_hot is now the limit's.** Not a failure: drive bench, the largest load within 2 % with
 bulk_amp on / off fell from 22.38 / 20.74 mA to 11.37 / 11.36 mA at tt and from 24.72 / 23.41 to 10.28 /
-10.26 mA at ff_hot, so bulk_drive_gain reads 1.00 there; its row is at ss_cold only, where the onset (vload
-bench: no injection before 12.5 mA in a scratch sweep) lies above the 11.39 mA of the natural 2 % point and
+10.26 mA at ff_hot, so bulk_drive_gain reads 1.00 there; its row is at ss_cold only, where the onset (a
+scratch DC sweep at ss_cold: the injection into FOLDB stays under 1 nA up to 12.5 mA) lies above the 11.39 mA of the natural 2 % point and
 the row reads 1.140, as before.
+
+**The model bench lost its fit of main_amp.** Symptom: model bench, tt, after the limit went in: model_settled
+99.96 % and model_undershoot 99.996 % (the model's VOUT at 0 V), where the base commit read 0.0048 % and 0.18 %.
+Cause: model_amp sweeps the gate down to 0.3 V with the pass device's drain on a 1.2 V source, tens of mA, so
+the sense finger passed the threshold and the limit's excess moved main_amp's DC transfer (its fit was off by
+45 mV). Fix: in model_amp the limit is off (main_amp's SNS on VSS, the finger into VOUT's source), as in
+main_amp_dc: 0.0047 % and 0.36 % (model bench, tt).
 
 **At ss_cold the limit works near the gate's floor.** In the short at ss_cold the gate sits at 0.09 V (short
 bench), near main_amp's floor: at VIN 1.6 V and 0 C the pass device reaches the limit's 18.3 mA only just.
