@@ -30,9 +30,13 @@ XIE_N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * so its parasitic to the substrate does not load the divider's tap.
 XCHP FB FBH sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 XRHP FBH VSS VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10
-* preamp tail: eight pfet_01v8_lvt units (4/1) of the bias (16 uA), behind a series switch on for BULK_EN
-* high. The preamp's current sets its gain-bandwidth (gm of the pair over the load nodes' capacitance).
-XMT PT VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8
+* preamp tail: four pfet_01v8_lvt units (4/1) of the bias (8 uA), behind a series switch on for BULK_EN
+* high. The preamp's current sets its gain-bandwidth (gm of the pair over the load nodes' capacitance); its
+* gain is a ratio of like devices and does not depend on it. 8 uA rather than 16 for the quiescent budget
+* (row iq_corners, 140 uA at every corner; design review of the drawn core, F4): the well path's fast step does
+* not earn its current (row bulk_step_gain), and halving it moved the 100 ns step's undershoot by 0.3 mV and the
+* clamp bench's well gain from FB from 2.9 to 2.8 V/V (scratch runs, tt).
+XMT PT VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4
 * dummy: one XMT unit at each end of its row (layout), every terminal on VIN, so the end units match.
 XDT1 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 XDT2 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
@@ -66,8 +70,8 @@ XMS2 VIN D2 ST VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=6 mult=6
 * dummy: an 8/0.5 unit at each end of the steering row (layout), every terminal on VSS.
 XDS1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
 XDS2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
-* floor drive: XMG (nfet_01v8_lvt 20/0.5) senses GATE against the 0.1 uA of XMFP (pfet_01v8_lvt 1/5 of the
-* bias): it trips near 0.37 V at ss_cold, 0.31 V at tt and 0.22 V at ff_hot (detector alone, DC sweep), above
+* floor drive: XMG (nfet_01v8_lvt 20/0.5) senses GATE against the 0.2 uA of XMFP (pfet_01v8_lvt 0.42/1, the
+* bias diode's L, about a tenth of its W/L; design review of the drawn core, F4): it trips near 0.37 V at ss_cold, 0.31 V at tt and 0.22 V at ff_hot (detector alone, DC sweep), above
 * main_amp's floor (about 0.2 V) where the pass device is weak. At ss_cold, VIN 1.6 V, the gate sits at
 * 0.34 V at 5 mA without it: there the servo holds the gate near the trip with the well about 150 mV
 * forward-biased, which keeps main_amp's output stage out of triode (PSRR at 10 kHz 37 dB with a trip of
@@ -76,7 +80,7 @@ XDS2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
 * longer ask for. This path is a DC servo: CFD (MOS 15/15, about 1.9 pF) and XMFD's small gm (1/2) keep
 * its unity-gain frequency well below the loop's crossover (a 1/1 detector with 0.2 pF on FD, fast, left
 * 5 deg of margin at the gate at 1 mA, ss_cold).
-XMFP FDP VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=5
+XMFP FDP VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 XMFS FD BENB FDP VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMG FD GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
 XCFD VSS FD VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=15
