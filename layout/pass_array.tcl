@@ -6,9 +6,19 @@
 #   S bus on met1 + met2 above the fingers, D bus on met1 + met2 below: each finger's stripe runs
 #   straight into its own bus, so the row is symmetric about its vertical axis.
 #   G: a poly bar and a li bar across both ends of the fingers, joined by met1 bars at both sides.
-#   WELL: n+ tap ring with met1 on its left and right sides, in the block's own n-well.
+#   SNS: the current limit's sense finger (w 1 l 0.18, one finger, the same L and orientation as the pass
+#   device's fingers) right of the row, in the same n-well, drawn as a child cell turned 180 degrees so that
+#   its gate contact is at its bottom: gate on met1 to G's right side bar, its left stripe up to the S bus,
+#   its right stripe to a met2 stub that carries the SNS port.
+#   WELL: n+ tap ring with met1 on its left and right sides, in the block's own n-well, widened to the right
+#   to take the sense finger.
 #   VSS: p+ substrate ring outside the n-well, met1 on its left and right sides.
 set cell pass_array
+# the sense finger's cell, drawn first by the same generator: gate contact on one end only (L 0.18)
+load pass_array_sns -force
+box values 0 0 0 0
+sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] \
+    {w 1 l 0.18 nf 1 m 1 guard 0 topc 1 botc 0}]
 load $cell -force
 snap internal
 box values 0 0 0 0
@@ -68,19 +78,41 @@ foreach {name y1 y2} {S 3.15 5.95 D -5.95 -3.15} {
     paint via1
 }
 
-# --- WELL: n+ tap ring (centre line 25 x 12.4 um) in the block's own n-well, drawn by the kit's
+# --- SNS: the sense finger at x 14.0, turned 180 degrees: its stripes (met1) at x 13.65..13.88 (S, left) and
+# 14.12..14.35 (SNS, right), y -0.32..0.68; its gate contact's met1 at x 13.855..14.145, y -0.755..-0.525.
+box values [expr {round(14.0 * 200)}] 0 [expr {round(14.0 * 200)}] 0
+getcell pass_array_sns 180 child 0 0 parent [expr {round(14.0 * 200)}] 0
+um_box 12.2 -0.755 14.145 -0.525     ;# gate: met1 to G's right side bar
+paint m1
+um_box 13.65 0.68 13.88 3.15        ;# S: the left stripe up into the S bus, widened to it below
+paint m1
+um_box 12.2 3.15 14.0 5.95          ;# the S bus's met1 and met2 carried right over the finger
+paint m1
+paint m2
+um_box 12.05 3.3 13.85 5.8
+paint via1
+um_box 14.12 0.68 14.35 1.2         ;# SNS: the right stripe up to a via1 pad, met2 stub to the right
+paint m1
+um_box 14.12 1.2 14.55 1.75
+paint m1
+um_box 14.205 1.345 14.465 1.605
+sky130::via1_draw
+um_box 14.12 1.2 15.1 1.75
+paint m2
+
+# --- WELL: n+ tap ring (centre line 28 x 12.4 um) in the block's own n-well, drawn by the kit's
 # nwell generator (n-well 0.265 um past the ring's centre line); met1 over its left and right sides.
-um_box -12.5 -6.2 12.5 6.2
+um_box -12.5 -6.2 15.5 6.2
 sky130::nwell_draw
-foreach xc {-12.5 12.5} {
+foreach xc {-12.5 15.5} {
     um_box [expr {$xc - 0.085}] -5.9 [expr {$xc + 0.085}] 5.9
     sky130::mcon_draw vert
 }
 
 # --- VSS: p+ substrate ring around the n-well, by the kit's guard ring generator; met1 on its sides.
-um_box -13.2 -6.9 13.2 6.9
+um_box -13.2 -6.9 16.2 6.9
 sky130::subconn_guard_draw
-foreach xc {-13.2 13.2} {
+foreach xc {-13.2 16.2} {
     um_box [expr {$xc - 0.085}] -6.6 [expr {$xc + 0.085}] 6.6
     sky130::mcon_draw vert
 }
@@ -93,6 +125,7 @@ foreach {name layer x1 y1 x2 y2} {
     D    metal2 -1.0  -5.0   1.0  -4.0
     WELL metal1 -12.6 -1.0 -12.4   1.0
     VSS  metal1 -13.3 -1.0 -13.1   1.0
+    SNS  metal2  14.6  1.3  15.0   1.65
 } {
     um_box $x1 $y1 $x2 $y2
     label $name c $layer
