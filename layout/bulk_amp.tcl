@@ -1,15 +1,20 @@
 # bulk_amp: the fast well driver and well clamp of tobulkldo, drawn in Magic from the kit's generators.
 # Run by `make -C layout bulk_amp` in build/layout; writes bulk_amp.gds there and quits.
-# Floor plan (um), from the bottom up, five rows of devices, each in its own guard ring:
+# Floor plan (um; about 134.7 x 107.2 in all), from the bottom up, five rows of devices (x 21.5 to 86.3),
+# each in its own guard ring:
 #   E  nfet: I_MAX mirror XMIM, its switches, the inverters' nfets, XMRN and the floor drive's CFD
-#   D  nfet: steering row S2 S2 S2 S1 S2 S2 S2 (dummies at the ends), XMFD and the detector XMG
+#   D  nfet: steering row S2 S2 S2 S1 S2 S2 S2 (dummies at the ends), XMFD, the detector XMG and the
+#      servo gate's nfets XMFK and XMND beside it
 #   C  nfet_lvt: preamp loads, symmetric about the pair's axis (x = 40)
 #   B  pfet_lvt: the preamp pair in its own n-well on TAIL, the pseudo-resistor in its n-well on VREF
-#   A  pfet: the VIN n-well with the tail mirror XMT, the switches and the inverters' pfets
+#   A  pfet: the VIN n-well with the tail mirror XMT (four units), the switches, the VBP units XMFP,
+#      XMNP and XMRP, and the inverters' pfets
+# Right of the rows (x 90 to 135): R_W upright, and the MIM capacitors CRDY, CHP and C_W from the
+# bottom up (C_W at y 64 to 78, by R_W's VIN end at y 69).
 # Wiring rule of every row: each source/drain stripe drops on met1 into the channel under the row and
 # each gate rises on met1 into the channel over it; there it meets its net's met2 track (one track a
 # net a channel). Tracks reach met3 columns (one a net) on the left; a few nets also have a column on
-# the right, where R_W and the two MIM capacitors stand. Every device is a kit generator call.
+# the right, where R_W and the three MIM capacitors stand. Every device is a kit generator call.
 set cell bulk_amp
 load $cell -force
 snap internal
@@ -73,7 +78,7 @@ proc to_column {net which x y} {
 }
 
 # met3 columns: left, one a net (D1 and D2 nearest the devices); right, for R_W and the capacitors.
-set lcols {VSS VIN WELL VBN VBP BULK_EN EN GATE RR RRB RDY ENB BENB FD ST VREF FBH TAIL D2 D1}
+set lcols {VSS VIN WELL VBN VBP BULK_EN EN GATE RR RRB RDY ENB BENB FD FBLO ST VREF FBH TAIL D2 D1}
 array set col {}
 set i 0
 foreach n $lcols { set col($n) [list [expr {1.0 + $i}]]; incr i }
@@ -162,10 +167,11 @@ set NL sky130_fd_pr__nfet_01v8_lvt
 set P sky130_fd_pr__pfet_01v8
 set PL sky130_fd_pr__pfet_01v8_lvt
 
-# --- right-side columns exist before the rows, so that the rows' tracks of these nets reach them.
-# Their x follows from the rows' width (under 66 um): fixed here, checked below.
+# --- right-side columns exist before the rows, so that the rows' tracks of these nets reach them
+# (FB's takes XMND's gate track in row D up to CHP's top plate). Their x follows from the rows' width
+# (row E, the widest, ends at 86.3 um): fixed here, checked below.
 set xr0 90.0
-foreach n {VIN WELL VSS FBH RR} k {0 1 2 3 4} { lappend col($n) [expr {$xr0 + $k}] }
+foreach n {VIN WELL VSS FBH RR FB} k {0 1 2 3 4 5} { lappend col($n) [expr {$xr0 + $k}] }
 
 # --- row E: I_MAX mirror XMIM, ten units 4/2 in one diffusion with a dummy finger at each end (all
 # VSS), so every unit sees the same neighbours; then the I_MAX switches, the small logic, and CFD
@@ -187,9 +193,11 @@ set top [row $ybE [list [list VSS n $dl]] $sdE $gE]
 
 # --- row D: steering pair, nine units 8/0.5 at a 2 um pitch centred on the pair's axis: dummy, three
 # XMS2, XMS1 in the middle, three XMS2, dummy (the 1:6 ratio is set by like units in like places).
-# XMFD (on ST and WELL like XMS1) beside the row, then the floor detector XMG (20/0.5 as 4 fingers).
-set sdD {VSS ST VIN WELL FD}
-set gD  {VSS D1 D2 FD GATE}
+# XMFD (on ST and WELL like XMS1) beside the row, then the floor detector XMG (20/0.5 as 4 fingers);
+# the servo gate's nfets right of it: XMFK (1/0.5, the other pull-down of FD) beside XMG, same
+# orientation (drain on FD, source on VSS, left to right), then its comparator XMND (4/1, gate FB).
+set sdD {VSS ST VIN WELL FD FBLO}
+set gD  {VSS D1 D2 FD GATE FBLO FB}
 set dl {}
 foreach k {0 1 2 3 4 5 6 7 8} {
     set x [expr {32.0 + 2.0*$k}]
@@ -202,6 +210,8 @@ foreach k {0 1 2 3 4 5 6 7 8} {
 }
 lappend dl [list XMFD $N 1 2 1 51.33 {WELL ST} {FD}]
 lappend dl [list XMG $NL 5 0.5 4 55.85 {FD VSS FD VSS FD} {GATE GATE GATE GATE}]
+lappend dl [list XMFK $N 1 0.5 1 59.62 {FD VSS} {FBLO}]
+lappend dl [list XMND $NL 4 1 1 62.45 {FBLO VSS} {FB}]
 set ybD [next_yb $top [llength $sdD]]
 set top [row $ybD [list [list VSS n $dl]] $sdD $gD]
 
@@ -229,15 +239,17 @@ set g2 [list VREF p [list [list XRHP $PL 0.42 10 1 61.89 {FBH VREF} {VSS}]]]
 set ybB [next_yb $top [llength $sdB]]
 set top [row $ybB [list $g1 $g2] $sdB $gB]
 
-# --- row A: VIN n-well: tail mirror XMT, eight units 4/1 in one diffusion with a dummy finger at each
-# end (all VIN); the tail switch XMTS beside it; the detector's source XMFP and switch XMFS; RDY's
-# source XMRP; the inverters' pfets.
-set sdA {VIN PT TAIL FDP FD RR BENB ENB RRB RDY}
+# --- row A: VIN n-well: tail mirror XMT, four units 4/1 in one diffusion with a dummy finger at each
+# end (all VIN); the tail switch XMTS beside it; the detector's source XMFP with the servo gate's
+# source XMNP beside it (both 0.42/1 units of VBP, same orientation, source on VIN at the left), then
+# XMFS; RDY's source XMRP; the inverters' pfets.
+set sdA {VIN PT TAIL FDP FD RR BENB ENB RRB RDY FBLO}
 set gA  {VIN VBP BENB BULK_EN EN RR RRB}
 set dl [pack_left [list \
-    XMT $PL 4 1 10 {VIN VIN PT VIN PT VIN PT VIN PT VIN VIN} {VIN VBP VBP VBP VBP VBP VBP VBP VBP VIN} \
+    XMT $PL 4 1 6 {VIN VIN PT VIN PT VIN VIN} {VIN VBP VBP VBP VBP VIN} \
     XMTS $P 4 0.15 1 {PT TAIL} {BENB} \
-    XMFP $PL 1 5 1 {VIN FDP} {VBP} \
+    XMFP $PL 0.42 1 1 {VIN FDP} {VBP} \
+    XMNP $PL 0.42 1 1 {VIN FBLO} {VBP} \
     XMFS $P 1 0.15 1 {FDP FD} {BENB} \
     XMRP $PL 1 1 1 {VIN RR} {VBP} \
     XIB_P $P 0.84 0.15 1 {VIN BENB} {BULK_EN} \
@@ -274,8 +286,9 @@ set y [free_y [expr {$yrw+1.0}] 1]
 via1_at [expr {$xrw-1.27}] $y
 to_column VSS end [expr {$xrw-1.27}] $y
 
-# --- MIM capacitors right of R_W: CRDY (30 x 30, top RR, bottom VSS) and CHP above it (22 x 22, top
-# FB, bottom FBH, so the bottom plate's substrate parasitic hangs on FBH, not on the divider's tap).
+# --- MIM capacitors right of R_W: CRDY (30 x 30, top RR, bottom VSS), CHP above it (22 x 22, top
+# FB, bottom FBH, so the bottom plate's substrate parasitic hangs on FBH, not on the divider's tap),
+# and C_W above CHP (14 x 14, top WELL, bottom VIN).
 proc mim {name w x y} {
     global cell
     load ${cell}_$name -force
@@ -293,22 +306,35 @@ proc bottom_tab {net w x y} {
     via2_at [expr {$xe-1.0}] $y
     to_column $net end [expr {$xe-1.0}] $y
 }
+# top plate: a met4 tongue up out of the plate, via3 to met3 above the bottom plate, then met2 to the
+# column; returns the tongue's height, under the next capacitor up
+proc top_tab {net w x y} {
+    set xt [expr {$x - $w/2.0 + 5.0}]
+    set yt [free_y [expr {$y + $w/2.0 + 2.0}] 1]
+    rect m4 [expr {$xt-0.5}] [expr {$y+$w/2.0-1.0}] [expr {$xt+0.5}] [expr {$yt+0.3}]
+    via3_at $xt $yt
+    set xe [expr {$x - $w/2.0 - 1.93}]
+    rect m3 [expr {$xe-0.2}] [expr {$yt-0.2}] [expr {$xt+0.2}] [expr {$yt+0.2}]
+    via2_at $xe $yt
+    to_column $net end $xe $yt
+    return $yt
+}
 set xc [expr {$xrw + 1.6 + 3.0 + 16.0 + 1.0}]
 set yc1 [expr {$ybE + 3.0}]
 mim XCRDY 30 $xc $yc1
 bottom_tab VSS 30 $xc [expr {$yc1 - 5.0}]
-# CRDY's top plate: a met4 tongue up out of the plate, via3 to met3 above the bottom plate, then met2
-set xt [expr {$xc - 10.0}]
-set yt [free_y [expr {$yc1 + 17.0}] 1]
-rect m4 [expr {$xt-0.5}] [expr {$yc1+14.0}] [expr {$xt+0.5}] [expr {$yt+0.3}]
-via3_at $xt $yt
-set xe [expr {$xc - 15.93 - 1.0}]
-rect m3 [expr {$xe-0.2}] [expr {$yt-0.2}] [expr {$xt+0.2}] [expr {$yt+0.2}]
-via2_at $xe $yt
-to_column RR end $xe $yt
+set yt [top_tab RR 30 $xc $yc1]
 set yc2 [expr {$yt + 12.8}]
 mim XCHP 22 $xc $yc2
 bottom_tab FBH 22 $xc $yc2
+# CHP's top plate (FB) to the FB column, which takes it down to XMND's gate in row D
+set yt [top_tab FB 22 $xc $yc2]
+# C_W (14 x 14, top WELL, bottom VIN) above CHP, beside R_W's VIN end: both plates by met2 to the
+# columns that R_W's ends reach
+set yc3 [expr {$yt + 8.8}]
+mim XCW 14 $xc $yc3
+bottom_tab VIN 14 $xc $yc3
+top_tab WELL 14 $xc $yc3
 
 # --- met3 columns, from their lowest to their highest via2
 foreach key [array names cpts] {
