@@ -20,10 +20,14 @@ vt3 t3 0 0
 vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
-il vout 0 0
+* The load is compliant (known traps): i = I0 (1 - exp(-V/50 mV)), I0 the swept source vil in volts read as
+* amperes. Near 1.2 V it is I0 exactly; once the current limit (main_amp) holds the pass current below I0 it
+* lets VOUT fall towards 0 V instead of driving it below ground, where the sweep would not converge.
+vil il 0 0
+bil vout 0 i = v(il) * (1 - exp(-v(vout)/0.05))
 .control
 set noaskquit
-dc il 0 30m 50u
+dc vil 0 30m 50u
 let v0 = v(vout)[0]
 let vth = 0.98*v0
 meas dc i_on when v(vout)=$&vth fall=1
@@ -32,7 +36,7 @@ meas dc fwd_on find fwd at=i_on
 set p1 = $curplot
 alterparam ben_on = 0
 reset
-dc il 0 30m 50u
+dc vil 0 30m 50u
 let v0 = v(vout)[0]
 let vth = 0.98*v0
 meas dc i_off when v(vout)=$&vth fall=1
