@@ -95,6 +95,10 @@ XDL VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2
 XDP TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=2 mult=2
 * dummy: pfet source row (layout), one pfet_01v8_lvt 16/4 at each end of the XM9/XM10 row; all terminals on VIN.
 XDS VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 mult=2
+* dummy: tail row (layout), one pfet_01v8_lvt 16/4 at each end of the XMT/XMTD row; all terminals on VIN.
+XDT VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 mult=2
+* dummy: threshold sink row (layout), one nfet 4/2 at each end of the XMLK/XMTR row; all terminals on VSS.
+XDK VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=2 mult=2
 * --- current limit (design review of the drawn core, F2). pass_array's sense finger (1/240 of the pass device by
 * width, drain SNS, through ldo_core's ammeter vsns to SNS here) feeds the cascode XMCS, whose gate is the replica
 * diode's RPL = VOUT - VSG, so SNS sits near VOUT and the finger sees the pass device's VSD while the loop regulates.

@@ -1,18 +1,24 @@
 # main_amp: the folded-cascode error amplifier of tobulkldo, drawn in Magic from the kit's generators.
 # Run by `make -C layout main_amp` in build/layout; writes main_amp.gds there and quits.
-# Floor plan (um), five rows of devices stacked from VSS (bottom) to VIN (top), each pushed right
+# Floor plan (um), seven rows of devices stacked from VSS (bottom) to VIN (top), each pushed right
 # against a channel of vertical met3 trunks (one a net); the two MIM capacitors fill the room left of
-# the narrow rows N2, P1 and P2, next to N2's OUT, FOLDB and VOUT buses:
+# the narrow rows N2, P1 and P2, next to N2's OUT, FOLDB and VOUT buses, with RX upright left of them:
+#   N0  current limit's sink XMLK (24 fingers 4/2) with XMTR (one more 4/2, the tail diode's feed) at its
+#       right end, dummies; XMLR and the mirror XMLJ/XMLM left of them
 #   N1  sinks XM5/XM6 (two rows of 15 fingers 4/2, drains A B A B ... and B A B A ...), dummies
 #   N2  nfet cascodes XM7/XM8, two-finger units A B B A; minimum load XMLD beside them, dummies
-#   P1  input pair XM1/XM2 (one diffusion, fingers A B B A, dummies) in its n-well on TAIL; tail XMT
-#   P2  pfet cascodes XM11/XM12, two-finger units A B B A
+#   P1  input pair XM1/XM2 (one diffusion, fingers A B B A, dummies) in its n-well on TAIL; the current
+#       limit's pfet mirror XMLP/XMLQ in its own n-well on VIN
+#   P2  pfet cascodes XM11/XM12, two-finger units A B B A; left of them the replica XMRP and the cascode
+#       XMCS side by side, each in its own n-well (VOUT, SNS)
 #   P3  pfet sources XM9/XM10 (one diffusion, 16 fingers of 16/4, drains A B A B ... A), dummies; XMOFF
+#   P4  tail XMT (two four-finger diffusions of 16/4) either side of its diode XMTD, dummies; XMTS
 # Each device is a child cell drawn by the kit's generator, its gate contacts on top only. Every
-# source/drain stripe runs down on met1 to its net's met2 bus below the row (three to six levels a row) and
+# source/drain stripe runs down on met1 to its net's met2 bus below the row (three to seven levels a row) and
 # ends there in a via1; the buses and the gate bars (met1 over the gate contacts) run right to the
 # channel, where a via to the net's met3 trunk joins them. Each row sits in its own tap ring.
 # Rows are drawn in their own x (centred on their main device) and shifted right by ox.
+# Bounding box about 115 x 141 um (16,283 um2, signoff's main_amp.area_um2).
 set cell main_amp
 load $cell -force
 snap internal
@@ -42,28 +48,40 @@ proc mkdev {name type params} {
 }
 # nfet: gate contact 0.275 um past the diffusion, the device drawn 0.155 um below its centre;
 # pfet: 0.32 and 0.1775. Stripe k of an nf-finger device sits at x = (k - nf/2) (l + 0.29).
+mkdev lk   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 25}     ;# XMLK (24 fingers of the bias diode's 4/2) + XMTR at the right end
+mkdev lr   sky130_fd_pr__nfet_01v8     {w 0.42 l 10 nf 1}  ;# XMLR
+mkdev lj   sky130_fd_pr__nfet_01v8     {w 2 l 1 nf 3}      ;# XMLJ (diode) + XMLM (two fingers)
 mkdev snk  sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 15}     ;# one of the two sink rows, 15 fingers of the bias diode's 4/2
 mkdev ld   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 10}     ;# XMLD, 10 fingers
-mkdev dn   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 1 viagate 0}   ;# dummy of the sink rows (XDN)
+mkdev dn   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 1 viagate 0}   ;# dummy of the sink rows (XDN) and of N0 (XDK)
 mkdev dl   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 1 viagate 0}   ;# dummy of the XMLD row (XDL)
 mkdev cn   sky130_fd_pr__nfet_01v8     {w 8 l 0.5 nf 2}    ;# one unit pair of XM7 or XM8
 mkdev pr   sky130_fd_pr__pfet_01v8_lvt {w 10 l 2 nf 4}     ;# XM1 + XM2, two 10/2 fingers each
 mkdev dp   sky130_fd_pr__pfet_01v8_lvt {w 10 l 2 nf 1 viagate 0}  ;# dummy of the pair
-mkdev tl   sky130_fd_pr__pfet_01v8_lvt {w 4 l 1 nf 8}      ;# XMT, eight 4/1 fingers
+mkdev lp   sky130_fd_pr__pfet_01v8     {w 2 l 1 nf 2}      ;# XMLP (diode) + XMLQ
+mkdev cs   sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.5 nf 2}    ;# XMCS
+mkdev rp   sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.5 nf 1}    ;# XMRP
 mkdev cp   sky130_fd_pr__pfet_01v8_lvt {w 16 l 1 nf 2}     ;# one unit pair of XM11 or XM12
 mkdev src  sky130_fd_pr__pfet_01v8_lvt {w 16 l 4 nf 16}    ;# XM9 + XM10, 8 fingers each
-mkdev ds   sky130_fd_pr__pfet_01v8_lvt {w 16 l 4 nf 1 viagate 0}  ;# dummy of the source row (XDS)
+mkdev ds   sky130_fd_pr__pfet_01v8_lvt {w 16 l 4 nf 1 viagate 0}  ;# dummy of the source row (XDS) and of P4 (XDT)
 mkdev off  sky130_fd_pr__pfet_01v8     {w 1 l 0.15 nf 1}   ;# XMOFF
+mkdev tl   sky130_fd_pr__pfet_01v8_lvt {w 16 l 4 nf 4}     ;# four of XMT's eight 16/4 fingers (drawn twice)
+mkdev td   sky130_fd_pr__pfet_01v8_lvt {w 16 l 4 nf 1}     ;# XMTD
+mkdev ts   sky130_fd_pr__pfet_01v8     {w 0.42 l 0.15 nf 1} ;# XMTS
 foreach {name w l} {cc 34 34 cx 18 18} {
     load main_amp_$name -force
     box values 0 0 0 0
     sky130::sky130_fd_pr__cap_mim_m3_1_draw \
         [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
 }
+load main_amp_rx -force                     ;# RX, upright, in the kit's p+ guard ring (its body, VSS)
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_1p41_draw \
+    [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {w 1.41 l 37 guard 1}]
 load $cell
 
-# --- channel: one met3 trunk a net, 1.2 um pitch, right of the widest rows (N1, P3).
-set nets {VSS VIN TAIL FOLDA FOLDB VOUT MIRA OUT CASA CASB VBN VCN VBP VCP FB VREF EN}
+# --- channel: one met3 trunk a net, 1.2 um pitch, right of the widest rows (N0, P3, P4).
+set nets {VSS VIN TAIL FOLDA FOLDB VOUT MIRA OUT CASA CASB VBN VCN VBPL VCP FB VREF EN SNS RPL LX LP}
 set xch 41.0
 set i 0
 foreach n $nets { set tx($n) [expr {$xch + 1.2 * $i}]; incr i }
@@ -81,10 +99,10 @@ proc place {name x yb w kind} {
 proc pady {yb w kind} { return [expr {$yb + $w + ($kind eq "n" ? 0.275 : 0.32) + 0.085}] }
 # bus level i (0 nearest the row) below a row whose diffusion bottom is yb: centre
 proc busy {yb i} { return [expr {$yb - 0.55 - 0.9 * $i}] }
-# source/drain stripe at x from inside the diffusion down to bus level i, via1 there
-proc stripe {x yb i {hw 0.17}} {
+# source/drain stripe at x from inside the diffusion (top: yb + top) down to bus level i, via1 there
+proc stripe {x yb i {hw 0.17} {top 0.5}} {
     set y [busy $yb $i]
-    m1 [expr {$x - $hw}] [expr {$y - 0.2}] [expr {$x + $hw}] [expr {$yb + 0.5}]
+    m1 [expr {$x - $hw}] [expr {$y - 0.2}] [expr {$x + $hw}] [expr {$yb + $top}]
     v1 $x $y
 }
 # bus of net n at level i from x1 to its trunk
@@ -115,12 +133,69 @@ proc dummy {name x yb w l kind i} {
     stripe [expr {$x + $s}] $yb $i
 }
 # tap ring (centre line) and its tie: mcon on the ring's bottom side near its right end, met1 to the trunk
-proc ring {kind x1 y1 x2 y2 net} {
+# (tie 0: no tie; a source stripe on the well's own net ties it where it crosses the bottom side)
+proc ring {kind x1 y1 x2 y2 net {tie 1}} {
     um_box $x1 $y1 $x2 $y2
     if {$kind eq "p"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
-    mc [expr {$x2 - 0.6}] $y1
-    tie1 $net $y1 [expr {$x2 - 0.8}]
+    if {$tie} {
+        mc [expr {$x2 - 0.6}] $y1
+        tie1 $net $y1 [expr {$x2 - 0.8}]
+    }
 }
+# diode: met1 from the top of the drain stripe at xs into the gate contact beside it at xg
+proc diode {xs xg yb w kind} {
+    m1 [expr {min($xs, $xg) - 0.17}] [expr {$yb + $w - 0.3}] [expr {max($xs, $xg) + 0.17}] [expr {[pady $yb $w $kind] + 0.17}]
+}
+
+# ============ N0: threshold sink XMLK (24 fingers 4/2) and XMTR; XMLR; mirror XMLJ/XMLM ============
+# XMLK mirrors the bias diode with its own geometry (4/2), its gates on VBL (VBN through XMLR). One
+# diffusion of 25 fingers: stripes VSS LX VSS LX ... VSS for XMLK's 24, then XMTR's drain (VBPL): XMTR,
+# one more unit of the bias diode on VBN feeding the tail's diode XMTD, is the 25th finger, its own gate
+# contact tied apart. Dummies (XDK, all VSS) at both ends, as in the sink rows. Left of them XMLR (0.42/10,
+# gate VIN, VBN to VBL) and the excess mirror side by side in one diffusion of three 2/1 fingers, stripes
+# LX | VSS | LP | VSS: the diode XMLJ, then XMLM's two fingers on LP, same orientation. Buses: 0 VBL
+# (local: XMLR's VBL stripe to a met2 riser up to XMLK's gate bar), 1 VSS, 2 LX, 3 LP, 4 VBN, 5 VBPL,
+# 6 VIN (XMLR's gate). The ring reaches left under RX, whose guard ring it ties.
+set p 2.29                                  ;# stripe pitch at l 2
+set p4 4.29                                 ;# stripe pitch at l 4 (P3, P4)
+set ox 6.5
+set r0 0.0
+set yb [expr {$r0 + 1.6 + 5.4}]
+place lk 0 $yb 4 n
+for {set k 0} {$k <= 25} {incr k} {
+    set x [expr {($k - 12.5) * $p}]
+    if {$k == 25} { stripe $x $yb 5 } elseif {$k % 2} { stripe $x $yb 2 } else { stripe $x $yb 1 }
+}
+foreach x {-30.405 30.405} { dummy dn $x $yb 4 2 n 1 }   ;# XDK
+set py [pady $yb 4 n]
+set xv -32.4                                ;# VBL's met2 riser, between XMLR and the left dummy
+m1 [expr {$xv - 0.3}] [expr {$py - 0.17}] [expr {11 * $p + 0.5}] [expr {$py + 0.17}]   ;# XMLK's gate bar
+v1 $xv $py
+m2 [expr {$xv - 0.25}] [expr {[busy $yb 0] - 0.25}] [expr {$xv + 0.25}] [expr {$py + 0.25}]
+tie1 VBN $py [expr {12 * $p - 0.3}]         ;# XMTR's gate
+set xlr [expr {$xv - 0.8 - 5.145}]          ;# XMLR: VBN left, VBL right, gate down to the VIN bus
+place lr $xlr $yb 0.42 n
+stripe [expr {$xlr + 5.145}] $yb 0 0.17 0.3    ;# 0.42 um wide: the stripe stops below the gate contact
+m2 [expr {$xlr + 4.845}] [expr {[busy $yb 0] - 0.25}] [expr {$xv + 0.25}] [expr {[busy $yb 0] + 0.25}]
+stripe [expr {$xlr - 5.145}] $yb 4 0.17 0.3
+m1 [expr {$xlr - 0.17}] [expr {[busy $yb 6] - 0.2}] [expr {$xlr + 0.17}] [pady $yb 0.42 n]
+v1 $xlr [busy $yb 6]
+set xj [expr {$xlr - 5.145 - 0.9 - 1.935}]  ;# XMLJ/XMLM
+place lj $xj $yb 2 n
+foreach k {0 1 2 3} i {2 1 3 1} { stripe [expr {$xj + ($k - 1.5) * 1.29}] $yb $i }
+diode [expr {$xj - 1.935}] [expr {$xj - 1.29}] $yb 2 n
+set pyj [pady $yb 2 n]
+m1 [expr {$xj - 1.935}] [expr {$pyj - 0.17}] [expr {$xj + 1.29}] [expr {$pyj + 0.17}]
+bus VSS  $yb 1 [expr {$xj - 0.945}]
+bus LX   $yb 2 [expr {$xj - 2.235}]
+bus LP   $yb 3 [expr {$xj + 0.345}]
+bus VBN  $yb 4 [expr {$xlr - 5.445}]
+bus VBPL $yb 5 [expr {12.5 * $p - 0.3}]
+bus VIN  $yb 6 [expr {$xlr - 0.3}]
+ring p -56.1 $r0 32.9 [expr {$py + 0.9}] VSS
+set xn0 [expr {-56.1 + $ox}]
+set yn0 [expr {$py + 0.9}]                  ;# N0's ring top, where RX's guard ring is tied
+set r0 [expr {$py + 0.9 + 2.0}]
 
 # ============ N1: sinks XM5 (A, FOLDA) / XM6 (B, FOLDB), two rows of 15 fingers 4/2, dummies ============
 # The bias diode's own geometry, so the mirror ratio is the finger count (design review of the drawn core,
@@ -128,10 +203,8 @@ proc ring {kind x1 y1 x2 y2 net} {
 # row a A B A B ... (A 7 fingers, B 8), row b B A B A ... (A 8, B 7), so the rows mirror each other and
 # both devices have their centroid at the rows' centre, 15 fingers each. Buses below each row: 0 VSS,
 # 1 FOLDA, 2 FOLDB; gate bar (VBN) over each row's gate contacts. Dummies (XDN, all VSS) at both ends
-# of both rows. The widest rows with P3: no shift.
-set r0 0.0
-set p 2.29                                  ;# stripe pitch at l 2
-set p4 4.29                                 ;# stripe pitch at l 4 (P3)
+# of both rows. The widest rows with N0 and P3: no shift.
+set ox 0.0
 set yb [expr {$r0 + 1.6 + 1.8}]
 foreach first {A B} {
     place snk 0 $yb 4 n
@@ -153,10 +226,11 @@ set r0 [expr {$py + 0.9 + 2.0}]
 
 # ============ N2: cascodes XM7 (A: FOLDA -> MIRA) and XM8 (B: FOLDB -> OUT), units A B B A ============
 # Each unit is two 8/0.5 fingers sharing the source stripe; buses: 0 FOLDA, 1 FOLDB, 2 MIRA, 3 OUT,
-# and for XMLD (ten 4/2 fingers, drains VOUT, sources VSS, gates VBN; dummies on VSS at both ends)
-# 4 VSS, 5 VOUT. FOLDB, OUT and VOUT run on left from here to the capacitors.
+# and for XMLD (ten 4/2 fingers, drains RPL, sources VSS, gates VBN; dummies on VSS at both ends)
+# 4 VSS, 6 RPL; 5 VOUT carries XCC's bottom plate to the channel. FOLDB, OUT and VOUT run on left from
+# here to the capacitors.
 set ox 3.4
-set yb [expr {$r0 + 1.6 + 4.5}]
+set yb [expr {$r0 + 1.6 + 5.4}]
 set ybn2 $yb
 set ux {-3.9 -1.3 1.3 3.9}
 foreach x $ux u {A B B A} {
@@ -170,12 +244,13 @@ set xld 19.7
 place ld $xld $yb 4 n
 for {set k 0} {$k <= 10} {incr k} {
     set x [expr {$xld + ($k - 5) * $p}]
-    if {$k % 2} { stripe $x $yb 4 } else { stripe $x $yb 5 }
+    if {$k % 2} { stripe $x $yb 4 } else { stripe $x $yb 6 }
 }
 foreach x {6.5 32.9} { dummy dl $x $yb 4 2 n 4 }   ;# XDL
 tie1 VBN [pady $yb 4 n] 8.3               ;# XMLD's gate bar, below the cascodes' one
 set py [pady $yb 8 n]
 tie1 VCN $py -4.8
+bus RPL   $yb 6 [expr {$xld - 5 * $p - 0.3}]
 set xr(FOLDB) -5.5                        ;# met3 risers to the capacitors, left of the ring
 set xr(OUT)   -7.0
 set xr(VOUT)  -8.5
@@ -192,9 +267,11 @@ set r0 [expr {$py + 0.9 + 3.0}]
 
 # ============ P1: input pair XM1 (A: FB, FOLDA) / XM2 (B: VREF, FOLDB), fingers A B B A ============
 # One diffusion, four 10/2 fingers: drains A | B B | A, sources (TAIL) between; dummies (all TAIL)
-# at both ends; n-well on TAIL. Buses: 0 TAIL, 1 FOLDA, 2 FOLDB (3: VIN of XMT).
+# at both ends; n-well on TAIL. Buses: 0 TAIL, 1 FOLDA, 2 FOLDB (3: LP of XMLP/XMLQ).
 # A gates (outer fingers): via1 to a met2 bar at the contact row; B gates (inner): met1 bar, met1
-# stem up, met2 bar 1.2 um higher. Tail XMT (eight 4/1 fingers, D S ... S D) right of it, own VIN well.
+# stem up, met2 bar 1.2 um higher. Right of it the current limit's pfet mirror XMLP/XMLQ (2/1 each, side by
+# side in one diffusion, stripes LP | VIN | FOLDB, XMLP the diode) in its own n-well on VIN, which its
+# source stripe ties; XMLQ's drain lands on the pair's FOLDB bus, LP on bus 3.
 set ox 14.4
 set yb [expr {$r0 + 1.6 + 2.7}]
 place pr 0 $yb 10 p
@@ -220,18 +297,18 @@ um_box -8.6 [expr {$yb - 3.4}] 8.6 $prt
 sky130::nwell_draw
 mc -8.6 [busy $yb 0]
 v1 -8.6 [busy $yb 0]
-# XMT
+# XMLP/XMLQ
 set xt 17.6
-set pt 1.29
-place tl $xt $yb 4 p
-for {set k 0} {$k <= 8} {incr k} {
-    set x [expr {$xt + ($k - 4) * $pt}]
-    if {$k % 2} { stripe $x $yb 3 } else { stripe $x $yb 0 }
-}
-set pyt [pady $yb 4 p]
-tie1 VBP $pyt [expr {$xt - 4.8}]
-bus VIN $yb 3 [expr {$xt - 4.3}]
-ring n [expr {$xt - 6.6}] [expr {$yb - 4.3}] [expr {$xt + 6.6}] [expr {$pyt + 0.9}] VIN
+place lp $xt $yb 2 p
+stripe [expr {$xt - 1.29}] $yb 3
+stripe [expr {$xt + 1.29}] $yb 2
+m1 [expr {$xt - 0.17}] [expr {$yb - 4.5}] [expr {$xt + 0.17}] [expr {$yb + 0.5}]
+mc $xt [expr {$yb - 4.3}]
+diode [expr {$xt - 1.29}] [expr {$xt - 0.645}] $yb 2 p
+set pyt [pady $yb 2 p]
+m1 [expr {$xt - 1.29}] [expr {$pyt - 0.17}] [expr {$xt + 0.645}] [expr {$pyt + 0.17}]
+bus LP $yb 3 [expr {$xt - 1.59}]
+ring n [expr {$xt - 2.8}] [expr {$yb - 4.3}] [expr {$xt + 2.8}] [expr {$pyt + 0.9}] VIN
 set r0 [expr {$prt + 3.0}]
 
 # ============ P2: pfet cascodes XM11 (A: CASA -> MIRA) and XM12 (B: CASB -> OUT), units A B B A ====
@@ -256,6 +333,35 @@ bus OUT  $yb 3 -6.6
 ring n -7.6 $rp2 7.6 [expr {$py + 0.9}] VIN
 set r0 [expr {$py + 0.9 + 2.0}]
 set rp3 $r0
+
+# ============ P2b: the current limit's replica XMRP and cascode XMCS, left of P2, own n-wells ============
+# XMCS (two 4/0.5 lvt fingers, stripes LX | SNS | LX, n-well on SNS) beside the replica it copies, XMRP
+# (one 4/0.5 lvt finger, stripes RPL | VOUT, n-well on VOUT), same orientation, one gate bar (RPL) over
+# both. Each source stripe ties its own ring where it crosses the ring's bottom side. Buses: 0 RPL (the
+# gate bar's too, by a met2 riser between the wells: XMRP is the diode), 1 SNS, 2 LX, 3 VOUT; they run
+# right through P2's diffusion band, where no other met2 runs, to the channel.
+set ox 0.0
+set xc 12.6
+set xrp 19.0
+set ybc [expr {$yb + 6.0}]
+place cs $xc $ybc 4 p
+place rp $xrp $ybc 4 p
+foreach k {0 1 2} i {2 1 2} { stripe [expr {$xc + ($k - 1) * 0.79}] $ybc $i }
+stripe [expr {$xrp - 0.395}] $ybc 0
+stripe [expr {$xrp + 0.395}] $ybc 3
+mc $xc [busy $ybc 1]
+mc [expr {$xrp + 0.395}] [busy $ybc 3]
+set pyc [pady $ybc 4 p]
+set xm [expr {($xc + $xrp) / 2.0}]
+m1 [expr {$xc - 0.6}] [expr {$pyc - 0.17}] [expr {$xrp + 0.3}] [expr {$pyc + 0.17}]
+v1 $xm $pyc
+m2 [expr {$xm - 0.25}] [expr {[busy $ybc 0] - 0.25}] [expr {$xm + 0.25}] [expr {$pyc + 0.25}]
+bus RPL  $ybc 0 [expr {$xm - 0.25}]
+bus SNS  $ybc 1 [expr {$xc - 0.3}]
+bus LX   $ybc 2 [expr {$xc - 1.09}]
+bus VOUT $ybc 3 [expr {$xrp + 0.095}]
+ring n [expr {$xc - 2.2}] [busy $ybc 1] [expr {$xc + 2.2}] [expr {$pyc + 0.9}] SNS 0
+ring n [expr {$xrp - 2.2}] [busy $ybc 3] [expr {$xrp + 2.2}] [expr {$pyc + 0.9}] VOUT 0
 
 # ============ P3: pfet sources XM9 (A: CASA) / XM10 (B: CASB) interdigitated, dummies, XMOFF ========
 # One 16-finger diffusion: drain stripes A B A B A B A B A (A: both ends and three shared, B: four
@@ -291,6 +397,44 @@ bus CASA $yb 1 -34.8
 bus CASB $yb 2 -34.8
 bus OUT  $yb 3 -43.2
 ring n -44.4 $rp3 40.0 [expr {$py + 0.9}] VIN
+set r0 [expr {$py + 0.9 + 2.0}]
+
+# ============ P4: tail XMT (eight 16/4 lvt fingers) either side of its diode XMTD, dummies, XMTS ========
+# XMT's eight fingers and XMTD, all 16/4 lvt with gates on VBPL, in one row and one orientation: two
+# four-finger diffusions (stripes VIN TAIL VIN TAIL VIN) either side of XMTD's own (VIN | VBPL), so the
+# diode sits at the row's centroid; dummies (XDT, all VIN) at both ends. One gate bar (VBPL) over all
+# nine: XMTD is the diode through its drain's bus and the bar's trunk. XMTS (EN low pulls VBPL to VIN)
+# at the left end, wired as XMOFF. Buses: 0 VIN, 1 TAIL, 2 VBPL. Own n-well ring on VIN (LU.3).
+set ox 13.0
+set yb [expr {$r0 + 1.6 + 2.7}]
+place td 0 $yb 16 p
+stripe -2.145 $yb 0
+stripe 2.145 $yb 2
+foreach xg {-11.36 11.36} {
+    place tl $xg $yb 16 p
+    for {set k 0} {$k <= 4} {incr k} { stripe [expr {$xg + ($k - 2) * $p4}] $yb [expr {$k % 2}] }
+}
+foreach x {-22.72 22.72} { dummy ds $x $yb 16 4 p 0 }   ;# XDT
+set py [pady $yb 16 p]
+tie1 VBPL $py -19.8
+set xo -27.0
+place ts $xo $yb 0.42 p
+foreach s {-1 1} i {2 0} {
+    set xs [expr {$xo + $s * 0.22}]
+    set xj [expr {$xo + $s * 0.75}]
+    m1 [expr {$xs - 0.115}] [expr {$yb - 0.4}] [expr {$xs + 0.115}] [expr {$yb + 0.3}]
+    m1 [expr {min($xs, $xj) - 0.115}] [expr {$yb - 0.6}] [expr {max($xs, $xj) + 0.17}] [expr {$yb - 0.3}]
+    m1 [expr {$xj - 0.17}] [expr {[busy $yb $i] - 0.2}] [expr {$xj + 0.17}] [expr {$yb - 0.3}]
+    v1 $xj [busy $yb $i]
+}
+set pyo [pady $yb 0.42 p]
+m1 [expr {$xo - 0.18}] $pyo [expr {$xo + 0.18}] [expr {$pyo + 0.9}]
+v1 $xo [expr {$pyo + 0.9}]
+tie2 EN [expr {$pyo + 0.9}] [expr {$xo - 0.2}]
+bus VIN  $yb 0 [expr {$xo + 0.45}]
+bus TAIL $yb 1 -20.3
+bus VBPL $yb 2 [expr {$xo - 1.05}]
+ring n -28.6 $r0 26.3 [expr {$py + 0.9}] VIN
 set ytop [expr {$py + 0.9}]
 
 # ============ channel trunks (met3, full height) and port labels ============
@@ -300,10 +444,11 @@ foreach n $nets {
 }
 
 # ============ MIM capacitors left of N2, P1 and P2 ============
-# XCC 34 x 34 (top plate FOLDB, bottom plate VOUT) below, XCX 18 x 18 (top OUT, bottom FOLDB) above,
-# 3 um apart. N2's FOLDB, OUT and VOUT buses end in via2s on three met3 risers just left of N2's ring
-# (x -2.1, -3.6, -5.1). Bottom plates are reached on met3 from the right; top plates on met4 from
-# the gap between the two (the bottom plates' own met4 contact strips run down their right sides).
+# XCC 34 x 34 (top plate FOLDB, bottom plate VOUT) below, XCX 18 x 18 (top OUT, bottom FOLDX) above,
+# 3 um apart; RX in series with XCX (FOLDX to FOLDB) upright left of XCC. N2's FOLDB, OUT and VOUT
+# buses end in via2s on three met3 risers just left of N2's ring (x -2.1, -3.6, -5.1). XCC's bottom
+# plate is reached on met3 from the right, XCX's from RX on the left; top plates on met4 from the gap
+# between the two (the bottom plates' own met4 contact strips run down their right sides).
 foreach n {FOLDB OUT VOUT} { set xr($n) [expr {$xr($n) + $xn2}] }
 set xcr -9.0                                ;# right edge of both capacitor cells
 set ycc [expr {$yr(VOUT) + 17.2}]           ;# XCC's centre: its plate starts at VOUT's bus
@@ -321,17 +466,39 @@ m3 [expr {$xr(OUT) - 0.25}] [expr {$yr(OUT) - 0.25}] [expr {$xr(OUT) + 0.25}] [e
 v3 $xr(OUT) $yg2
 m4 [expr {$xcr - 9.0}] [expr {$yg2 - 0.25}] [expr {$xr(OUT) + 0.25}] [expr {$yg2 + 0.25}]
 m4 [expr {$xcr - 9.0}] [expr {$yg2 - 0.25}] [expr {$xcr - 8.0}] [expr {$ycx - 8.0}]
-# FOLDB: riser up to the middle of XCX, met3 into its bottom plate; via3 in the gap, met4 left and
-# down into XCC's top plate
-m3 [expr {$xr(FOLDB) - 0.25}] [expr {$yr(FOLDB) - 0.25}] [expr {$xr(FOLDB) + 0.25}] [expr {$ycx + 0.5}]
-m3 [expr {$xcr - 0.5}] [expr {$ycx - 0.5}] [expr {$xr(FOLDB) + 0.25}] [expr {$ycx + 0.5}]
+# FOLDB: riser up to the gap, via3, met4 left and down into XCC's top plate
+m3 [expr {$xr(FOLDB) - 0.25}] [expr {$yr(FOLDB) - 0.25}] [expr {$xr(FOLDB) + 0.25}] [expr {$yg1 + 0.25}]
 v3 $xr(FOLDB) $yg1
 m4 [expr {$xcr - 12.0}] [expr {$yg1 - 0.25}] [expr {$xr(FOLDB) + 0.25}] [expr {$yg1 + 0.25}]
 m4 [expr {$xcr - 12.0}] [expr {$ycc + 8.0}] [expr {$xcr - 11.0}] [expr {$yg1 + 0.25}]
 
+# RX (res_high_po 1.41 x 37, FOLDX to FOLDB) upright beside the capacitors, left of XCC: its top end
+# (FOLDX) by via1, via2 and met3 right into XCX's bottom plate above XCC; its bottom end (FOLDB) by
+# via1 to via3 and met4 up and right into XCC's top plate. Its guard ring (VSS) by met1 down to N0's ring.
+set xrx [expr {$xcr - 35.86 - 1.0 - 1.48}]
+set yt [expr {$ycc + 20.8}]                 ;# top end's contact, between XCC and XCX
+set yrx [expr {$yt - 19.5}]
+set yrb [expr {$yrx - 19.5}]
+getcell main_amp_rx child 0 0 parent [um $xrx] [um $yrx]
+v1 $xrx $yt
+v2 $xrx $yt
+m3 [expr {$xrx - 0.3}] [expr {$yt - 0.3}] [expr {$xcr - 19.36}] [expr {$yt + 0.3}]
+v1 $xrx [expr {$yrb - 0.5}]
+m2 [expr {$xrx - 0.3}] [expr {$yrb - 0.8}] [expr {$xrx + 0.3}] [expr {$yrb + 0.3}]
+v2 $xrx $yrb
+m3 [expr {$xrx - 0.3}] [expr {$yrb - 0.3}] [expr {$xrx + 0.3}] [expr {$yrb + 0.9}]
+v3 $xrx [expr {$yrb + 0.6}]
+m4 [expr {$xrx - 0.3}] [expr {$yrb + 0.3}] [expr {$xrx + 0.3}] [expr {$ycc - 14.7}]
+m4 [expr {$xrx - 0.3}] [expr {$ycc - 15.3}] [expr {$xcr - 35.0}] [expr {$ycc - 14.7}]
+um_box [expr {$xrx - 1.355}] [expr {$yrx - 20.0}] [expr {$xrx - 1.185}] [expr {$yrx - 15.0}]
+sky130::mcon_draw vert
+m1 [expr {$xrx - 1.44}] [expr {$yn0 - 0.2}] [expr {$xrx - 1.10}] [expr {$yrx - 15.0}]
+mc [expr {$xrx - 1.27}] $yn0
+puts "main_amp: RX at $xrx, N0 ring from $xn0, RX bottom [expr {$yrx - 21.4}], N0 top $yn0"
+
 # --- ports, labelled on their met3 trunks in the top cell, in the schematic's order
 set k 1
-foreach n {VIN VSS FB VREF OUT VOUT VBN VBP VCN VCP EN} {
+foreach n {VIN VSS FB VREF OUT VOUT VBN VCN VCP EN SNS} {
     um_box [expr {$tx($n) - 0.2}] $ytop [expr {$tx($n) + 0.2}] [expr {$ytop + 0.4}]
     label $n c metal3
     port make $k
