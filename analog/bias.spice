@@ -2,7 +2,8 @@
 * Outputs are mirror gate voltages: IBIAS itself (the nfet unit's gate, 2 uA; the level above calls it VBN), VBP (pfet_01v8_lvt unit, 2 uA),
 * VCN and VCP (gate voltages of the folded cascode's nfet and pfet cascodes).
 * EN low: IBIAS (VBN) to VSS and VBP to VIN, so every mirror of the regulator is off; 2 uA of the bench
-* still flows, into the EN switch. Budget: 6 uA beyond the bench's 2 uA (plan: at most 10).
+* still flows, into the EN switch. Budget: 4 uA beyond the bench's 2 uA (plan: at most 10): the iq bench reads the
+* bias block's share, the bench's 2 uA included, as 6.38 / 6.12 / 6.55 uA at tt / ss_cold / ff_hot (schematic).
 .subckt bias VIN VSS IBIAS EN VBP VCN VCP
 * EN inverter from VIN; small, it switches only at enable.
 XIEN_P ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -15,12 +16,19 @@ XSWN IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 XMPD VBP VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 XSWP VBP EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* VCN: a pfet_01v8_lvt unit sources 2 uA into a long nfet diode (W/L 1/4): VCN = VGS of the cascode
-* plus about 0.15 V of headroom for the sinks below it.
-XMP2 VCN VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-* VCP: a unit nfet sinks 2 uA from a pfet_01v8_lvt diode of W/L 1/2 to VIN: VIN - VCP is 0.85 V at
-* tt (op check), the lvt cascodes' VSG (about 0.6 V) plus about 0.24 V across the pfet sources.
-XMN3 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
-XMCP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+* VCN: half a pfet_01v8_lvt unit (2/1) sources 1 uA into a long nfet diode (W/L 0.5/4, the same current density
+* as 2 uA into 1/4): VCN = VGS of the cascode plus about 0.15 V of headroom for the sinks below it. A voltage
+* reference only, so 1 uA rather than 2 serves the quiescent budget (row iq_corners).
+XMP2 VCN VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4
+* VCP: half an nfet unit (2/2) sinks 1 uA from a pfet_01v8_lvt diode of W/L 0.5/2 (the density of 2 uA into
+* 1/2) to VIN: VIN - VCP is the lvt cascodes' VSG (about 0.6 V) plus about 0.24 V across the pfet sources.
+XMN3 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+XMCP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2
+* VCN's capacitor: an nfet_01v8 3/3 with its gate on VCN (about 80 fF), so that the folded node's swing, coupled
+* through the nfet cascodes' gate capacitance, moves VCN less now that its diode has twice the impedance (1 uA).
+* Loop broken at the gate, extracted, no load at ff_hot: 43.9 deg without it, 45.4 with it; 3 / 5 / 10 um
+* traded the no-load margin at ff_hot for the 5 mA margin at tt (design notes, The gate's margins with the
+* bias at 1 uA).
+XCVN VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3
 .ends bias

@@ -8,13 +8,14 @@
 *     clamp's range serves undershoot;
 *   - transient gain FB to WELL about 6 V/V at the parking point, rising as the well moves (the steering
 *     pair's current is exponential in weak inversion);
-*   - no C_W: I_MAX is held off by RDY, which rises about 2 us after EN, when the loop regulates;
+*   - no C_W at that revision (one came back with F2, below): I_MAX is held off by RDY, which rises about 2 us
+*     after EN, when the loop regulates;
 *   - the well goes to its bound when main_amp's output (GATE) reaches its floor (drive at low VIN).
 * Polarity: FB falls -> FBH falls -> more current in the FB-side pair device XMP1 -> D1 rises -> XMS1
 * steers more of I_MAX into R_W -> WELL falls (forward bias) -> |Vth| falls -> more pass current.
-* Currents (tt): preamp 16 uA, I_MAX 20 uA, floor detector 0.1 uA, RDY ramp 0.5 uA until RDY: 37 uA
-* (plan: at most 50 uA with I_MAX); the servo gate's XMNP (a 0.42/1 unit of VBP) adds a fraction of a microamp, within
-* the change that the iq bench reads for the current limit and the servo gate together (main_amp's header).
+* Currents (tt): preamp 16 uA, I_MAX 20 uA, floor detector 0.1 uA, RDY ramp 0.5 uA until RDY, the servo gate's
+* XMNP (a 0.42/1 unit of VBP) a fraction of a microamp: the iq bench reads bulk_amp's share as 35.9 / 32.8 / 37.7 uA
+* at tt / ss_cold / ff_hot (schematic; plan: at most 50 uA with I_MAX).
 * Revised for a short on VOUT (design review of the drawn core, F2): C_W from VIN to WELL, and a gate that holds the
 * floor servo off while FB is far below VREF.
 .subckt bulk_amp VIN VSS FB VREF WELL VBN VBP BULK_EN EN GATE
@@ -30,13 +31,13 @@ XIE_N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * so its parasitic to the substrate does not load the divider's tap.
 XCHP FB FBH sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 XRHP FBH VSS VREF VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10
-* preamp tail: four pfet_01v8_lvt units (4/1) of the bias (8 uA), behind a series switch on for BULK_EN
+* preamp tail: eight pfet_01v8_lvt units (4/1) of the bias (16 uA), behind a series switch on for BULK_EN
 * high. The preamp's current sets its gain-bandwidth (gm of the pair over the load nodes' capacitance); its
-* gain is a ratio of like devices and does not depend on it. 8 uA rather than 16 for the quiescent budget
-* (row iq_corners, 140 uA at every corner; design review of the drawn core, F4): the well path's fast step does
-* not earn its current (row bulk_step_gain), and halving it moved the 100 ns step's undershoot by 0.3 mV and the
-* clamp bench's well gain from FB from 2.9 to 2.8 V/V (scratch runs, tt).
-XMT PT VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4
+* gain is a ratio of like devices and does not depend on it. Four units (8 uA), tried for the quiescent budget
+* (row iq_corners), took the well path's pole down towards the crossover: pm_no_load 41.0 deg at ff_hot and
+* pm_span 39.3 deg (loop bench, schematic); six units gave 46.7 and 41.9 (design notes, Quiescent current at
+* every corner). The budget is met instead by the bias block's cascode references (1 uA each).
+XMT PT VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8
 * dummy: one XMT unit at each end of its row (layout), every terminal on VIN, so the end units match.
 XDT1 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 XDT2 VIN VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
@@ -70,17 +71,20 @@ XMS2 VIN D2 ST VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=6 mult=6
 * dummy: an 8/0.5 unit at each end of the steering row (layout), every terminal on VSS.
 XDS1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
 XDS2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
-* floor drive: XMG (nfet_01v8_lvt 20/0.5) senses GATE against the 0.2 uA of XMFP (pfet_01v8_lvt 0.42/1, the
-* bias diode's L, about a tenth of its W/L; design review of the drawn core, F4): it trips near 0.37 V at ss_cold, 0.31 V at tt and 0.22 V at ff_hot (detector alone, DC sweep), above
-* main_amp's floor (about 0.2 V) where the pass device is weak. At ss_cold, VIN 1.6 V, the gate sits at
-* 0.34 V at 5 mA without it: there the servo holds the gate near the trip with the well about 150 mV
-* forward-biased, which keeps main_amp's output stage out of triode (PSRR at 10 kHz 37 dB with a trip of
-* 0.24 V, 49 dB with this one). Below the trip FD rises and XMFD (drain on WELL, beside XMS1) takes I_MAX:
-* the well moves towards its bound, and the pass device gives the current that its gate alone can no
-* longer ask for. This path is a DC servo: CFD (MOS 15/15, about 1.9 pF) and XMFD's small gm (1/2) keep
-* its unity-gain frequency well below the loop's crossover (a 1/1 detector with 0.2 pF on FD, fast, left
-* 5 deg of margin at the gate at 1 mA, ss_cold).
-XMFP FDP VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+* floor drive: XMG (nfet_01v8_lvt 20/0.5) senses GATE against the current of XMFP and XMFP2, two pfet_01v8_lvt
+* 0.42/1 units of VBP in series (the bias diode's L, design review of the drawn core, F4; about 0.1 uA): below its
+* trip, near main_amp's floor where the pass device is weak, FD rises and XMFD (drain on WELL, beside XMS1)
+* takes I_MAX, the well moves towards its bound, and the pass device gives the current that its gate alone can
+* no longer ask for. At ss_cold, VIN 1.6 V, 5 mA, the gate sits near the trip and the servo holds the well
+* forward-biased: that is headroom for the pass device, whose VSD at 1.6 V is near its vdsat (design review of
+* the drawn core, F1). One 0.42/1 unit (0.2 uA) put the trip so high that the servo held the well about 155 mV
+* forward before a short and the short's edge took it past the clamp's bound (row short_fwd, 359 mV at ss_cold,
+* short bench); the series pair halves the current and lowers the trip (design notes, The well at a short).
+* This path is a DC servo: CFD (MOS 15/15, about 1.9 pF) and XMFD's small gm (1/2) keep its unity-gain
+* frequency well below the loop's crossover (a 1/1 detector with 0.2 pF on FD, fast, left 5 deg of margin at
+* the gate at 1 mA, ss_cold).
+XMFP FDQ VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
+XMFP2 FDP VBP FDQ VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 XMFS FD BENB FDP VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMG FD GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5
 XCFD VSS FD VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=15

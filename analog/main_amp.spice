@@ -72,15 +72,17 @@ XCC FOLDB VOUT sky130_fd_pr__cap_mim_m3_1 w=34 l=34 m=1
 * (tt): with CX and the 22 to 26 uA branches the 5 mA margin went from 8 deg to about 50 deg, and the least over the
 * loads from 0 to 5 mA was about 35 deg without RX, at 0.2 to 0.5 mA (loop broken at the gate, tt); CX alone lowered the no-load margin, which the branch current restores
 * (design notes).
-* RX: res_high_po 1.41 x 37 um in series with CX (8.8 / 9.8 / 7.8 kOhm at tt / ss_cold / ff_hot, operating
-* point of the resistor alone): a zero in CX's path near 1/(2 pi RX CX), about 28 MHz at tt, where CC's local
-* loop crosses at the middle loads (20 to 35 MHz), so the loop gains phase there.
+* RX: res_high_po 1.41 x 34 um in series with CX (about 8.1 kOhm at tt: 34/37 of the 8.8 kOhm that the
+* operating point of a 37 um resistor alone read): a zero in CX's path near 1/(2 pi RX CX), about 30 MHz at tt,
+* where CC's local loop crosses at the middle loads (20 to 35 MHz), so the loop gains phase there.
 * Gate-loop bench (main_amp schematic, pass_array and bulk_amp extracted): least margin over the seven loads
-* 30.1 / 28.8 / 33.1 deg without RX, 45.9 / 47.5 / 46.1 with it (tt / ss_cold / ff_hot); ideal 5 / 10 / 20 kOhm
+* 30.1 / 28.8 / 33.1 deg without RX, 45.9 / 47.5 / 46.1 with 37 um (tt / ss_cold / ff_hot); ideal 5 / 10 / 20 kOhm
 * gave 41.6 / 44.0 / 34.4 deg at tt (the 5 mA margin falls as RX grows), CX 12 or 24 um without RX moved only the
-* ends (design notes).
+* ends (design notes). 34 rather than 37 um: with the bias's cascode references at 1 uA and VCN's capacitor
+* (bias block) the 5 mA margin at tt was the least; 34 um gave it 1.4 deg more (design notes, The gate's margins
+* with the bias at 1 uA).
 XCX OUT FOLDX sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=1
-XRX FOLDX FOLDB VSS sky130_fd_pr__res_high_po w=1.41 l=37
+XRX FOLDX FOLDB VSS sky130_fd_pr__res_high_po w=1.41 l=34
 * minimum load: ten nfet units (4/2) of the bias diode, 20 uA from VOUT; off with EN (VBN to VSS). It takes its
 * current through the current limit's replica diode XMRP (RPL = VOUT - VSG), so the limit costs no current of its own.
 XMLD RPL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 mult=10

@@ -7,7 +7,7 @@
 #      servo gate's nfets XMFK and XMND beside it
 #   C  nfet_lvt: preamp loads, symmetric about the pair's axis (x = 40)
 #   B  pfet_lvt: the preamp pair in its own n-well on TAIL, the pseudo-resistor in its n-well on VREF
-#   A  pfet: the VIN n-well with the tail mirror XMT (four units), the switches, the VBP units XMFP,
+#   A  pfet: the VIN n-well with the tail mirror XMT (eight units), the switches, the VBP units XMFP (two in series),
 #      XMNP and XMRP, and the inverters' pfets
 # Right of the rows (x 90 to 135): R_W upright, and the MIM capacitors CRDY, CHP and C_W from the
 # bottom up (C_W at y 64 to 78, by R_W's VIN end at y 69).
@@ -239,16 +239,16 @@ set g2 [list VREF p [list [list XRHP $PL 0.42 10 1 61.89 {FBH VREF} {VSS}]]]
 set ybB [next_yb $top [llength $sdB]]
 set top [row $ybB [list $g1 $g2] $sdB $gB]
 
-# --- row A: VIN n-well: tail mirror XMT, four units 4/1 in one diffusion with a dummy finger at each
+# --- row A: VIN n-well: tail mirror XMT, eight units 4/1 in one diffusion with a dummy finger at each
 # end (all VIN); the tail switch XMTS beside it; the detector's source XMFP with the servo gate's
 # source XMNP beside it (both 0.42/1 units of VBP, same orientation, source on VIN at the left), then
 # XMFS; RDY's source XMRP; the inverters' pfets.
-set sdA {VIN PT TAIL FDP FD RR BENB ENB RRB RDY FBLO}
+set sdA {VIN PT TAIL FDP FD RR BENB ENB RRB RDY FBLO FDQ}
 set gA  {VIN VBP BENB BULK_EN EN RR RRB}
 set dl [pack_left [list \
-    XMT $PL 4 1 6 {VIN VIN PT VIN PT VIN VIN} {VIN VBP VBP VBP VBP VIN} \
+    XMT $PL 4 1 10 {VIN VIN PT VIN PT VIN PT VIN PT VIN VIN} {VIN VBP VBP VBP VBP VBP VBP VBP VBP VIN} \
     XMTS $P 4 0.15 1 {PT TAIL} {BENB} \
-    XMFP $PL 0.42 1 1 {VIN FDP} {VBP} \
+    XMFP $PL 0.42 1 2 {VIN FDQ FDP} {VBP VBP} \
     XMNP $PL 0.42 1 1 {VIN FBLO} {VBP} \
     XMFS $P 1 0.15 1 {FDP FD} {BENB} \
     XMRP $PL 1 1 1 {VIN RR} {VBP} \

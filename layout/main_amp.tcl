@@ -74,10 +74,11 @@ foreach {name w l} {cc 34 34 cx 18 18} {
     sky130::sky130_fd_pr__cap_mim_m3_1_draw \
         [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
 }
+set lrx 34                                   ;# RX's length (main_amp.spice)
 load main_amp_rx -force                     ;# RX, upright, in the kit's p+ guard ring (its body, VSS)
 box values 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_1p41_draw \
-    [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {w 1.41 l 37 guard 1}]
+    [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] [list w 1.41 l $lrx guard 1]]
 load $cell
 
 # --- channel: one met3 trunk a net, 1.2 um pitch, right of the widest rows (N0, P3, P4).
@@ -472,13 +473,14 @@ v3 $xr(FOLDB) $yg1
 m4 [expr {$xcr - 12.0}] [expr {$yg1 - 0.25}] [expr {$xr(FOLDB) + 0.25}] [expr {$yg1 + 0.25}]
 m4 [expr {$xcr - 12.0}] [expr {$ycc + 8.0}] [expr {$xcr - 11.0}] [expr {$yg1 + 0.25}]
 
-# RX (res_high_po 1.41 x 37, FOLDX to FOLDB) upright beside the capacitors, left of XCC: its top end
+# RX (res_high_po 1.41 x lrx, FOLDX to FOLDB) upright beside the capacitors, left of XCC: its top end
 # (FOLDX) by via1, via2 and met3 right into XCX's bottom plate above XCC; its bottom end (FOLDB) by
 # via1 to via3 and met4 up and right into XCC's top plate. Its guard ring (VSS) by met1 down to N0's ring.
 set xrx [expr {$xcr - 35.86 - 1.0 - 1.48}]
 set yt [expr {$ycc + 20.8}]                 ;# top end's contact, between XCC and XCX
-set yrx [expr {$yt - 19.5}]
-set yrb [expr {$yrx - 19.5}]
+set hrx [expr {$lrx / 2.0 + 1.0}]          ;# RX's centre to its end contacts
+set yrx [expr {$yt - $hrx}]
+set yrb [expr {$yrx - $hrx}]
 getcell main_amp_rx child 0 0 parent [um $xrx] [um $yrx]
 v1 $xrx $yt
 v2 $xrx $yt
@@ -490,11 +492,11 @@ m3 [expr {$xrx - 0.3}] [expr {$yrb - 0.3}] [expr {$xrx + 0.3}] [expr {$yrb + 0.9
 v3 $xrx [expr {$yrb + 0.6}]
 m4 [expr {$xrx - 0.3}] [expr {$yrb + 0.3}] [expr {$xrx + 0.3}] [expr {$ycc - 14.7}]
 m4 [expr {$xrx - 0.3}] [expr {$ycc - 15.3}] [expr {$xcr - 35.0}] [expr {$ycc - 14.7}]
-um_box [expr {$xrx - 1.355}] [expr {$yrx - 20.0}] [expr {$xrx - 1.185}] [expr {$yrx - 15.0}]
+um_box [expr {$xrx - 1.355}] [expr {$yrx - $hrx - 0.5}] [expr {$xrx - 1.185}] [expr {$yrx - $hrx + 4.5}]
 sky130::mcon_draw vert
-m1 [expr {$xrx - 1.44}] [expr {$yn0 - 0.2}] [expr {$xrx - 1.10}] [expr {$yrx - 15.0}]
+m1 [expr {$xrx - 1.44}] [expr {$yn0 - 0.2}] [expr {$xrx - 1.10}] [expr {$yrx - $hrx + 4.5}]
 mc [expr {$xrx - 1.27}] $yn0
-puts "main_amp: RX at $xrx, N0 ring from $xn0, RX bottom [expr {$yrx - 21.4}], N0 top $yn0"
+puts "main_amp: RX at $xrx, N0 ring from $xn0, RX bottom [expr {$yrx - $hrx - 1.9}], N0 top $yn0"
 
 # --- ports, labelled on their met3 trunks in the top cell, in the schematic's order
 set k 1

@@ -400,3 +400,66 @@ bench), near main_amp's floor: at VIN 1.6 V and 0 C the pass device reaches the 
 With the planted fault sense_sink_count_swapped (42 sink units for 24) the gate goes to its floor (0.03 V)
 and the short takes 21.1 mA there, the most that the pass device gives: a fault of the limit can fail
 short_current at ss_cold by about 1 mA and no more (28.2 and 25.9 mA at tt and ff_hot).
+
+## Over the operating range, with the currents as designed (design review of the drawn core, F1, F4, D6)
+
+Figures are `signoff sim` runs of the named bench: "schematic" with the three drawn blocks' layout keys
+out, "extracted" with pass_array, main_amp and bulk_amp from their layouts (capacitance only).
+
+**main_amp's sinks carried 1.32 times their current (F4).** Symptom: an operating point at tt read 39.7 uA
+in each sink against the 30 uA written beside it, branches 31.3 uA against 22. Cause: the sinks were 8/4
+units mirrored from the bias's 4/2 diode: equal W/L, unequal L, so the ratio was the two lengths' difference
+in threshold and channel-length modulation, not the drawn one. Fix: fifteen units of the diode's own
+geometry (4/2), dummies at the row ends: 28.2 / 28.0 / 28.6 uA at tt / ss_cold / ff_hot (operating point,
+schematic). main_amp's DC gain in its own configuration rose to 54.3 / 52.4 / 53.3 dB (extracted; the
+row main_amp_gain stays pending, below).
+
+**PSRR at VIN 1.6 V rested on the balance of the folded halves (F1).** Symptom: psrr bench, tt, 1.6 V, 0 C,
+30 samples (scratch run): 36.1 to 62.7 dB with the 4/1 tail. Cause: at VIN 1.6 V the 4/1 tail has only
+VIN - VREF - VSG of the pair (0.32 V at tt 0 C, 0.24 V at ss_cold), and its current moved 6.1 uS with VIN;
+that common-mode ripple reaches the gate only through the mismatch of the two folded halves. Fix: the tail
+as eight 16/4 units on a local 16/4 diode (XMTD), fed 2 uA from VBN: 1.9 uS at ss_cold, and 42.7 to 50.1 dB
+over the same 30 samples (an ideal 16 uA source gave 43.9 to 49.4; 8/2 units 41.9 to 50.8). Side effects,
+read in the same scratch runs: the BULK_EN toggle's VOUT dip rose from 35.6 to 49.2 mV and the start-up
+overshoot from 62 to 75 mV (VBPL's 4.9 pF charged by 2 uA). Also read there: the servo's engagement at
+ss_cold buys loop gain at 10 kHz, not a static bias point.
+
+**Half the preamp's current cost 10 deg of no-load margin.** Symptom: loop bench, ff_hot, schematic, with
+bulk_amp's preamp tail at four units (8 uA, for the quiescent row iq_corners): pm_no_load 41.0 deg and
+pm_span 39.3 deg (both at least 45). Cause: the preamp's current sets the well path's bandwidth, and the
+well path is inside the main loop at no load. Six units gave 46.7 and 41.9 deg. Fix: eight units again
+(16 uA), and the budget from the bias block: its VCN and VCP references at 1 uA (half-width devices, the
+same current density, so the same voltages). iq bench, extracted: 128.4 / 138.8 uA at ss_cold / ff_hot
+(row iq_corners, at most 140).
+
+**The bias at 1 uA took 3.4 deg of no-load gate margin at ff_hot.** Symptom: loopgate bench, ff_hot:
+pm_gate_0 44.6 deg (schematic), 43.9 (extracted), against 48.0 with the references at 2 uA (schematic).
+Cause: VCN's diode at 1 uA has twice the impedance, and the folded node's swing reaches it through the
+nfet cascodes' gate capacitance, so both cascodes' gates move. A capacitor on VCN trades the no-load
+margin at ff_hot against the 5 mA margin at tt (loopgate, three corners, extracted, RX 37 um):
+none 43.9 / 46.0 deg; 3 x 3 um 45.4 / 44.6; 5 x 5 um 47.8 / 43.5; 10 x 10 um (schematic, ff_hot only)
+55.4 deg at no load but 45.0 at 5 mA at ff_hot. A capacitor on VCP alone moved nothing (44.7 deg at ff_hot,
+schematic). Other levers read at ff_hot, schematic: ten sinks more (16 units) 46.1 deg and a 24 uA minimum
+load 46.8 deg, each 4 uA over the quiescent budget; C_W 10 x 10 um 44.9 deg. Fix: VCN's capacitor 3 x 3 um
+and RX 34 um, which gave the 5 mA margin 1.4 deg at tt (schematic): pm_gate_0 49.1 / 51.0 / 45.4 deg,
+pm_gate_5m 45.8 / 48.7 / 49.3 deg, pm_gate_min 45.8 / 48.7 / 45.4 deg (tt / ss_cold / ff_hot, extracted).
+The gate loop's margins are met at the three corners by 0.4 to 0.8 deg at their least: thin.
+
+**The floor detector's 0.2 uA took the well past its bound in a short.** Symptom: short bench, ss_cold,
+schematic: short_fwd 359 mV (at most 350) with XMFP a single 0.42/1 unit (0.2 uA). Cause: at ss_cold under
+5 mA the servo holds the well about 155 mV forward-biased before the short, and VOUT's fall couples the rest
+into WELL through the pass device. C_W 20 x 20 um read 300.9 mV but took the 5 mA gate margin at tt to
+42.96 deg. Fix: XMFP as two 0.42/1 units in series (about 0.1 uA), C_W 14 x 14 um: 304.0 mV (extracted).
+
+**The drive bench hung past the limit.** Symptom: drive bench, tt: ngspice stalled once the sweep of an
+ideal current sink passed the current limit, since the sink then pulled VOUT below ground. Fix: a compliant
+load, i = I0 (1 - exp(-V/50 mV)), so VOUT falls towards 0 V.
+
+**The gate's margin at middle loads (D6) and main_amp's gain: three more attempts each.** pm_gate_min, on
+the new currents (loopgate, schematic): CX 12 / 24 um; an ideal R in series with CX of 2 / 5 / 10 / 20 kOhm;
+res_high_po 31.5 / 34 / 37 um. The last gave 45.9 / 47.5 / 46.1 deg with 37 um (RX kept, above). main_amp_gain
+(main_amp_dc, schematic, tt / ss_cold / ff_hot): sinks of ten units each side 62.1 / 60.4 / 59.85 dB but
+pm_gate_0 34.5 to 38.8 deg; the nfet cascodes at L 1 um 64.4 dB at tt, pm_gate_0 about 31 deg; eleven sink
+units, cascodes at L 1 and RX 62.6 / 60.6 / 60.3 dB, pm_gate_0 35.9 deg. None kept: each bought the gain
+with the branch current or the folded node's speed that the gate loop's damping rests on. main_amp_gain
+stands pending with 54.3 / 52.9 dB (tt / ff_hot, extracted, main_amp's configuration).
