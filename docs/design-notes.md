@@ -462,4 +462,21 @@ res_high_po 31.5 / 34 / 37 um. The last gave 45.9 / 47.5 / 46.1 deg with 37 um (
 pm_gate_0 34.5 to 38.8 deg; the nfet cascodes at L 1 um 64.4 dB at tt, pm_gate_0 about 31 deg; eleven sink
 units, cascodes at L 1 and RX 62.6 / 60.6 / 60.3 dB, pm_gate_0 35.9 deg. None kept: each bought the gain
 with the branch current or the folded node's speed that the gate loop's damping rests on. main_amp_gain
-stands pending with 54.3 / 52.9 dB (tt / ff_hot, extracted, main_amp's configuration).
+stands pending with 54.3 / 53.5 / 52.8 dB (tt / ss_cold / ff_hot, extracted; `signoff run
+signoff/main_amp.toml`, 2026-12-25).
+
+**The limit's planted fault went uncaught once main_amp was drawn.** Symptom: extracted run of 2026-12-25,
+faults check: sense_sink_count_swapped (the threshold sink XMLK typed 42 units for 24) moved no item of
+short_current from pass to fail; its own run read the clean figures. Cause: the patch edits
+analog/main_amp.spice only, and with main_amp's layout key in the configuration the whole circuit simulates
+main_amp's extraction of layout/main_amp.tcl, which the patch leaves as it is. The fault was written while
+main_amp was simulated from its schematic, where it read 28.2 / 21.1 / 25.9 mA. Fix: the fault stays in as a
+listed miss (signoff/pending); a second slip in the limit, sense_finger_long, is made in the schematic and
+the layout alike (the sense finger at L 0.25 um in pass_array's netlist and script, with a build step that
+redraws the layouts), and its own run failed short_current at 24.9 / 20.9 / 24.7 mA (extracted, a
+faults-only run of this commit). Moving XMLK's count in the layout would have meant redrawing the N0 row.
+
+**The vload bench had no row, so `make test` could not draw its curve.** Symptom: the extracted run's notes:
+"not run, as no row uses them: vload"; the datasheet's curve, which `make test` draws again from its own run,
+then has no data. Fix: the row limit_onset on the vload bench's onset (VOUT 2 % low), at least 1.5 times
+the rated 5 mA: 11.09 / 11.23 / 10.07 mA (vload run, extracted).
