@@ -94,6 +94,13 @@ One full run of 2026-12-25, 8 cores, on the circuit and benches of this commit:
 - **vload run**: `signoff sim signoff/tobulkldo.toml vload` at the three corners on the same commit (the row
   limit_onset came with it, after the extracted run).
 
+The clean-clone CI run (`.ci/run`, empty HOME, 8 cores) of commit 8378895, which holds this circuit, these
+benches and this logic, was green (SIGNOFF OPEN, all that failed on the pending list): `make test` took
+1483 s; signoff/tobulkldo.toml 1320 s (the rows 996 s, the planted faults 324 s, four of five caught and
+sense_sink_count_swapped the listed miss), main_amp 143 s, bulk_amp 7 s, pass_array 4 s. Its figures equal
+the extracted run's (every value of values.csv and the printed figures of all 274 bench logs compared),
+and its limit_onset equals the vload run's.
+
 No schematic run was made of this circuit; the figures below are extracted throughout. The circuit is
 that of the issue of the regulator over its whole operating range: the bias's cascode references at
 1 uA, main_amp's mirrors at their references' L (its sinks 28 uA rather than 39.7), a current limit,

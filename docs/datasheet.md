@@ -24,6 +24,13 @@ commit):
 
 No schematic run was made of this circuit: every transistor figure here is extracted.
 
+The clean-clone CI run (`.ci/run`, empty HOME, 8 cores) of commit 8378895, which holds this circuit, these
+benches and this logic, was green (SIGNOFF OPEN, all that failed on the pending list): `make test` took
+1483 s; signoff/tobulkldo.toml 1320 s (the rows 996 s, the planted faults 324 s, four of five caught and
+sense_sink_count_swapped the listed miss), main_amp 143 s, bulk_amp 7 s, pass_array 4 s. Its figures equal
+the extracted run's (every value of values.csv and the printed figures of all 274 bench logs compared),
+and its limit_onset equals the vload run's.
+
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high), ff_hot (ff, 1.8 V,
 85 C, resistors and capacitors low). VIN is the corner's supply. The span rows also run VIN 1.6, 1.7 and
 1.8 V and 0, 27 and 85 C inside each corner's process, resistors and capacitors. Where a row runs

@@ -474,7 +474,7 @@ main_amp was simulated from its schematic, where it read 28.2 / 21.1 / 25.9 mA. 
 listed miss (signoff/pending); a second slip in the limit, sense_finger_long, is made in the schematic and
 the layout alike (the sense finger at L 0.25 um in pass_array's netlist and script, with a build step that
 redraws the layouts), and its own run failed short_current at 24.9 / 20.9 / 24.7 mA (extracted, a
-faults-only run of this commit). Moving XMLK's count in the layout would have meant redrawing the N0 row.
+faults-only run of commit 8378895); the faults check of that commit's clean-clone CI run caught it. Moving XMLK's count in the layout would have meant redrawing the N0 row.
 
 **The vload bench had no row, so `make test` could not draw its curve.** Symptom: the extracted run's notes:
 "not run, as no row uses them: vload"; the datasheet's curve, which `make test` draws again from its own run,

@@ -11,7 +11,7 @@ netlists (the rows took 1174 s of wall time on 8 cores; build/signoff/tobulkldo/
 values.csv and the bench logs); "vload run" is `signoff sim signoff/tobulkldo.toml vload` at the three
 corners on the same commit; "block runs" are `signoff run signoff/CELL.toml` of each drawn block, the
 same day; "scratch run" is `signoff sim` of one bench while designing. No schematic run was made of this
-circuit. Figures of earlier circuits are named as such.
+circuit. Figures of earlier circuits are named as such. The clean-clone CI run (`.ci/run`, empty HOME, 8 cores) of commit 8378895, which holds this circuit, these benches and this logic, was green (SIGNOFF OPEN, all that failed on the pending list): `make test` took 1483 s; signoff/tobulkldo.toml 1320 s (the rows 996 s, the planted faults 324 s, four of five caught and sense_sink_count_swapped the listed miss), main_amp 143 s, bulk_amp 7 s, pass_array 4 s. Its figures equal the extracted run's (every value of values.csv and the printed figures of all 274 bench logs compared), and its limit_onset equals the vload run's. The faults check of that run is the one cited below as the clean-clone CI run's.
 
 ## Design review of the architecture plan
 
