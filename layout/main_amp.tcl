@@ -143,6 +143,23 @@ proc ring {kind x1 y1 x2 y2 net {tie 1}} {
         tie1 $net $y1 [expr {$x2 - 0.8}]
     }
 }
+# enswitch: the wiring of a one-finger pfet switch placed at xo (XMOFF, XMTS), whose stripes are only 0.44 um
+# apart: each stripe jogs outward on met1 (up to yb + top) to its own via onto bus il (left) or ir (right); the
+# gate rises to a via and met2 to EN.
+proc enswitch {xo yb w top il ir} {
+    foreach s {-1 1} i [list $il $ir] {
+        set xs [expr {$xo + $s * 0.22}]
+        set xj [expr {$xo + $s * 0.75}]
+        m1 [expr {$xs - 0.115}] [expr {$yb - 0.4}] [expr {$xs + 0.115}] [expr {$yb + $top}]
+        m1 [expr {min($xs, $xj) - 0.115}] [expr {$yb - 0.6}] [expr {max($xs, $xj) + 0.17}] [expr {$yb - 0.3}]
+        m1 [expr {$xj - 0.17}] [expr {[busy $yb $i] - 0.2}] [expr {$xj + 0.17}] [expr {$yb - 0.3}]
+        v1 $xj [busy $yb $i]
+    }
+    set pyo [pady $yb $w p]
+    m1 [expr {$xo - 0.18}] $pyo [expr {$xo + 0.18}] [expr {$pyo + 0.9}]
+    v1 $xo [expr {$pyo + 0.9}]
+    tie2 EN [expr {$pyo + 0.9}] [expr {$xo - 0.2}]
+}
 # diode: met1 from the top of the drain stripe at xs into the gate contact beside it at xg
 proc diode {xs xg yb w kind} {
     m1 [expr {min($xs, $xg) - 0.17}] [expr {$yb + $w - 0.3}] [expr {max($xs, $xg) + 0.17}] [expr {[pady $yb $w $kind] + 0.17}]
@@ -381,18 +398,7 @@ tie1 MIRA $py -35.0
 # XMOFF: stripes 0.44 um apart, so each jogs outward on met1 before its wide stripe and via
 set xo -42.0
 place off $xo $yb 1 p
-foreach s {-1 1} i {3 0} {
-    set xs [expr {$xo + $s * 0.22}]
-    set xj [expr {$xo + $s * 0.75}]
-    m1 [expr {$xs - 0.115}] [expr {$yb - 0.4}] [expr {$xs + 0.115}] [expr {$yb + 0.5}]
-    m1 [expr {min($xs, $xj) - 0.115}] [expr {$yb - 0.6}] [expr {max($xs, $xj) + 0.17}] [expr {$yb - 0.3}]
-    m1 [expr {$xj - 0.17}] [expr {[busy $yb $i] - 0.2}] [expr {$xj + 0.17}] [expr {$yb - 0.3}]
-    v1 $xj [busy $yb $i]
-}
-set pyo [pady $yb 1 p]
-m1 [expr {$xo - 0.18}] $pyo [expr {$xo + 0.18}] [expr {$pyo + 0.9}]
-v1 $xo [expr {$pyo + 0.9}]
-tie2 EN [expr {$pyo + 0.9}] [expr {$xo - 0.2}]
+enswitch $xo $yb 1 0.5 3 0
 bus VIN  $yb 0 -43.2
 bus CASA $yb 1 -34.8
 bus CASB $yb 2 -34.8
@@ -420,18 +426,7 @@ set py [pady $yb 16 p]
 tie1 VBPL $py -19.8
 set xo -27.0
 place ts $xo $yb 0.42 p
-foreach s {-1 1} i {2 0} {
-    set xs [expr {$xo + $s * 0.22}]
-    set xj [expr {$xo + $s * 0.75}]
-    m1 [expr {$xs - 0.115}] [expr {$yb - 0.4}] [expr {$xs + 0.115}] [expr {$yb + 0.3}]
-    m1 [expr {min($xs, $xj) - 0.115}] [expr {$yb - 0.6}] [expr {max($xs, $xj) + 0.17}] [expr {$yb - 0.3}]
-    m1 [expr {$xj - 0.17}] [expr {[busy $yb $i] - 0.2}] [expr {$xj + 0.17}] [expr {$yb - 0.3}]
-    v1 $xj [busy $yb $i]
-}
-set pyo [pady $yb 0.42 p]
-m1 [expr {$xo - 0.18}] $pyo [expr {$xo + 0.18}] [expr {$pyo + 0.9}]
-v1 $xo [expr {$pyo + 0.9}]
-tie2 EN [expr {$pyo + 0.9}] [expr {$xo - 0.2}]
+enswitch $xo $yb 0.42 0.3 2 0
 bus VIN  $yb 0 [expr {$xo + 0.45}]
 bus TAIL $yb 1 -20.3
 bus VBPL $yb 2 [expr {$xo - 1.05}]
