@@ -30,7 +30,7 @@ cites them by title and section.
 | block | file | what it is |
 |---|---|---|
 | pass_array | analog/pass_array.spice | pfet_01v8, 240 um / 0.18 um, 48 fingers, body on WELL, and the current limit's sense finger (1 um / 0.18 um, about 1/240 of the pass current) beside it; drawn (layout/pass_array.tcl) |
-| main_amp | analog/main_amp.spice | folded cascode, pfet_01v8_lvt pair (16 uA tail, 16/4 units on their own 16/4 diode) and top devices, nfet sinks of fifteen units of the bias diode's own 4/2 (28 uA each at tt), cascode compensation CC (34 x 34 um MIM) into the folded node, CX (18 x 18 um) with RX (res_high_po 1.41 x 34 um) from the output to it, 20 uA minimum load; the current limit: the sense finger's current against a threshold sink of 24 bias units, its excess mirrored into the folded node; drawn (layout/main_amp.tcl) |
+| main_amp | analog/main_amp.spice | folded cascode, pfet_01v8_lvt pair (16 uA tail, 16/4 units on their own 16/4 diode) and top devices, nfet sinks of fifteen units of the bias diode's own 4/2 (28.2 uA each at tt in the operating point of the design notes, schematic), cascode compensation CC (34 x 34 um MIM) into the folded node, CX (18 x 18 um) with RX (res_high_po 1.41 x 34 um) from the output to it, 20 uA minimum load; the current limit: the sense finger's current against a threshold sink of 24 bias units, its excess mirrored into the folded node; drawn (layout/main_amp.tcl) |
 | bulk_amp | analog/bulk_amp.spice | FB into a pfet_01v8_lvt preamp (16 uA tail) through a high-pass (22 x 22 um MIM, pseudo-resistor), nfet_01v8 steering pair (1:6), R_W (res_high_po 1.41 x 43 um) with C_W (14 x 14 um MIM) from VIN to WELL, a floor servo that drives the well to its bound when the gate reaches its floor and is held off while FB is far below VREF, and an RDY delay that holds I_MAX off until the loop regulates; drawn (layout/bulk_amp.tcl) |
 | fb_divider | analog/fb_divider.spice | 79 res_high_po units, 32 taps, 5-level nfet_01v8_lvt tree with local inverters |
 | load_cap | analog/load_cap.spice | 40 cap_mim_m3_1 units, 50 pF at tt |
@@ -103,7 +103,7 @@ and its limit_onset equals the vload run's.
 
 No schematic run was made of this circuit; the figures below are extracted throughout. The circuit is
 that of the issue of the regulator over its whole operating range: the bias's cascode references at
-1 uA, main_amp's mirrors at their references' L (its sinks 28 uA rather than 39.7), a current limit,
+1 uA, main_amp's mirrors at their references' L (its sinks 28.2 uA at tt in the design notes' operating point, schematic, against the 39.7 uA that the design review of the drawn core read), a current limit,
 C_W on the well, and main_amp's tail at L 4 um. The datasheet, docs/datasheet.md, gives every figure with
 the model's beside them and the comparison with bulk_amp off.
 

@@ -5,7 +5,7 @@ supply of a wireless biomedical implant SoC. A folded-cascode main amplifier dri
 pass device; a fast preamplifier with a current-steering stage drives the pass device's own n-well;
 the steering stage is also the well clamp; a 5-bit successive-approximation trim with a StrongARM
 comparator removes the offset at production test. A current limit on a sense finger of the pass device
-holds a short on VOUT near 15 to 18 mA. The 50 pF load capacitor is on chip.
+holds a short on VOUT near 15 to 18 mA (extracted run, short bench). The 50 pF load capacitor is on chip.
 
 ## Where the figures come from
 
@@ -118,7 +118,7 @@ PSRR is least at VIN 1.6 V, where the pass device has the least headroom (VSD 0.
 bulk_amp on and 43.1 dB with it off, so there the well path carries about 17 dB of it; at 27 C in the same
 process it reads 45.9 dB (bulk_amp on; the well's bias at that point was not printed by this run). Two
 changes carry the row over the span. main_amp's sinks now carry their designed current, and its DC gain
-rose from about 45 to 54 dB; PSRR at 10 kHz lies below main_amp's pole (50 to 58 kHz in the model
+rose from about 45 to 54 dB (main_amp's own configuration: 45.4 dB at tt on the drawn core, 54.3 dB now); PSRR at 10 kHz lies below main_amp's pole (50 to 58 kHz in the model
 bench's fit) and rose with it (the two were not separated by a run of their own). And main_amp's tail is
 at L 4 um: at VIN 1.6 V it has only about 0.24 to 0.32 V, and the shorter tail of the drawn core let
 VIN's ripple into the common mode, which reaches the gate through the mismatch of the two folded halves
@@ -129,7 +129,7 @@ VIN's ripple into the common mode, which reaches the gate through the mismatch o
 The sense finger in pass_array (1 um of the pass device's 240 um, same L, gate, source and well) carries
 about 1/240 of the pass current; above a threshold set by 24 units of the bias diode, its excess is
 mirrored into main_amp's folded node and pulls the gate towards VIN. It costs no current at no load (the
-replica diode takes the minimum load's 20 uA) and 22.6 to 27.9 uA from VIN at 5 mA. C_W (14 x 14 um MIM)
+replica diode takes the minimum load's 20 uA) and 22.6 to 27.9 uA from VIN at 5 mA (vload run). C_W (14 x 14 um MIM)
 from VIN to the well holds the well at fast VOUT edges, and the floor servo is held off while FB is far
 below VREF.
 

@@ -75,7 +75,7 @@ met but thin. Each is stated in the datasheet (Open items) with its figure in th
 
 | id | finding | test or run in this project | result |
 |---|---|---|---|
-| F1 | PSRR under 40 dB inside the specified conditions (36.0 dB at tt, 1.6 V, 0 C) | two changes: main_amp's sinks at their designed current (F4), with which its DC gain rose from about 45 to 54 dB, and PSRR at 10 kHz, flat below main_amp's pole (50 to 58 kHz in the model bench's fit), rose with it (the two were not separated by a run of their own); and main_amp's tail at L 4 um on its own 16/4 diode, so that VIN's ripple no longer reaches the gate through the folded halves' mismatch (design notes, Over the operating range, with the currents as designed); psrr and loop benches run VIN 1.6, 1.7, 1.8 V and 0, 27, 85 C inside each corner (rows psrr_span, pm_span); 30 mismatch samples at tt, 1.6 V, 0 C (row psrr_mismatch) | extracted run: psrr_span least 47.2 / 45.9 / 48.6 dB (limit 40, aim 43), all at VIN 1.6 V; pm_span least 47.2 / 49.0 / 45.4 deg (limit 45); psrr_mismatch 44.0 to 51.2 dB (limit 40); the locked PSRR row 55.7 / 60.1 / 58.4 dB. The floor servo's trip was not run under mismatch: at ss_cold, where the review found it engaged, PSRR with bulk_amp off (no well path at all) is 43.1 dB (limit 40); the span's other points were not run with bulk_amp off |
+| F1 | PSRR under 40 dB inside the specified conditions (36.0 dB at tt, 1.6 V, 0 C) | two changes: main_amp's sinks at their designed current (F4), with which its DC gain rose from about 45 to 54 dB (block runs: 45.4 dB at tt on the drawn core, 54.3 now), and PSRR at 10 kHz, flat below main_amp's pole (50 to 58 kHz in the model bench's fit), rose with it (the two were not separated by a run of their own); and main_amp's tail at L 4 um on its own 16/4 diode, so that VIN's ripple no longer reaches the gate through the folded halves' mismatch (design notes, Over the operating range, with the currents as designed); psrr and loop benches run VIN 1.6, 1.7, 1.8 V and 0, 27, 85 C inside each corner (rows psrr_span, pm_span); 30 mismatch samples at tt, 1.6 V, 0 C (row psrr_mismatch) | extracted run: psrr_span least 47.2 / 45.9 / 48.6 dB (limit 40, aim 43), all at VIN 1.6 V; pm_span least 47.2 / 49.0 / 45.4 deg (limit 45); psrr_mismatch 44.0 to 51.2 dB (limit 40); the locked PSRR row 55.7 / 60.1 / 58.4 dB. The floor servo's trip was not run under mismatch: at ss_cold, where the review found it engaged, PSRR with bulk_amp off (no well path at all) is 43.1 dB (limit 40); the span's other points were not run with bulk_amp off |
 | F2 | a short on VOUT has no limit and drives the well past the clamp | current limit: pass_array's sense finger (1/240), main_amp's threshold sink of 24 bias units, its excess mirrored into the folded node; C_W 14 x 14 um from VIN to WELL; the floor servo held off while FB is far below VREF; short bench, 1 Ohm for 20 us with 10 ns edges under 50 uA and 5 mA (rows short_current, short_fwd, short_peak, short_recovery); vload bench, the datasheet's curve (row limit_onset); the planted fault sense_finger_long (sense finger at L 0.25 um in netlist and layout), which short_current must catch | extracted run: short_current 16.3 / 18.1 / 14.5 mA (limit 20), short_fwd 225 / 304 / 210 mV (limit 350), short_peak 1.241 / 1.212 / 1.247 V (limit 1.44), short_recovery 0.58 / 0.28 / 0.72 us (limit 2); vload run: limit_onset 11.09 / 11.23 / 10.07 mA (limit 7.5), 16.2 / 17.1 / 14.3 mA into 1 Ohm; bulk_drive_gain still met (1.142). The fault's own run: short_current 24.9 / 20.9 / 24.7 mA, caught. The earlier fault sense_sink_count_swapped (netlist only) is not caught, since main_amp is simulated from its layout: a listed miss in signoff/pending |
 | F3 | the trim is not kept across an EN cycle | not built in this issue: the next issue's | open |
 | F4 | main_amp's sinks carried 1.32 times their current (8/4 units on a 4/2 diode) | every mirror at its reference's L: sinks fifteen 4/2 units, the tail on its own 16/4 diode, the limit's sink 4/2 units, minimum load 4/2 units; the bias's cascode references at 1 uA; header comments from the operating point; iq bench prints each block's share (row iq_corners); loopgate and fast benches at the new currents (rows pm_gate_0, pm_gate_5m, pm_gate_min, ring_fast) | extracted run: iq_corners 133.8 / 128.4 / 138.8 uA (limit 140; shares at tt: main_amp 59.0, minimum load 19.7, bulk_amp 35.9, bias 6.4, divider 12.3 uA); pm_gate_0 49.1 / 51.0 / 45.4, pm_gate_5m 45.8 / 48.7 / 49.3, pm_gate_min 45.8 / 48.7 / 45.4 deg (limit 45); ring_fast 0.5 / 0.5 / 1 cycles |
