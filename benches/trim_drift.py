@@ -2,8 +2,9 @@
 
 A part is trimmed once, at 27 C, and then runs from 0 to 85 C. After each run of benches/trim.sp this reads
 the code that the SAR left (run.log: code = N) and reruns the same deck ($SIGNOFF_DIR/run.sp, the same
-mismatch draw: the same seed and the same devices in the same order) with the SAR's three XSPICE lines
-replaced by that code on fixed sources, the load a parameter, and operating points at 27, 0 and 85 C
+mismatch draw: the same seed and the same devices in the same order) with the SAR's XSPICE lines (its
+bridges, its co-simulation, the store's five flip-flops and their four models) replaced by that code on
+fixed sources, the compliant load line by a fixed current source of the load parameter, and operating points at 27, 0 and 85 C
 (the temperature set after each reset, which would restore the header's).
 Prints:
   drift_err_pct   the largest |VOUT - 1.2 V| / 1.2 V at 0 and 85 C over 2.5 mA, 5 mA and no load (project
@@ -33,17 +34,20 @@ out = []
 dropped = 0
 for line in deck:
     low = line.strip().lower()
-    if low.startswith(("ain ", "asar ", "aout ", ".model madc", ".model msar", ".model mdac")):
+    if low.startswith(("ain ", "asar ", "aout ", "ast4 ", "ast3 ", "ast2 ", "ast1 ", "ast0 ",
+                       ".model madc", ".model msar", ".model mdac", ".model mdff")):
         dropped += 1
         continue
-    if low.startswith("il vout 0 "):
+    if low.startswith("bil vout 0 "):
         out.append("il vout 0 {iload}")
         continue
     if low.startswith(".control"):
         break
     out.append(line)
-if dropped != 6:
-    sys.exit(f"trim_drift: expected the SAR's 6 XSPICE lines in run.sp, found {dropped}")
+if dropped != 12:
+    sys.exit(f"trim_drift: expected the SAR's 12 XSPICE lines in run.sp, found {dropped}")
+if not any(l.startswith("il vout 0 ") for l in out):
+    sys.exit("trim_drift: no load line (bil vout 0 ...) in run.sp")
 bits = [(code >> k) & 1 for k in (4, 3, 2, 1, 0)]
 out.insert(1, ".param iload=0")
 for name, b in zip(("t4", "t3", "t2", "t1", "t0"), bits):

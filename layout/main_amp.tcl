@@ -48,7 +48,8 @@ proc mkdev {name type params} {
 }
 # nfet: gate contact 0.275 um past the diffusion, the device drawn 0.155 um below its centre;
 # pfet: 0.32 and 0.1775. Stripe k of an nf-finger device sits at x = (k - nf/2) (l + 0.29).
-mkdev lk   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 25}     ;# XMLK (24 fingers of the bias diode's 4/2) + XMTR at the right end
+set nlk 24                                  ;# XMLK's units (main_amp.spice: m=24); N0's row is drawn from it
+mkdev lk   sky130_fd_pr__nfet_01v8     [list w 4 l 2 nf [expr {$nlk + 1}]]  ;# XMLK's fingers + XMTR at the right end
 mkdev lr   sky130_fd_pr__nfet_01v8     {w 0.42 l 10 nf 1}  ;# XMLR
 mkdev lj   sky130_fd_pr__nfet_01v8     {w 2 l 1 nf 3}      ;# XMLJ (diode) + XMLM (two fingers)
 mkdev snk  sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 15}     ;# one of the two sink rows, 15 fingers of the bias diode's 4/2
@@ -179,14 +180,15 @@ set p4 4.29                                 ;# stripe pitch at l 4 (P3, P4)
 set ox 6.5
 set r0 0.0
 set yb [expr {$r0 + 1.6 + 5.4}]
-place lk 0 $yb 4 n
-for {set k 0} {$k <= 25} {incr k} {
-    set x [expr {($k - 12.5) * $p}]
-    if {$k == 25} { stripe $x $yb 5 } elseif {$k % 2} { stripe $x $yb 2 } else { stripe $x $yb 1 }
+set dl [expr {($nlk - 24) * $p}]            ;# the row grows to the left with XMLK's count; its right end stays
+place lk [expr {(12 - $nlk / 2.0) * $p}] $yb 4 n
+for {set k 0} {$k <= $nlk + 1} {incr k} {
+    set x [expr {($k - $nlk + 11.5) * $p}]
+    if {$k == $nlk + 1} { stripe $x $yb 5 } elseif {$k % 2} { stripe $x $yb 2 } else { stripe $x $yb 1 }
 }
-foreach x {-30.405 30.405} { dummy dn $x $yb 4 2 n 1 }   ;# XDK
+foreach x [list [expr {-30.405 - $dl}] 30.405] { dummy dn $x $yb 4 2 n 1 }   ;# XDK
 set py [pady $yb 4 n]
-set xv -32.4                                ;# VBL's met2 riser, between XMLR and the left dummy
+set xv [expr {-32.4 - $dl}]                 ;# VBL's met2 riser, between XMLR and the left dummy
 m1 [expr {$xv - 0.3}] [expr {$py - 0.17}] [expr {11 * $p + 0.5}] [expr {$py + 0.17}]   ;# XMLK's gate bar
 v1 $xv $py
 m2 [expr {$xv - 0.25}] [expr {[busy $yb 0] - 0.25}] [expr {$xv + 0.25}] [expr {$py + 0.25}]
@@ -210,8 +212,8 @@ bus LP   $yb 3 [expr {$xj + 0.345}]
 bus VBN  $yb 4 [expr {$xlr - 5.445}]
 bus VBPL $yb 5 [expr {12.5 * $p - 0.3}]
 bus VIN  $yb 6 [expr {$xlr - 0.3}]
-ring p -56.1 $r0 32.9 [expr {$py + 0.9}] VSS
-set xn0 [expr {-56.1 + $ox}]
+ring p [expr {-56.1 - $dl}] $r0 32.9 [expr {$py + 0.9}] VSS
+set xn0 [expr {-56.1 - $dl + $ox}]
 set yn0 [expr {$py + 0.9}]                  ;# N0's ring top, where RX's guard ring is tied
 set r0 [expr {$py + 0.9 + 2.0}]
 

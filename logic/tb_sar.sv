@@ -22,17 +22,30 @@
 // so it resolves what VOUT's settling leaves at the strobe; step_check below fails if the residue
 // that SETTLE clocks leave after a one-code step exceeds RES).
 //
-// Cases: one search for each offset; three more on offsets of the grid, and one at a light load:
+// Cases: one search for each offset; three more on offsets of the grid, one at a light load, and two on the
+// stored code and the select:
 //   restart  (offset 11, +15.4 mV): a new start edge in the third trial; the search restarts from 16
 //   reset    (offset 10, +11 mV): rst_n low for 3 us in the second trial, then a new start
 //   EN low   (offset 6, -6.6 mV): the regulator's EN low for 2 us in the third trial (SAR, comparator
 //            and model alike), then, once VOUT has settled again (30 us), a new start
 //   50 uA    (offset 7, -2.2 mV): one search at design review R5's light load, with its own reference
-// Every case checks: the final code is the expected one (done high); done rises once only, 30 clocks
+//   kept     (offset 13, +24.2 mV; the design review of the drawn core, F3): a search; once done, its result
+//            is written to the stored-code port (as the tester writes the SoC's store) and sel goes to 0
+//            (mission mode); the clock stops; EN low for 2 us, then rst_n low for 2 us; 30 us later VOUT
+//            must equal its value before the EN cycle within RES / 4, and TRIM must still be the stored code
+//   select   (offset 3, -19.8 mV): no search; stored = 7 from the start, sel 0; sel to 1 and back with EN
+//            high (42 and 46 us), sel to 1 and back with EN low (50.5 and 51 us, EN low 50 to 52 us); a
+//            second model held at code 7 with the same EN gives the VOUT that the case's must equal at the end
+// In every case sel and stored are driven (sel 1 and stored 5 in the search cases, so that a trim that
+// took stored would show) and the model's TRIM is trim_sar's trim output, the select's output: the model
+// runs on the search's code where sel is 1 and on the stored code where sel is 0, so the model covers the
+// select. Every case checks, every 100 ns, that trim is result where sel is 1 and stored where sel is 0,
+// in reset, with EN low and with the clock stopped alike.
+// Every search case checks: the final code is the expected one (done high); done rises once only, 30 clocks
 // after the start edge of the search that is judged (never while rst_n or EN is low, never on a
 // search cut by a restart, a reset or EN); that search gives 5 strobes of one clock each, each after
 // its trial code has been held SETTLE clocks; while rst_n or EN is low the outputs read code 16,
-// strobe 0, done 0; and after every downward trial VOUT falls no faster than the load, the divider
+// strobe 0, done 0 (result, the search's code); and after every downward trial VOUT falls no faster than the load, the divider
 // and main_amp's minimum load can discharge the output, (IL + VOUT / R_DIV + I_MIN) / C_OUT with the
 // model's own parameters (design review R5; its largest 20 ns fall rate against that, within 2 %).
 // The fall ratio is printed: the model's VOUT falls at its gate loop's pace, far under the sink limit
@@ -150,15 +163,23 @@ module sar_case #(parameter int IDX = 0, parameter int KIND = 0, parameter real 
 );
   import sar_bench_pkg::*;
   logic       rst_n = 1'b0, en = 1'b0, start = 1'b0, cmp_q = 1'b0;
-  logic [4:0] code;
+  logic       sel = (KIND == 5) ? 1'b0 : 1'b1;                // the select (KIND 5 starts in mission mode)
+  logic [4:0] stored = (KIND == 5) ? 5'd7 : 5'd5;              // the SoC's stored code
+  logic [4:0] code, trim;                                      // code: the search's result
   logic       strobe, done;
-  real        vout;
+  logic       clk_on = 1'b1;                                   // KIND 4 stops the clock in mission mode
+  wire        clk_g = clk & clk_on;
+  real        vout, vout_ref, v_before;
   real        vin = VIN, iload = IL, vos = VOS;
 
-  trim_sar #(.SETTLE(SETTLE)) u_sar (.clk(clk), .rst_n(rst_n), .en(en), .start(start), .cmp(cmp_q),
-                                     .code(code), .strobe(strobe), .done(done));
-  ldo_model #(.DT_NS(DT)) u_m (.vin(vin), .iload(iload), .en(en), .bulk_en(1'b1), .trim(code),
+  trim_sar #(.SETTLE(SETTLE)) u_sar (.clk(clk_g), .rst_n(rst_n), .en(en), .start(start), .cmp(cmp_q),
+                                     .sel(sel), .stored(stored), .trim(trim), .result(code),
+                                     .strobe(strobe), .done(done));
+  ldo_model #(.DT_NS(DT)) u_m (.vin(vin), .iload(iload), .en(en), .bulk_en(1'b1), .trim(trim),
                                .vos(vos), .vout(vout));
+  // KIND 5's reference: the same model held at the stored code, with the same EN
+  ldo_model #(.DT_NS(DT)) u_mref (.vin(vin), .iload(iload), .en(en), .bulk_en(1'b1), .trim(5'd7),
+                                  .vos(vos), .vout(vout_ref));
 
   // bench comparator: decision at the strobe's rising edge, out 50 ns later (trim_comp: < 100 ns),
   // held until the next strobe; cleared while rst_n or EN is low (CMP_RST)
@@ -167,7 +188,8 @@ module sar_case #(parameter int IDX = 0, parameter int KIND = 0, parameter real 
   always @(posedge cmp_rst) cmp_q <= 1'b0;
 
   // the start edge of the judged search (the clock edge that sees start rise) and its done
-  localparam real T_GO = (KIND == 0) ? 30500.0 : (KIND == 1) ? 44500.0 : (KIND == 2) ? 45500.0 : 75500.0;
+  localparam real T_GO = (KIND == 0 || KIND == 4) ? 30500.0 : (KIND == 1) ? 44500.0 : (KIND == 2) ? 45500.0
+                        : (KIND == 3) ? 75500.0 : 1.0e9;             // KIND 5 runs no search
   localparam real T_DONE = T_GO + 5.0 * (SETTLE + 1) * TCLK;
 
   string name;
@@ -182,12 +204,13 @@ module sar_case #(parameter int IDX = 0, parameter int KIND = 0, parameter real 
 
   // stimulus
   initial begin
-    name = (KIND == 0) ? "search" : (KIND == 1) ? "restart" : (KIND == 2) ? "reset" : "EN low";
+    name = (KIND == 0) ? "search" : (KIND == 1) ? "restart" : (KIND == 2) ? "reset" : (KIND == 3) ? "EN low"
+         : (KIND == 4) ? "kept" : "select";
     rst_n = 1'bx;
     #10.0   rst_n = 1'b0;
     #90.0   en = 1'b1;                                      // 0.1 us
     #2100.0 rst_n = 1'b1;                                   // 2.2 us
-    #(T_START - 2200.0) start = 1'b1;                       // 30.2 us
+    #(T_START - 2200.0) start = (KIND != 5);                // 30.2 us
     #1000.0 start = 1'b0;
     case (KIND)
       1: begin #13000.0 start = 1'b1; #1000.0 start = 1'b0; end               // 44.2 us, trial 3
@@ -195,8 +218,24 @@ module sar_case #(parameter int IDX = 0, parameter int KIND = 0, parameter real 
                #3500.0 start = 1'b1; #1000.0 start = 1'b0; end                // 45.2 us
       3: begin #11500.0 en = 1'b0; #2000.0 en = 1'b1;                          // 42.7 to 44.7 us
                #30500.0 start = 1'b1; #1000.0 start = 1'b0; end               // 75.2 us
+      4: begin #32800.0 stored = code;                                         // 64.0 us: result stored
+               #1000.0 sel = 1'b0;                                             // 65.0 us: mission mode
+               #1000.0 clk_on = 1'b0;                                          // 66.0 us: clock stopped
+               #3900.0 v_before = vout;                                        // 69.9 us
+               #100.0 en = 1'b0; #2000.0 en = 1'b1;                            // 70 to 72 us
+               #2000.0 rst_n = 1'b0; #2000.0 rst_n = 1'b1; end                 // 74 to 76 us
+      5: begin #10800.0 sel = 1'b1; #4000.0 sel = 1'b0;                        // 42 and 46 us, EN high
+               #4000.0 en = 1'b0; #500.0 sel = 1'b1; #500.0 sel = 1'b0;        // EN low 50 us; 50.5, 51 us
+               #1000.0 en = 1'b1; end                                          // 52 us
       default: ;
     endcase
+  end
+
+  // KIND 4: the search's result, judged before it is stored (the store and the EN cycle follow)
+  initial if (KIND == 4) begin
+    #(T_DONE + 2000.0);
+    if (code === 5'bx || code < acc_lo || code > acc_hi)
+      fail($sformatf("the search's result %0d, expected %0d..%0d", code, acc_lo, acc_hi));
   end
 
   // done: once only, at the judged search's fifth decision
@@ -217,7 +256,10 @@ module sar_case #(parameter int IDX = 0, parameter int KIND = 0, parameter real 
     forever begin
       if ($realtime > 1000.0 && !(rst_n && en) && $realtime - t_low > 10.0)
         if (code !== 5'd16 || strobe !== 1'b0 || done !== 1'b0)
-          fail($sformatf("in reset: code %b strobe %b done %b, expected 10000 0 0", code, strobe, done));
+          fail($sformatf("in reset: result %b strobe %b done %b, expected 10000 0 0", code, strobe, done));
+      if ($realtime > 1000.0 && trim !== (sel ? code : stored))
+        fail($sformatf("trim %b with sel %b, result %b, stored %b, rst_n %b, EN %b", trim, sel, code, stored,
+                       rst_n, en));
       #100.0;
     end
   end
@@ -277,17 +319,35 @@ module sar_case #(parameter int IDX = 0, parameter int KIND = 0, parameter real 
   initial begin
     #(T_END);
     tb_sar.cases++;
-    if (!ref_ready) fail("the reference walk had not finished");
-    else begin
-      if (acc_hi > acc_lo) tb_sar.ambiguous_cases++;
-      if (done !== 1'b1) fail("done is not high at the end");
-      if (code === 5'bx || code < acc_lo || code > acc_hi)
-        fail($sformatf("code %0d, expected %0d..%0d", code, acc_lo, acc_hi));
+    if (KIND == 5) begin                                        // no search: the stored code alone
+      if (done !== 1'b0 || code !== 5'd16) fail($sformatf("done %b result %0d with no search", done, code));
+      if (trim !== stored) fail($sformatf("trim %0d at the end, stored %0d", trim, stored));
+      if (vout - vout_ref > RES / 4.0 || vout_ref - vout > RES / 4.0)
+        fail($sformatf("VOUT %.5f V, the model held at the stored code %.5f V", vout, vout_ref));
+      if (n_done != 0 || n_strobe != 0) fail($sformatf("%0d done, %0d strobes with no search", n_done, n_strobe));
+    end else begin
+      if (!ref_ready) fail("the reference walk had not finished");
+      else begin
+        if (acc_hi > acc_lo) tb_sar.ambiguous_cases++;
+        if (KIND == 4) begin                                    // judged on what the store kept
+          if (trim === 5'bx || trim < acc_lo || trim > acc_hi || trim !== stored)
+            fail($sformatf("trim %0d after the EN cycle, stored %0d, expected %0d..%0d", trim, stored,
+                           acc_lo, acc_hi));
+          if (done !== 1'b0 || code !== 5'd16)
+            fail($sformatf("after the EN cycle done %b result %0d, expected the search's reset state", done, code));
+          if (vout - v_before > RES / 4.0 || v_before - vout > RES / 4.0)
+            fail($sformatf("VOUT %.5f V after the EN cycle, %.5f V before it", vout, v_before));
+        end else begin
+          if (done !== 1'b1) fail("done is not high at the end");
+          if (code === 5'bx || code < acc_lo || code > acc_hi)
+            fail($sformatf("code %0d, expected %0d..%0d", code, acc_lo, acc_hi));
+        end
+      end
+      if (n_done != 1) fail($sformatf("done rose %0d times", n_done));
+      if (n_strobe != 5) fail($sformatf("%0d strobes in the judged search", n_strobe));
     end
-    if (n_done != 1) fail($sformatf("done rose %0d times", n_done));
-    if (n_strobe != 5) fail($sformatf("%0d strobes in the judged search", n_strobe));
-    $display("case %0d (%s, vos %.1f mV, %.2f mA): code %0d, expected %0d..%0d, VOUT %.5f V, %s", IDX, name,
-             VOS * 1e3, IL * 1e3, code, acc_lo, acc_hi, vout, fails ? "FAILED" : "ok");
+    $display("case %0d (%s, vos %.1f mV, %.2f mA): result %0d, trim %0d, expected %0d..%0d, VOUT %.5f V, %s",
+             IDX, name, VOS * 1e3, IL * 1e3, code, trim, acc_lo, acc_hi, vout, fails ? "FAILED" : "ok");
   end
 endmodule
 
@@ -391,6 +451,12 @@ module tb_sar;
                                                .c_exp(c_exp_l), .ready(ready_l), .unsettled(unsettled_l));
   sar_case #(.IDX(19), .KIND(0), .VOS(vos_of(7)), .IL(50.0e-6)) u_light (.clk(clk),
                                                .acc_lo(acc_lo_l), .acc_hi(acc_hi_l), .ref_ready(ready_l));
+  // the kept code (offset 13, +24.2 mV) and the select (offset 3, -19.8 mV; judged against its own
+  // model held at the stored code, so its reference inputs are unused)
+  sar_case #(.IDX(20), .KIND(4), .VOS(vos_of(13))) u_kept (.clk(clk), .acc_lo(acc_lo[13]),
+                                               .acc_hi(acc_hi[13]), .ref_ready(ready[13]));
+  sar_case #(.IDX(21), .KIND(5), .VOS(vos_of(3))) u_select (.clk(clk), .acc_lo(acc_lo[3]),
+                                               .acc_hi(acc_hi[3]), .ref_ready(ready[3]));
   step_check u_step ();
 
   initial begin
@@ -404,9 +470,9 @@ module tb_sar;
       failures++;
       $display("FAIL reference at 50 uA: %0d holds had not settled", unsettled_l);
     end
-    if (cases != NOFF + 4) begin
+    if (cases != NOFF + 6) begin
       failures++;
-      $display("FAIL %0d cases judged, expected %0d", cases, NOFF + 4);
+      $display("FAIL %0d cases judged, expected %0d", cases, NOFF + 6);
     end
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

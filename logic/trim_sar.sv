@@ -18,7 +18,8 @@
 // (30 us at SETTLE = 5 and a 1 MHz clock). The comparator is strobed only on those five pulses.
 //
 // Reset: rst_n (the tester's) and en (the regulator's EN) both reset the search. While either
-// is low, code is 16, strobe 0 and done 0, so a search that EN cuts leaves no done and no code.
+// is low, the search's code (result) is 16, strobe 0 and done 0, so a search that EN cuts leaves no done
+// and no code. Neither resets the stored code's path (below).
 // Implementation: asynchronous assertion, synchronous release, through one release flop (rel).
 //   - Asynchronous assertion, because EN is the regulator's own pin, asynchronous to the tester's
 //     clock, and the clock may be stopped while EN is low: the reset state must not wait for a
@@ -33,6 +34,17 @@
 //     would move the first clock edge that can see start one period later, past the trim bench's
 //     start pulse (4 to 5 us, reset released at 3 us).
 //
+// The code the part runs on (design review of the drawn core, F3): trim, which drives the divider's
+// TRIM[4:0], is a select between two sources and holds no state of its own:
+//   sel = 1  (production test)  trim = result, the search's code: 16 in reset, the trial codes during a
+//                               search, the final code from done on;
+//   sel = 0  (mission mode)     trim = stored, the code the SoC supplies from its fuses or non-volatile
+//                               memory (16 for a part that was never trimmed).
+// The select is combinational: neither rst_n nor en nor the clock reaches it, so an EN cycle, a reset
+// or a stopped clock leaves a stored code on TRIM as it was. result is an output for the tester to read
+// once done is high, and to write into the SoC's store. sel and stored are static pins: the tester
+// changes sel only with the search idle (done high, or in reset), and a change moves TRIM in one step
+// (the divider's taps settle through the loop, as a trial's step does). The flow does not time them.
 // start is sampled synchronously; its rising edge (start low at one edge and high at the next,
 // rst_n and en high at both) starts a search, also in the middle of one (a restart from code 16).
 // start_q, the sample of start at the edge before, is set to 1 while rst_n or en is low and is
@@ -53,7 +65,10 @@ module trim_sar #(
   input  logic       en,            // regulator EN (VIN logic): low resets the search, as rst_n
   input  logic       start,
   input  logic       cmp,           // 1: VOUT > VTARGET (trim_comp's latched decision)
-  output logic [4:0] code,
+  input  logic       sel,           // 1: trim = result (the search); 0: trim = stored (mission mode)
+  input  logic [4:0] stored,        // the SoC's stored code (fuses or non-volatile memory)
+  output logic [4:0] trim,          // the divider's TRIM[4:0]
+  output logic [4:0] result,        // the search's code, for the tester to read and store
   output logic       strobe,        // one clock high per trial
   output logic       done
 );
@@ -71,9 +86,14 @@ module trim_sar #(
   logic [CW-1:0]   cnt;             // settle clocks left
   logic            start_q;         // start at the previous edge (1 in reset)
   logic            rel;             // reset release: 0 in reset, 1 from the first edge after it
+  logic [4:0]      code;            // the search's code register (16 in reset)
 
   wire arst_n = rst_n & en;         // either input low resets at once
   wire go     = start & ~start_q;
+
+  // The divider's code: the search's or the stored one, by sel alone (see the header).
+  assign trim   = sel ? code : stored;
+  assign result = code;
 
   // Release flop: cleared at once by rst_n or en, set by the first clock edge after both are high.
   always_ff @(posedge clk or negedge arst_n) begin

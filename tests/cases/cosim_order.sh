@@ -18,7 +18,8 @@ for want in reset_code=16 reset_c4=1 reset_c0=0 reset_strobe=0 reset_done=0 \
             code_t10=10 done_t10=1 async_reset_code=16 async_reset_done=0 strobes=20 \
             en_low_code=16 en_low_strobe=0 en_low_done=0 en_after_code=16 en_after_done=0 \
             en_cut_done_max=0 en_cut_strobes=2 en_restart_code=5 en_restart_done=1 \
-            en_strobes=7; do
+            en_strobes=7 stored_trim=11 stored_result=5 stored_en_low_trim=11 \
+            stored_en_low_result=16 stored_after_en_trim=11 search_sel_trim=16; do
     name=${want%%=*}; value=${want#*=}
     got=$(sed -n "s/^$name = \([-0-9.e+]*\).*/\1/p" "$OUT/run.log" | head -1)
     if [ -n "$got" ] && awk "BEGIN { exit !($got == $value) }"; then

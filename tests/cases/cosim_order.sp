@@ -1,9 +1,10 @@
 cosim_order: trim_sar through ngspice d_cosim (Icarus), bit orders and the SAR search
 * Checks the co-simulation wiring used by the trim bench, with no kit model: the port bit
 * orders of trim_sar_cosim, the comparator polarity and the search, on four targets, then EN
-* falling for 2 us in the middle of a fifth search.
-*   din  = {clk, rst_n, en, start, cmp}   listed [clk rst_n en start cmp]
-*   dout = {done, strobe, code[4:0]}      listed [done strobe c4 c3 c2 c1 c0]
+* falling for 2 us in the middle of a fifth search, then the stored code selected and kept through EN.
+*   din  = {clk, rst_n, en, start, cmp, sel, stored[4:0]}   listed [clk rst_n en start cmp sel s4 s3 s2 s1 s0]
+*   dout = {done, strobe, trim[4:0], result[4:0]}           listed [done strobe c4 c3 c2 c1 c0 r4 r3 r2 r1 r0]
+* c4..c0 is trim, the divider's code (the search's code while sel is high); r4..r0 is result.
 * d_cosim puts a vector's bits on the listed nodes MSB first; if that were not so, the reset
 * code 16 would read 1 here, and the strobe would sit on another node; en sits between rst_n
 * and start, so a swap of it with either would hold the SAR in reset or never start it.
@@ -14,7 +15,11 @@ cosim_order: trim_sar through ngspice d_cosim (Icarus), bit orders and the SAR s
 * then, with EN low from 165 us to 167 us in the fifth search (target 5.5): code 16 with strobe 0
 * and done 0 while EN is low, still code 16 and done 0 at 186 us (no done from the cut search, and
 * a start that rose while EN was low and stayed high past its rise starts nothing), 2 strobes in
-* the cut search, then a new start lands on 5 with done 1, 7 strobes from 150 us.
+* the cut search, then a new start lands on 5 with done 1, 7 strobes from 150 us. Last, sel falls at
+* 226 us with stored = 11 (01011, a pattern unlike any search code here): trim 11 and result 5 at 228 us;
+* EN low from 230 to 232 us: trim 11, result 16 at 231 us and trim 11 at 235 us; sel high at 236 us:
+* trim 16 (the search's code after EN) at 238 us. A swap of sel with a stored bit, or of trim with
+* result, reads otherwise.
 
 .param vdd=1.8
 * (signoff appends the corner's own .param vdd after the deck, so this is the plain-run value)
@@ -28,6 +33,7 @@ cosim_order: trim_sar through ngspice d_cosim (Icarus), bit orders and the SAR s
 Vtc tc 0 PWL(0 21.5  38.5u 21.5  38.501u -0.5  74.5u -0.5  74.501u 31.5  110.5u 31.5  110.501u 10.5
 +            149u 10.5  149.001u 5.5)
 Bcode code 0 V = (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / {vdd}
+Bres res 0 V = (16*v(r4) + 8*v(r3) + 4*v(r2) + 2*v(r1) + v(r0)) / {vdd}
 Bvout vout 0 V = 1.2 * (1 + (v(code) - 16) * 0.0025)
 Bvtgt vtarget 0 V = 1.2 * (1 + (v(tc) - 16) * 0.0025)
 
@@ -39,7 +45,14 @@ Bvtgt vtarget 0 V = 1.2 * (1 + (v(tc) - 16) * 0.0025)
 * 169 us; search 6 starts at 188 us and its done is read at 222 us.
 Vclk clk 0 PULSE(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 Vrst rst_n 0 PWL(0 0  2u 0  2.001u {vdd}  147u {vdd}  147.001u 0  149u 0  149.001u {vdd})
-Ven en 0 PWL(0 {vdd}  165u {vdd}  165.001u 0  167u 0  167.001u {vdd})
+Ven en 0 PWL(0 {vdd}  165u {vdd}  165.001u 0  167u 0  167.001u {vdd}  230u {vdd}  230.001u 0  232u 0  232.001u {vdd})
+Vsel sel 0 PWL(0 {vdd}  226u {vdd}  226.001u 0  236u 0  236.001u {vdd})
+* the stored code 01011 (11): s3, s1 and s0 high
+Vs4 s4 0 0
+Vs3 s3 0 {vdd}
+Vs2 s2 0 0
+Vs1 s1 0 {vdd}
+Vs0 s0 0 {vdd}
 Vst start 0 PWL(0 0  4u 0  4.001u {vdd}  7u {vdd}  7.001u 0
 +              40u 0  40.001u {vdd}  41u {vdd}  41.001u 0
 +              76u 0  76.001u {vdd}  77u {vdd}  77.001u 0
@@ -59,17 +72,18 @@ alat cmpraw_d strobe_d NULL cmprst_d cmpq_d NULL mlat
 acmpo [cmpq_d] [cmp] mdac
 
 * trim_sar through d_cosim, bridged at VIN levels (threshold VIN/2; bridges' 1 ns delays)
-ain [clk rst_n en start cmp] [clk_d rst_n_d en_d start_d cmp_d] madc
+ain [clk rst_n en start cmp sel s4 s3 s2 s1 s0] [clk_d rst_n_d en_d start_d cmp_d sel_d s4_d s3_d s2_d s1_d s0_d] madc
 .model madc adc_bridge in_low={vdd/2} in_high={vdd/2}
-asar [clk_d rst_n_d en_d start_d cmp_d] [done_d strobe_d c4_d c3_d c2_d c1_d c0_d] msar
+asar [clk_d rst_n_d en_d start_d cmp_d sel_d s4_d s3_d s2_d s1_d s0_d]
++    [done_d strobe_d c4_d c3_d c2_d c1_d c0_d r4_d r3_d r2_d r1_d r0_d] msar
 .model msar d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/trim_sar_cosim.vvp"]
-aout [done_d strobe_d c4_d c3_d c2_d c1_d c0_d] [done strobe c4 c3 c2 c1 c0] mdac
+aout [done_d strobe_d c4_d c3_d c2_d c1_d c0_d r4_d r3_d r2_d r1_d r0_d] [done strobe c4 c3 c2 c1 c0 r4 r3 r2 r1 r0] mdac
 .model mdac dac_bridge out_low=0 out_high={vdd}
 
 .control
 set num_threads=1
-save code done strobe c4 c0
-tran 10n 225u
+save code res done strobe c4 c0
+tran 10n 240u
 * logic levels as 0/1, codes as integers
 meas tran m_rc find v(code) at=3u
 meas tran m_rc4 find v(c4) at=3u
@@ -105,6 +119,12 @@ meas tran m_sint2 integ v(strobe) from=150u to=187u
 meas tran m_f5 find v(code) at=222u
 meas tran m_d5 find v(done) at=222u
 meas tran m_sint3 integ v(strobe) from=150u to=225u
+meas tran m_k1 find v(code) at=228u
+meas tran m_k1r find v(res) at=228u
+meas tran m_k2 find v(code) at=231u
+meas tran m_k2r find v(res) at=231u
+meas tran m_k3 find v(code) at=235u
+meas tran m_k4 find v(code) at=238u
 let lv = m_vhi
 let reset_code = floor(m_rc + 0.5)
 let reset_c4 = floor(m_rc4 / lv + 0.5)
@@ -172,5 +192,17 @@ echo "en_cut_strobes = $&en_cut_strobes"
 echo "en_restart_code = $&en_restart_code"
 echo "en_restart_done = $&en_restart_done"
 echo "en_strobes = $&en_strobes"
+let stored_trim = floor(m_k1 + 0.5)
+let stored_result = floor(m_k1r + 0.5)
+let stored_en_low_trim = floor(m_k2 + 0.5)
+let stored_en_low_result = floor(m_k2r + 0.5)
+let stored_after_en_trim = floor(m_k3 + 0.5)
+let search_sel_trim = floor(m_k4 + 0.5)
+echo "stored_trim = $&stored_trim"
+echo "stored_result = $&stored_result"
+echo "stored_en_low_trim = $&stored_en_low_trim"
+echo "stored_en_low_result = $&stored_en_low_result"
+echo "stored_after_en_trim = $&stored_after_en_trim"
+echo "search_sel_trim = $&search_sel_trim"
 .endc
 .end
