@@ -16,13 +16,14 @@ XSWN IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2
 XMPD VBP VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 XSWP VBP EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* VCN: half a pfet_01v8_lvt unit (2/1) sources 1 uA into a long nfet diode (W/L 0.5/4, the same current density
-* as 2 uA into 1/4): VCN = VGS of the cascode plus about 0.15 V of headroom for the sinks below it. A voltage
-* reference only, so 1 uA rather than 2 serves the quiescent budget (row iq_corners).
+* VCN: half a pfet_01v8_lvt unit (2/1) into a long nfet diode (W/L 0.5/4, the density of 2 uA into 1/4): VCN =
+* VGS of the cascode plus about 0.15 V for the sinks below it; 1.31 / 1.19 / 1.39 uA at tt / ss_cold / ff_hot
+* (bias_dc bench, extracted: XMP2's VSD exceeds its diode's, so it copies more than half of 2 uA).
 XMP2 VCN VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4
-* VCP: half an nfet unit (2/2) sinks 1 uA from a pfet_01v8_lvt diode of W/L 0.5/2 (the density of 2 uA into
-* 1/2) to VIN: VIN - VCP is the lvt cascodes' VSG (about 0.6 V) plus about 0.24 V across the pfet sources.
+* VCP: half an nfet unit (2/2) sinks 0.96 / 0.89 / 1.01 uA (bias_dc bench) from a pfet_01v8_lvt diode of W/L
+* 0.5/2 (the density of 2 uA into 1/2) to VIN: VIN - VCP is the lvt cascodes' VSG (about 0.6 V) plus about
+* 0.24 V across the pfet sources.
 XMN3 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
 XMCP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2
 * VCN's capacitor: an nfet_01v8 3/3 with its gate on VCN (about 80 fF), so that the folded node's swing, coupled

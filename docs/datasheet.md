@@ -48,16 +48,31 @@ not run at that corner (the row names fewer corners).
 | IBIAS | input | 2 uA | bias current into a diode nfet (counted in the quiescent current) |
 | EN | input | VIN logic | 0: pass gate to VIN, well to VIN, amplifier currents off, trim search reset |
 | BULK_EN | input | VIN logic | 0: bulk_amp off, well tied to VIN (a conventional LDO with the same pass device) |
-| TRIM[4:0] | input | VIN logic | divider tap, 16 nominal; VOUT = 1.2 V x (1 + (code - 16) x 0.25 %); driven by trim_sar |
+| TRIM[4:0] | input | VIN logic | divider tap, 16 nominal; VOUT = 1.2 V x (1 + (code - 16) x 0.25 %); driven by trim_sar's trim output |
 | VTARGET | input | 1.2 V | tester pad, forced during trim only |
 | STROBE | input | VIN logic | comparator clock, one pulse a decision (from trim_sar) |
 | CMP_OUT | output | VIN logic | latched decision, 1 when VOUT > VTARGET |
 | CMP_RST | input | VIN logic | forces the comparator's hold latch and CMP_OUT low (EN low or trim_sar in reset) |
 
-trim_sar (logic/trim_sar.sv): clk (1 MHz trim clock), rst_n, en (the regulator's EN), start, cmp
-(CMP_OUT) in; code[4:0] (TRIM), strobe (STROBE), done out. Reset, or EN low, gives code 16, strobe 0
-and done 0; a start edge with EN high runs five trials MSB first, each held 5 clocks before its strobe;
-done rises 30 clocks after the start edge with the code held until the next reset or start.
+trim_sar (logic/trim_sar.sv), its pins:
+
+| pin | direction | function |
+|---|---|---|
+| clk | input | the tester's 1 MHz trim clock; may stop in mission mode |
+| rst_n | input | 0: resets the search (asynchronous assertion, release one clock edge after rst_n and en are both high): result 16, strobe 0, done 0; never the stored code's path |
+| en | input | the regulator's EN: 0 resets the search as rst_n does, so a search that EN cuts leaves no done and no result; never the stored code's path |
+| start | input | a rising edge (low at one clock edge, high at the next, with rst_n and en high) starts a search of five trials, MSB first, each held 5 clocks before its strobe; also restarts one in progress |
+| cmp | input | CMP_OUT, sampled at the clock edge that ends each strobe |
+| sel | input, static | 1 (production test): TRIM = result, the search's code; 0 (mission mode): TRIM = stored. Combinational: no reset, EN or clock reaches it. Change it only with the search idle (done high, or in reset) |
+| stored[4:0] | input, static | the code the SoC supplies from its fuses or non-volatile memory (16 for a part never trimmed) |
+| trim[4:0] | output | TRIM, the divider's code: sel ? result : stored |
+| result[4:0] | output | the search's code, 16 in reset; once done is high, the code for the tester to read and write into the SoC's store |
+| strobe | output | STROBE, one clock high a trial |
+| done | output | rises 30 clocks after the start edge with the fifth decision; holds until the next reset or start |
+
+Production test: sel 1, EN high, start a search, wait for done, read result and store it. In the field:
+sel 0 with the stored code on stored[4:0]; EN cycles and resets leave TRIM on the stored code (row
+trim_kept_shift).
 
 ## Operating conditions
 
