@@ -25,7 +25,7 @@ cwgate GP VSS 14.3f     $ GATE: main_amp OUT to the pass gate and bulk_amp's flo
 cwwell WELL VSS 8.8f    $ WELL: bulk_amp to the pass device's well ring, 102 um
 cwfbm FBM VSS 8.1f      $ FB, branch to main_amp: from the divider's FB stub, 93 um
 cwfbb FBB VSS 28.0f     $ FB, branch to bulk_amp: its FB pin is on its far side, 322 um
-cwvout VOUT VSS 40.3f   $ VOUT's sense: pass drain, divider top, main_amp, comparator, load plate, 464 um
+cwvout VOUT VSS 40.1f   $ VOUT's sense: pass drain, divider top, main_amp, comparator, load plate, 461 um
 cwsns SNS VSS 4.9f      $ SNS: the sense finger's drain to main_amp's limit, 56 um
 cwibias IBIAS VSS 11.3f $ IBIAS (VBN): bias's diode to main_amp and bulk_amp, 130 um
 cwvcn VCN VSS 9.5f      $ VCN: bias to main_amp's nfet cascodes, 109 um

@@ -37,28 +37,40 @@ cites them by title and section.
 | trim_comp | analog/trim_comp.spice | StrongARM latch, nfet pair at 1.2 V, SR hold latch reset by CMP_RST |
 | bias | analog/bias.spice | 2 uA nfet diode (4/2) and its mirrors: VBP at 2 uA, the cascode references VCN and VCP at 1 uA, VCN's gate capacitor XCVN; EN gating |
 | ldo_core, ldo_top | analog/ldo_core.spice, analog/ldo_top.spice | wiring only, included by the benches |
-| trim_sar | logic/trim_sar.sv | 5-bit search: reset to code 16 (by rst_n or EN low), five trials MSB first, SETTLE clocks, one strobe a trial; routed on sky130_fd_sc_hd by logic/flow/flow.sh: 96 cells, 969.7 um2 of cells in a 2432.3 um2 core (flow bench of the extracted run below) |
+| trim_sar | logic/trim_sar.sv | 5-bit search: its state reset to code 16 by rst_n or EN low, five trials MSB first, SETTLE clocks, one strobe a trial, its result readable; TRIM = sel ? the search's result : stored, the code the SoC supplies from its fuses (combinational, reset by neither EN nor rst_n), so the trim is kept through every EN cycle; routed on sky130_fd_sc_hd by logic/flow/flow.sh: 108 cells, 1124.8 um2 of cells in a 2432.3 um2 core (flow bench of the extracted run below) |
 | ldo_model | model/ldo_model.sv | real-number SystemVerilog model of VOUT (load, line, trim code, enable, bulk enable), its parameters fitted from block runs by the model bench, benches/model.py |
 
 ### Drawn blocks
 
-The core, pass_array, main_amp and bulk_amp, is drawn: one Magic Tcl script a block in layout/,
-placing the kit's device generators (sky130::*_draw) with the matching each block needs.
-`make build` writes their GDS to build/layout/ (not committed). Each has its own configuration of kind
-analog (signoff/pass_array.toml, signoff/main_amp.toml, signoff/bulk_amp.toml) with DRC, LVS and one
-row on the block alone; in the whole-circuit configuration every bench simulates their extracted
-netlists (capacitance only). Areas as `signoff run` of each block's configuration prints them
-(2026-12-25, the layouts of this commit; 31257 um2 for the three):
+All seven analog blocks are drawn: one Magic Tcl script a block in layout/, placing the kit's device
+generators (sky130::*_draw) with the matching each block needs. `make build` writes their GDS to
+build/layout/ (not committed). Each has its own configuration of kind analog (signoff/CELL.toml) with DRC,
+LVS and one row on the block alone; in the whole-circuit configuration every bench simulates all seven
+extracted netlists (capacitance only). Areas as `signoff run` of each block's configuration prints them
+(2026-12-25, the layouts of this commit; 83182 um2 for the seven):
 
 | block | area | matching | picture |
 |---|---|---|---|
 | pass_array | 424 um2 | 48 fingers in one row, symmetric about its axis, in its own n-well, WELL tap ring, VSS substrate ring; the sense finger right of the row in the same n-well, same L and orientation | layout/pass_array.png |
 | main_amp | 16283 um2 | input pair A B B A in one diffusion with dummies, in its own n-well on TAIL; sinks in two rows of 15 fingers of the bias diode's 4/2, drains A B A B and B A B A, so both have their centroid at the rows' centre; sources interdigitated with dummies; cascodes A B B A; tail units either side of their diode in one row with dummies; the limit's threshold sink (24 fingers of 4/2) in one diffusion with dummies | layout/main_amp.png |
 | bulk_amp | 14550 um2 | preamp pair in its own n-well, its loads symmetric about the pair's axis; tail mirror XMT of eight units; steering row S2 S2 S2 S1 S2 S2 S2 with dummies; R_W in its own guard ring, C_W beside its VIN end | layout/bulk_amp.png |
+| fb_divider | 9993 um2 | the 79 res_high_po units in one row, one orientation, at one pitch, with a shorted dummy at each end, in a p+ guard ring on VSS; the two shunts in the middle of the row; the switch tree beside it, a row a level, each in its own ring | layout/fb_divider.png |
+| trim_comp | 10691 um2 | mirror-symmetric about the input pair's axis: the pair a cross-coupled quad of 6/1 fingers (common centroid) with dummy fingers at the ends, the latch's nfets and pfets either side of the axis, the hold capacitors mirror images; each differential net's track beside its mirror pair or a static shield | layout/trim_comp.png |
+| load_cap | 29987 um2 | 40 MIM units of 24.85 x 24.85 um, 5 columns of 8 (no matching needed); top plates on VOUT by a metal 4 strap, bottom plates on VSS by a metal 3 sheet and strap | layout/load_cap.png |
+| bias | 1254 um2 | the diode XMNR and its equal mirror XMN1 in one diffusion sharing their source, the half units beside them, dummies at the rows' ends, every device in one orientation; nfet and pfet rows each in its own tap ring | layout/bias.png |
 
 The pictures are drawn by layout/png.py from build/layout/CELL.gds with KLayout's Python module.
-bulk_amp's and main_amp's configurations each plant a layout fault (a patch to the block's script, in
-tests/cases/faults/), which LVS catches.
+bulk_amp's, main_amp's and fb_divider's configurations each plant a layout fault (a patch to the block's
+script, in tests/cases/faults/), which LVS catches.
+
+The floorplan (docs/img/floorplan.png, drawn by docs/plots/floorplan.py from the seven GDS) places the blocks
+as the regulator would be assembled: the pass device beside the load capacitor's VOUT edge, the divider's
+VOUT end near that sense point, main_amp between the divider and the pass gate, bulk_amp beside the pass
+device's well, bias between main_amp and bulk_amp, the comparator beside the trim logic (trim_sar, a box of
+the flow's core area, 50 x 50 um). Its bounding box is 508.4 x 333.0 um = 169281 um2. Until a top level
+is drawn, each net between two blocks carries a wire load from it (length x 86.9 aF/um, a 0.4 um metal 3
+wire from the kit's Magic extraction rules), written beside the net in analog/ldo_core.spice and
+analog/ldo_top.spice: 4.9 fF (SNS) to 40.1 fF (VOUT's sense).
 
 ## Tools the project needs
 

@@ -480,3 +480,49 @@ faults-only run of commit 8378895); the faults check of that commit's clean-clon
 "not run, as no row uses them: vload"; the datasheet's curve, which `make test` draws again from its own run,
 then has no data. Fix: the row limit_onset on the vload bench's onset (VOUT 2 % low), at least 1.5 times
 the rated 5 mA: 11.09 / 11.23 / 10.07 mA (vload run, extracted).
+
+## The trim kept, and the rest of the regulator drawn (design review of the drawn core, F3, F3'; the regulator over its range, G3)
+
+**A B-source's pwl ran on past its last point.** Symptom: trim bench, tt, scratch run: VOUT read 2.97 V at
+the last read after the EN cycle. Cause: the compliant load's `pwl(time, ...)` in a B-source extends its
+last segment's slope past the last point (unlike a V or I source's pwl, which holds the last value), so the
+load ramp from 5 mA to 0 continued into a negative current that pushed VOUT up. Fix: the list ends on a flat
+segment to 1 s (benches/trim.sp, comment beside it).
+
+**The planted fault was invisible at code 16.** Symptom: the first version of sar_stored_reset_by_en reset
+the stored code's register to 16, the code the search's reset uses; at tt without mismatch the search ends on
+code 16, so the clean and the patched trim bench read the same VOUT. Cause: a fault whose wrong value equals
+the right one at the judged point moves no figure. Fix: the patch resets the register to 0 (VOUT 4 % low in
+mission mode after the EN cycle, as a cleared fuse read would give): trim bench on a patched copy, tt,
+trim_kept_shift 3.94 % (limit 0.1); the SAR bench on a patched copy, 437 failures.
+
+**fb_divider's first build (helper's).** The right end's dummy unit XDR was missing from the row, so the
+string's last unit had a neighbour on one side only; drawn (layout/fb_divider.tcl, slot 80). The psdm and
+rpm gaps between the res_high_po units of the row are filled by Magic when it writes the GDS, so the
+script does not draw them. Extracted, the whole FB pole (VOUT to FB, 0.5 pF on FB, code 16) fell from
+6.94 / 5.92 / 8.08 MHz (schematic) to 6.04 / 5.20 / 7.01 MHz (tt / ss_cold / ff_hot; fb_divider's own
+configuration, divider bench, 2026-12-25): the switch tree's and the row's wiring on the tap; the loop's
+margin rows count it, since the whole circuit simulates the extraction.
+
+**load_cap's VOUT strap (helper's).** DRC, met4.2 (metal 4 spacing) between the metal 4 strap over the
+array that joins the columns' top plates and the bottom plates' via3 strips; fix: the strap starts 0.25 um
+inside the top plates' metal 4, 0.41 um above those strips (layout/load_cap.tcl, comment beside it).
+
+**load_cap's extracted capacitance counts the plates' overlap.** Symptom: load_cap's configuration, row
+load_cap (43.5 to 56.9 pF at 1 MHz): 52.32 / 58.50 / 46.48 pF (tt / ss_cold / ff_hot), over the limit at
+ss_cold. The kit's MIM model alone (the schematic, 40 units) gives 56.175 pF at ss_cold (cap high). Cause:
+Magic's extraction adds a metal 4 over metal 3 overlap capacitance between the top plates' metal 4 and
+the bottom plates' metal 3 (about 2.3 pF over the array at ss_cold) on top of the MIM device, whose model
+already holds the plates' capacitance. Not fixed: the item stays open in signoff/pending with a reason
+starting 'tool:' and the schematic's figure as the stand-in check; shrinking the array to fit the
+extraction would take away decoupling that the undershoot rows rest on.
+
+**load_cap's AC deck (helper's).** Its first form indexed an AC vector as a scalar; the deck runs one
+frequency point (`ac lin 1 1meg 1meg`), so that cap_pf is a one-point vector. It has no supply (a
+capacitor between VOUT and VSS) and does not use the corner's vdd; its header says so.
+
+**bias at its own row.** bias's configuration, row bias_ref_ua (the reference current with the bench's
+2 uA): 2.0000 uA at every corner (`signoff run signoff/bias.toml`, 2026-12-25). The bias_dc bench also
+prints VCN's diode current, 1.314 / 1.186 / 1.388 uA, and VCP's, 0.959 / 0.894 / 1.010 uA (tt / ss_cold /
+ff_hot, extracted): XMP2, half a unit, copies more than half of 2 uA because its VSD exceeds its diode's;
+analog/bias.spice gives the measured figures beside the devices.
