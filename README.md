@@ -1,11 +1,159 @@
 # tobulkldo
 
+## Results
+
+### The specification's rows
+
+| row | limit | extracted: tt / ss_cold / ff_hot | schematic: tt / ss_cold / ff_hot | status (extracted) |
+|---|---|---|---|---|
+| trimmed error, 0 to 5 mA, 8 mismatch samples (worst) | <= 2 % | 0.32 / 0.32 / 0.38 | 0.32 / 0.25 / 0.31 | met |
+| line: VOUT at 1.6 V against 1.8 V, 5 mA, % | <= 2 % | 0.040 / 0.031 / 0.020 | 0.040 / 0.034 / 0.020 | met |
+| undershoot, 50 uA to 5 mA in 1 us, mV | <= 150 mV (stretch 100) | 23.5 / 20.6 / 30.2 | 18.3 / 16.0 / 23.5 | met, stretch met |
+| settling to 1 % from the step's start, us | <= 2 us | 0.103 / 0.085 / 0.129 | 0.051 / 0.045 / 0.087 | met |
+| well forward bias during the step, mV | <= 350 mV | 62 / 69 / 47 | 57 / 62 / 46 | met |
+| phase margin, no load, deg | >= 45 deg | 44.2 / 45.0 / 42.1 | 51.8 / 52.1 / 49.7 | **not met** at tt and ff_hot, pending (1) |
+| phase margin, 50 uA, deg | >= 45 deg | 57.9 / 58.4 / 55.7 | 63.2 / 63.3 / 61.4 | met |
+| phase margin, 5 mA, deg | >= 45 deg | 66.4 / 65.5 / 65.5 | 69.4 / 69.7 / 68.8 | met |
+| PSRR at 10 kHz, 5 mA, dB | >= 40 dB | 55.7 / 60.2 / 58.4 | 55.7 / 58.1 / 58.5 | met |
+| quiescent current, no load (tt only), uA | <= 160 uA | 133.8 / - / - | 133.8 / - / - | met |
+| comparator offset sigma, 30 mismatch samples, mV | <= 2 mV | 0.93 / 0.97 / 0.95 | 0.96 / 0.98 / 1.01 | met |
+| SAR self-checking bench around the model (no corner): failures | 0 | 0 (22 cases) | | met |
+| Icarus reset test (no corner): unknown bits | 0 | 0 | | met |
+| OpenROAD flow (no corner; slow and fast Liberty, 5 % derate): violations, setup and hold slack | 0, >= 0, >= 0 | 0, 77.43 ns, 0.134 ns | | met |
+
+### The project's own rows
+
+| row | limit | extracted: tt / ss_cold / ff_hot | schematic: tt / ss_cold / ff_hot | status (extracted) |
+|---|---|---|---|---|
+| psrr_span: least PSRR at 10 kHz, 5 mA, over VIN 1.6 to 1.8 V and 0 to 85 C, dB | >= 40 dB (aim 43) | 47.2 / 45.9 / 48.6 | 47.2 / 46.0 / 48.6 | met |
+| pm_span: least margin at the divider, 0, 50 uA and 5 mA, over the same span, deg | >= 45 deg | 43.2 / 45.0 / 41.5 | 50.0 / 52.1 / 47.7 | **not met** at tt and ff_hot, pending (1) |
+| psrr_mismatch: PSRR at 10 kHz, 5 mA, 1.6 V, 0 C, 30 mismatch samples at tt (least to largest), dB | >= 40 dB | 43.6 to 51.5 / - / - | 42.9 to 50.0 / - / - | met |
+| iq_corners: no-load quiescent current, uA | <= 140 uA | 133.8 / 128.4 / 138.8 | 133.8 / 128.1 / 138.8 | met |
+| short_current: mean VIN current over the last 10 us of a 20 us, 1 Ohm short, worse of 50 uA and 5 mA, mA | <= 20 mA | 16.3 / 18.1 / 14.5 | 16.3 / 18.2 / 14.4 | met |
+| short_fwd: largest VIN - WELL at any instant of the short's run, mV | <= 350 mV | 225 / 303 / 209 | 227 / 284 / 216 | met |
+| short_peak: VOUT's largest value after the short opens, V | <= 1.44 V | 1.256 / 1.224 / 1.260 | 1.235 / 1.210 / 1.245 | met |
+| short_recovery: from the opening until VOUT stays within 1 %, us | <= 2 us | 0.60 / 0.32 / 0.72 | 0.63 / 0.22 / 0.72 | met |
+| limit_onset: load at which VOUT is 2 % low, DC sweep, mA | >= 7.5 mA | 11.09 / 11.23 / 10.07 | 11.09 / 11.27 / 10.01 | met |
+| whole_tt: whole circuit trimmed by its own SAR, no mismatch (tt), % | <= 2 % | 0.19 / - / - | 0.19 / - / - | met |
+| trim_kept: VOUT's error after the stored code is selected and EN cycled, 8 mismatch samples (worst), % | <= 2 % | 0.32 / 0.32 / 0.38 | 0.32 / 0.25 / 0.31 | met |
+| trim_kept_shift: VOUT's largest change through the EN cycle at 0, 2.5 and 5 mA, no mismatch, % | <= 0.1 % | 0.0006 / 0.0012 / 0.0000 | 0.0003 / 0.0010 / 0.0001 | met |
+| fb_divider smallest step, % | >= 0.2 % | 0.237 / 0.237 / 0.237 | 0.237 / 0.237 / 0.237 | met |
+| fb_divider largest step, % | <= 0.3 % | 0.260 / 0.260 / 0.260 | 0.260 / 0.260 / 0.260 | met |
+| fb_divider monotonic | 1 | 1 / 1 / 1 | 1 / 1 / 1 | met |
+| main_amp tail VSD at VIN 1.6 V, mV | >= 100 mV | 360 / 241 / 527 | 360 / 242 / 527 | met |
+| well clamp bound, input overdriven both ways, mV | <= 300 mV | 211 / 237 / 182 | 211 / 237 / 183 | met |
+| pass leakage, gate at main_amp's highest output, 0.22 V well bias (ff_hot only), uA | <= 5 uA | - / - / 0.30 | - / - / 0.29 | met |
+| well forward bias at enable and VIN ramp, mV | <= 300 mV | 26 / 24 / 37 | 27 / 25 / 40 | met |
+| lowest VIN at which the loop holds VOUT, V | <= 1.3 V | 1.204 / 1.283 / 1.191 | 1.204 / 1.283 / 1.191 | met |
+| pm_gate_0: margin at no load, loop broken at the pass gate (D6), deg | >= 45 deg | 49.5 / 52.4 / 44.4 | 50.0 / 51.1 / 47.7 | **not met** at ff_hot, pending (1) |
+| pm_gate_5m: the same at 5 mA, deg | >= 45 deg | 45.9 / 48.6 / 49.4 | 45.7 / 48.7 / 49.3 | met |
+| pm_gate_min: the least over 0, 0.05, 0.2, 0.5, 1, 2, 5 mA, deg | >= 45 deg | 45.9 / 48.6 / 44.4 | 45.7 / 48.7 / 47.7 | **not met** at ff_hot, pending (1) |
+| ring_fast: cycles above 2 mV after 50 uA to 5 mA in 100 ns | <= 3 | 0.5 / 0.5 / 1.5 | 0.5 / 0.5 / 1.0 | met |
+| bulk_step_gain: undershoot bulk_amp off / on, 100 ns edges | >= 1.2 | 0.999 / 0.999 / 0.999 | 1.001 / 1.000 / 1.001 | **not met**, out of reach (2) |
+| bulk_drive_gain: largest load within 2 %, on / off, VIN 1.6 V (ss_cold only) | >= 1.12 | - / 1.142 / - | - / 1.141 / - | met |
+| well_park: quiescent VIN - WELL, 30 mismatch samples at tt, mV | 0 to 100 mV | 12.3 to 54.2 / - / - | 10.5 to 60.0 / - / - | met |
+| untrimmed_3sigma: mean - 3 sigma to mean + 3 sigma of the untrimmed error, 30 samples at tt, % | <= 2.5 % | -2.38 to 2.01 / - / - | -2.02 to 1.20 / - / - | met |
+| untrimmed_mean: mean of the same, % | +-0.5 % | -0.18 / - / - | -0.41 / - / - | met |
+| toggle_fwd: VIN - WELL while BULK_EN falls and rises under 5 mA, mV | <= 350 mV | 27 / 167 / 25 | 27 / 143 / 25 | met |
+| trim_drift: code trimmed at 27 C held, 0 and 85 C, 8 samples at tt (worst), % | <= 2 % | 0.33 / - / - | 0.33 / - / - | met |
+| model's undershoot against the transistors (tt), % | <= 15 % | 6.75 / - / - | 2.79 / - / - | met |
+| model_undershoot_off: the same, bulk_amp off (tt), % | <= 15 % | 6.73 / - / - | 3.28 / - / - | met |
+| model_settled: settled VOUT, model against transistors, 0 and 5 mA, VIN 1.6 and 1.8 V (tt), % | <= 0.2 % | 0.0048 / - / - | 0.0048 / - / - | met |
+| model_own_undershoot: the model's own undershoot of the specified step (tt), mV | <= 150 mV | 21.9 / - / - | 18.8 / - / - | met |
+| model_trim_step: the model's trim step, fitted to the divider's taps (tt), % | 0.2 to 0.3 % | 0.249 / - / - | 0.249 / - / - | met |
+
+Runs: **extracted**, `signoff run signoff/tobulkldo.toml` of 2026-12-25 (5 jobs on 8 cores) on this circuit, with all seven analog blocks simulated from their extracted layouts (capacitance only) and the floorplan's wire loads; rows 1403 s, planted faults 286 s (8 of 8 entries caught).
+**schematic**, the same rows (`--only spec`) the same day on a copy whose configuration drops the seven layout keys (every block from its netlist, the wire loads kept); rows 860 s.
+
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap high), ff_hot (ff, 1.8 V, 85 C, res and
+cap low). The span rows (psrr_span, pm_span) also run VIN 1.6, 1.7 and 1.8 V and 0, 27 and 85 C inside
+each corner's process, resistors and capacitors, and give the least figure over those nine points (pm_span's
+least is at VIN 1.6 V and 0 C at every corner). Where a row runs mismatch samples, the cell gives the worst
+sample, the sigma or the spread, as the row judges.
+
+(1) The margins, met on the schematic (no load 49.7 to 52.1 deg), fall under 45 deg once every block is
+drawn and the nets between blocks carry their wire loads: at ff_hot, loop bench, the drawn fb_divider's
+extraction (its FB pole 7.0 MHz against 8.1 on its netlist) costs 2.1 deg and the wire loads 0.9 deg
+(scratch runs on the same commit: 44.20 deg with fb_divider from its netlist, 42.95 without the wire loads,
+42.06 with both). They stand in signoff/pending with these figures, as this issue asks, for the next one
+("Margin wherever the regulator runs"), which holds the margins on this circuit. Thin, though met:
+pm_no_load at ss_cold (45.0 deg), pm_gate_5m at tt (45.9), iq_corners at ff_hot (138.8 of 140 uA),
+short_fwd at ss_cold (303 of 350 mV).
+
+(2) The well path does not earn its place on a fast load step: the gate, moved through CC, sets the
+undershoot in the first ten nanoseconds. Best figure in three recorded attempts 1.10 at tt (not kept:
+6 cycles of ringing and 151 uA; docs/attempts/, design notes, Bulk modulation against a fast gate). The
+row carries out_of_reach, as the lead granted in the issue of the regulator over its whole operating
+range, and stays printed as unmet. Where bulk modulation does earn its place is drive at low VIN:
+1.142 x the load at ss_cold (11.32 against 9.92 mA).
+
+### The drawn blocks' own configurations
+
+`signoff run signoff/CELL.toml` of each block, 2026-12-25, the layouts of this circuit; DRC and LVS clean in
+all seven; the planted layout faults of bulk_amp, main_amp and fb_divider caught by LVS:
+
+| block | row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| pass_array | on-current at the sizing point: gate 0.25 V, drain 1.224 V, source and well at VIN, mA | >= 6 mA | 16.7 | 6.69 | 20.2 | met, SIGNOFF PASS |
+| bulk_amp | clamp bound with the floor drive on, mV | <= 300 mV | 200.6 | 217.5 | 179.0 | met, SIGNOFF PASS |
+| main_amp | DC gain (architecture's budget), dB | >= 60 dB | 54.3 | 53.5 | 52.8 | **not met**, pending (3) |
+| fb_divider | smallest / largest step, % | 0.2 to 0.3 % | 0.2371 / 0.2600 | 0.2371 / 0.2600 | 0.2371 / 0.2600 | met, SIGNOFF PASS |
+| trim_comp | input offset, sigma of 30 mismatch samples, mV | <= 2 mV | 0.926 | 0.969 | 0.955 | met, SIGNOFF PASS |
+| bias | reference current with the bench's 2 uA, uA | 1.9 to 2.1 uA | 2.0000 | 2.0000 | 2.0000 | met, SIGNOFF PASS |
+| load_cap | capacitance at 1 MHz, pF | 43.5 to 56.9 pF | 52.32 | 58.50 | 46.48 | **not met** as extracted, pending, reason 'tool:' (4) |
+
+(3) Seven recorded attempts (design notes, main_amp's DC gain, and The gate's margin at middle loads
+(D6) and main_amp's gain); 64.4 dB was reached at tt with the nfet cascodes at L 1 um, at the cost of
+pm_gate_0 falling to about 31 deg. The whole loop's rows that the budget served (PSRR, line, trimmed
+error) are met.
+
+(4) Magic's extraction counts a metal 4 over metal 3 overlap capacitance between the MIM units' plates
+(about 2.3 pF over the array at ss_cold) on top of the kit's MIM device, whose model already holds it; the
+schematic (the kit's model alone) gives 56.175 pF at ss_cold, inside the row. The item stays open in
+signoff/pending with a reason starting 'tool:' (design notes, load_cap's extracted capacitance counts the
+plates' overlap).
+
+### Other figures of the extracted run (printed by the benches, no row)
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| untrimmed error, the trim bench's 8 samples (least to largest), % | 0.01 to 1.59 | 0.01 to 1.62 | 0.08 to 1.68 |
+| trim codes reached and kept through the EN cycle, 8 samples (no mismatch) | 15 to 23 (16) | 15 to 23 (16) | 15 to 23 (17) |
+| quiescent current's shares: main_amp from VIN, minimum load, bulk_amp, bias (with the bench's 2 uA), divider, uA | 59.0, 19.7, 35.9, 6.4, 12.3 | 58.4, 19.4, 33.0, 6.1, 11.1 | 59.6, 20.1, 37.7, 6.6, 14.0 |
+| quiescent current with bulk_amp off, uA | 98.3 | 95.6 | 101.6 |
+| loop crossover, no load / 5 mA, MHz | 2.52 / 2.49 | 2.44 / 2.31 | 2.44 / 2.45 |
+| gain margin, no load / 50 uA / 5 mA, dB | 8.8 / 14.6 / 26.8 | 9.2 / 14.8 / 24.4 | 9.7 / 14.3 / 29.1 |
+| FB pole (divider bench, 0.5 pF on FB, code 16), MHz | 6.04 | 5.20 | 7.01 |
+| gate path alone: loop gain at 10 kHz, 5 mA, dB | 48.3 | 47.5 | 48.3 |
+| PSRR at 10 kHz, 5 mA, bulk_amp off, dB | 55.6 | 43.1 | 58.3 |
+| gate slew during the step, V/us | 2.9 | 2.7 | 3.3 |
+| overshoot at the 5 mA to 50 uA release, mV | 26.5 | 24.0 | 33.4 |
+| quiescent well forward bias (clamp bench, FB = VREF), mV | 27 | 30 | 25 |
+| well gain from FB, V/V; its high-pass corner, kHz; its pole, MHz (clamp bench) | 2.9; 38; 11.0 | 3.8; 10; 9.7 | 1.5; 82; 14.3 |
+| well forward bias with the gate at its floor (clamp bench), mV | 201 | 218 | 179 |
+| start-up: EN to VOUT within 1 %, us; its overshoot, mV | 2.71; 51 | 2.98; 41 | 2.43; 64 |
+| 1 us step, bulk_amp on / off: undershoot, mV | 23.5 / 24.0 | 20.6 / 21.0 | 30.2 / 30.7 |
+| 1 us step, bulk_amp on / off: settling to 1 %, us | 0.103 / 0.109 | 0.085 / 0.101 | 0.129 / 0.127 |
+| 100 ns step, bulk_amp on / off: undershoot, mV | 70.9 / 70.8 | 62.3 / 62.2 | 89.1 / 89.0 |
+| 100 ns step: largest well forward bias, mV | 145 | 167 | 96 |
+| output impedance at 5 mA: peak over the bare 50 pF, dB (near, MHz) | 3.4 (119) | 2.1 (112) | 3.9 (119) |
+| BULK_EN toggled under 5 mA: VOUT dip, mV | 28.5 | 35.3 | 37.4 |
+| short, 1 Ohm for 20 us: peak VIN current, mA (50 uA / 5 mA before it) | 53.6 / 55.7 | 40.5 / 44.0 | 56.5 / 59.4 |
+| short: sense current, uA; load-to-sense ratio | 57.6; 280 | 57.0; 315 | 57.7; 248 |
+| vload bench: current into 1 Ohm, mA; sense current at no load / 5 mA, uA | 16.16; 0.48 / 24.7 | 17.07; 0.37 / 22.6 | 14.30; 0.80 / 27.9 |
+
+The clean-clone CI run of this circuit is cited in docs/datasheet.md, Where the figures come from.
+
+## What it is
+
 tobulkldo is a capacitor-less 1.2 V, 5 mA low-dropout regulator on SKY130 for the core supply of a
 wireless biomedical implant SoC. It uses bulk modulation: a folded-cascode main amplifier drives the
 gate of the PMOS pass device, a fast five-transistor preamplifier with a current-steering stage drives
 the pass device's own n-well, a well clamp bounds the source-to-well forward bias, and a 5-bit SAR trim
-with a StrongARM comparator removes the offset at production test. Every analog block is a hand-written
-SPICE subcircuit on the sky130A kit; the trim search is synthesisable SystemVerilog.
+with a StrongARM comparator removes the offset at production test; the code it finds is stored by the SoC
+and selected in mission mode, so it is kept through every EN cycle. Every analog block is a hand-written
+SPICE subcircuit on the sky130A kit, drawn by a Magic script from the kit's device generators; the trim
+search is synthesisable SystemVerilog.
 
 The specification, its locked limits and the plan of record are the project's inputs; this README
 cites them by title and section.
@@ -32,12 +180,12 @@ cites them by title and section.
 | pass_array | analog/pass_array.spice | pfet_01v8, 240 um / 0.18 um, 48 fingers, body on WELL, and the current limit's sense finger (1 um / 0.18 um, about 1/240 of the pass current) beside it; drawn (layout/pass_array.tcl) |
 | main_amp | analog/main_amp.spice | folded cascode, pfet_01v8_lvt pair (16 uA tail, 16/4 units on their own 16/4 diode) and top devices, nfet sinks of fifteen units of the bias diode's own 4/2 (28.2 uA each at tt in the operating point of the design notes, schematic), cascode compensation CC (34 x 34 um MIM) into the folded node, CX (18 x 18 um) with RX (res_high_po 1.41 x 34 um) from the output to it, 20 uA minimum load; the current limit: the sense finger's current against a threshold sink of 24 bias units, its excess mirrored into the folded node; drawn (layout/main_amp.tcl) |
 | bulk_amp | analog/bulk_amp.spice | FB into a pfet_01v8_lvt preamp (16 uA tail) through a high-pass (22 x 22 um MIM, pseudo-resistor), nfet_01v8 steering pair (1:6), R_W (res_high_po 1.41 x 43 um) with C_W (14 x 14 um MIM) from VIN to WELL, a floor servo that drives the well to its bound when the gate reaches its floor and is held off while FB is far below VREF, and an RDY delay that holds I_MAX off until the loop regulates; drawn (layout/bulk_amp.tcl) |
-| fb_divider | analog/fb_divider.spice | 79 res_high_po units, 32 taps, 5-level nfet_01v8_lvt tree with local inverters |
-| load_cap | analog/load_cap.spice | 40 cap_mim_m3_1 units, 50 pF at tt |
-| trim_comp | analog/trim_comp.spice | StrongARM latch, nfet pair at 1.2 V, SR hold latch reset by CMP_RST |
-| bias | analog/bias.spice | 2 uA nfet diode (4/2) and its mirrors: VBP at 2 uA, the cascode references VCN and VCP at 1 uA, VCN's gate capacitor XCVN; EN gating |
+| fb_divider | analog/fb_divider.spice | 79 res_high_po units, 32 taps, 5-level nfet_01v8_lvt tree with local inverters; drawn (layout/fb_divider.tcl) |
+| load_cap | analog/load_cap.spice | 40 cap_mim_m3_1 units, 50 pF at tt; drawn (layout/load_cap.tcl) |
+| trim_comp | analog/trim_comp.spice | StrongARM latch, nfet pair at 1.2 V, SR hold latch reset by CMP_RST; drawn (layout/trim_comp.tcl) |
+| bias | analog/bias.spice | 2 uA nfet diode (4/2) and its mirrors: VBP at 2 uA, the cascode references VCN and VCP (1.31 and 0.96 uA at tt, bias_dc bench of bias's configuration, extracted), VCN's gate capacitor XCVN; EN gating; drawn (layout/bias.tcl) |
 | ldo_core, ldo_top | analog/ldo_core.spice, analog/ldo_top.spice | wiring only, included by the benches |
-| trim_sar | logic/trim_sar.sv | 5-bit search: its state reset to code 16 by rst_n or EN low, five trials MSB first, SETTLE clocks, one strobe a trial, its result readable; TRIM = sel ? the search's result : stored, the code the SoC supplies from its fuses (combinational, reset by neither EN nor rst_n), so the trim is kept through every EN cycle; routed on sky130_fd_sc_hd by logic/flow/flow.sh: 108 cells, 1124.8 um2 of cells in a 2432.3 um2 core (flow bench of the extracted run below) |
+| trim_sar | logic/trim_sar.sv | 5-bit search: its state reset to code 16 by rst_n or EN low, five trials MSB first, SETTLE clocks, one strobe a trial, its result readable; TRIM = sel ? the search's result : stored, the code the SoC supplies from its fuses (combinational, reset by neither EN nor rst_n), so the trim is kept through every EN cycle; routed on sky130_fd_sc_hd by logic/flow/flow.sh: 108 cells, 1124.8 um2 of cells in a 2432.3 um2 core (flow bench of the extracted run above) |
 | ldo_model | model/ldo_model.sv | real-number SystemVerilog model of VOUT (load, line, trim code, enable, bulk enable), its parameters fitted from block runs by the model bench, benches/model.py |
 
 ### Drawn blocks
@@ -95,152 +243,6 @@ The product's datasheet is docs/datasheet.md.
 
 `.ci/run` installs what is missing and calls `make test`; it prints each configuration's wall time.
 
-## Results
-
-One full run of 2026-12-25, 8 cores, on the circuit and benches of this commit:
-- **extracted run**: `signoff run signoff/tobulkldo.toml` as `make test` calls it, with pass_array,
-  main_amp and bulk_amp simulated from their extracted layouts (capacitance only) and bias, fb_divider,
-  load_cap and trim_comp from their SPICE netlists, as the run's notes say. The rows took 1174 s of wall
-  time. signoff's own table words its statuses "met on the schematic"; its notes name the netlists that
-  were not extracted, and the drawn blocks' netlists in the run folders are the extracted ones.
-- **vload run**: `signoff sim signoff/tobulkldo.toml vload` at the three corners on the same commit (the row
-  limit_onset came with it, after the extracted run).
-
-The clean-clone CI run (`.ci/run`, empty HOME, 8 cores) of commit 8378895, which holds this circuit, these
-benches and this logic, was green (SIGNOFF OPEN, all that failed on the pending list): `make test` took
-1483 s; signoff/tobulkldo.toml 1320 s (the rows 996 s, the planted faults 324 s, four of five caught and
-sense_sink_count_swapped the listed miss), main_amp 143 s, bulk_amp 7 s, pass_array 4 s. Its figures equal
-the extracted run's (every value of values.csv and the printed figures of all 274 bench logs compared),
-and its limit_onset equals the vload run's.
-
-No schematic run was made of this circuit; the figures below are extracted throughout. The circuit is
-that of the issue of the regulator over its whole operating range: the bias's cascode references at
-1 uA, main_amp's mirrors at their references' L (its sinks 28.2 uA at tt in the design notes' operating point, schematic, against the 39.7 uA that the design review of the drawn core read), a current limit,
-C_W on the well, and main_amp's tail at L 4 um. The datasheet, docs/datasheet.md, gives every figure with
-the model's beside them and the comparison with bulk_amp off.
-
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap high), ff_hot (ff, 1.8 V, 85 C, res and
-cap low). The span rows (psrr_span, pm_span) also run VIN 1.6, 1.7 and 1.8 V and 0, 27 and 85 C inside
-each corner's process, resistors and capacitors, and give the least figure over those nine points. Where
-a row runs mismatch samples, the cell gives the worst sample, the sigma or the spread, as the row judges.
-
-### The specification's rows
-
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| trimmed error, 0 to 5 mA, 8 mismatch samples (worst) | <= 2 % | 0.36 | 0.34 | 0.33 | met |
-| line: VOUT at 1.6 V against 1.8 V, 5 mA | <= 2 % | 0.040 | 0.031 | 0.020 | met |
-| undershoot, 50 uA to 5 mA in 1 us | <= 150 mV | 22.9 | 20.1 | 29.3 | met |
-| undershoot, stretch (printed, not gated) | <= 100 mV | 22.9 | 20.1 | 29.3 | met |
-| settling to 1 % from the step's start | <= 2 us | 0.093 | 0.073 | 0.121 | met |
-| well forward bias during the step | <= 350 mV | 61 | 68 | 46 | met |
-| phase margin, no load | >= 45 deg | 48.3 | 49.0 | 46.1 | met |
-| phase margin, 50 uA | >= 45 deg | 61.7 | 62.2 | 59.3 | met |
-| phase margin, 5 mA | >= 45 deg | 69.5 | 69.0 | 68.6 | met |
-| PSRR at 10 kHz, 5 mA | >= 40 dB | 55.7 | 60.1 | 58.4 | met |
-| quiescent current, no load (tt only) | <= 160 uA | 133.8 | - | - | met |
-| comparator offset sigma, 30 mismatch samples (trim_comp not drawn) | <= 2 mV | 0.96 | 0.98 | 1.01 | met |
-| SAR self-checking bench around the model (no corner) | 0 failures | 0 (20 cases) | | | met |
-| Icarus reset test (no corner) | 0 unknown bits | 0 | | | met |
-| OpenROAD flow: violations, setup and hold slack (no corner; slow and fast Liberty, 5 % derate) | 0, >= 0, >= 0 | 0, 77.78 ns, 0.144 ns | | | met |
-| model's undershoot against the transistors (tt) | <= 15 % | 3.03 % | - | - | met |
-
-### The project's own rows
-
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| psrr_span: least PSRR at 10 kHz, 5 mA, over VIN 1.6 to 1.8 V and 0 to 85 C | >= 40 dB (aim 43) | 47.2 (1.6 V, 0 C) | 45.9 (1.6 V, 27 C) | 48.6 (1.6 V, 0 C) | met |
-| pm_span: least margin at the divider, 0, 50 uA and 5 mA, over the same span | >= 45 deg | 47.2 (1.6 V, 0 C) | 49.0 (1.6 V, 0 C) | 45.4 (1.6 V, 0 C) | met |
-| psrr_mismatch: PSRR at 10 kHz, 5 mA, 1.6 V, 0 C, 30 mismatch samples (least to largest) | >= 40 dB | 44.0 to 51.2 | - | - | met |
-| iq_corners: no-load quiescent current | <= 140 uA | 133.8 | 128.4 | 138.8 | met |
-| short_current: mean VIN current over the last 10 us of a 20 us, 1 Ohm short, worse of 50 uA and 5 mA | <= 20 mA | 16.3 | 18.1 | 14.5 | met |
-| short_fwd: largest VIN - WELL at any instant of the short's run | <= 350 mV | 225 | 304 | 210 | met |
-| short_peak: VOUT's largest value after the short opens | <= 1.44 V | 1.241 | 1.212 | 1.247 | met |
-| short_recovery: from the opening until VOUT stays within 1 % | <= 2 us | 0.58 | 0.28 | 0.72 | met |
-| limit_onset: load at which VOUT is 2 % low, DC sweep (vload run) | >= 7.5 mA | 11.09 | 11.23 | 10.07 | met |
-| whole_tt: whole circuit trimmed by its own SAR, no mismatch | <= 2 % | 0.19 (code 16) | - | - | met |
-| fb_divider smallest / largest step | 0.2 to 0.3 % | 0.237 / 0.260 | 0.237 / 0.260 | 0.237 / 0.260 | met |
-| fb_divider monotonic | 1 | 1 | 1 | 1 | met |
-| main_amp tail VSD at VIN 1.6 V | >= 100 mV | 360 | 241 | 527 | met |
-| well clamp bound, input overdriven both ways | <= 300 mV | 211 | 238 | 182 | met |
-| pass leakage, gate at main_amp's highest output, 0.22 V well bias (ff_hot only) | <= 5 uA | - | - | 0.30 | met |
-| well forward bias at enable and VIN ramp | <= 300 mV | 26 | 24 | 37 | met |
-| lowest VIN at which the loop holds VOUT | <= 1.3 V | 1.204 | 1.282 | 1.191 | met |
-| pm_gate_0: margin at no load, loop broken at the pass gate (D6) | >= 45 deg | 49.1 | 51.0 | 45.4 | met |
-| pm_gate_5m: the same at 5 mA | >= 45 deg | 45.8 | 48.7 | 49.3 | met |
-| pm_gate_min: the least over 0, 0.05, 0.2, 0.5, 1, 2, 5 mA | >= 45 deg | 45.8 | 48.7 | 45.4 | met |
-| ring_fast: cycles above 2 mV after 50 uA to 5 mA in 100 ns | <= 3 | 0.5 | 0.5 | 1 | met |
-| bulk_step_gain: undershoot bulk_amp off / on, 100 ns edges | >= 1.2 | 1.000 | 0.999 | 1.000 | **not met**, out of reach (1) |
-| bulk_drive_gain: largest load within 2 %, on / off, VIN 1.6 V (ss_cold only) | >= 1.12 | - | 1.142 | - | met |
-| well_park: quiescent VIN - WELL, 30 mismatch samples at tt | 0 to 100 mV | 11.5 to 56.7 | - | - | met |
-| untrimmed_3sigma: mean +- 3 sigma of the untrimmed error, 30 samples at tt | <= 2.5 % | -2.11 to 1.82 | - | - | met |
-| untrimmed_mean: mean of the same | +-0.5 % | -0.15 | - | - | met |
-| toggle_fwd: VIN - WELL while BULK_EN falls and rises under 5 mA | <= 350 mV | 27 | 167 | 25 | met |
-| trim_drift: code trimmed at 27 C held, 0 and 85 C, 8 samples at tt (worst) | <= 2 % | 0.39 | - | - | met |
-| model_undershoot_off: the model's undershoot against the transistors', bulk_amp off (tt) | <= 15 % | 2.98 | - | - | met |
-| model_settled: settled VOUT, model against transistors, 0 and 5 mA, VIN 1.6 and 1.8 V (tt) | <= 0.2 % | 0.0048 | - | - | met |
-| model_own_undershoot: the model's own undershoot of the specified step (tt) | <= 150 mV | 22.2 | - | - | met |
-| model_trim_step: the model's trim step, fitted to the divider's taps (tt) | 0.2 to 0.3 % | 0.249 | - | - | met |
-
-Thin, though met: the gate loop's margins (pm_gate_0 45.4 deg at ff_hot, pm_gate_5m 45.8 deg at tt), the
-no-load margin at ff_hot (46.1 deg) and pm_span at ff_hot (45.4 deg), iq_corners at ff_hot (138.8 of
-140 uA).
-
-(1) The well path does not earn its place on a fast load step: the gate, moved through CC, sets the
-undershoot in the first ten nanoseconds. Best figure in three recorded attempts 1.10 at tt (not kept:
-6 cycles of ringing and 151 uA; docs/attempts/, design notes, Bulk modulation against a fast gate). The
-row carries out_of_reach, as the lead granted in the issue of the regulator over its whole operating
-range, and stays printed as unmet. Where bulk modulation does earn its place is drive at low VIN:
-1.142 x the load at ss_cold (11.32 against 9.92 mA).
-
-Each drawn block's own configuration (`signoff run signoff/CELL.toml`, 2026-12-25, the layouts of this
-commit; DRC and LVS clean; the planted layout faults of bulk_amp and main_amp caught):
-
-| block | row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| pass_array | on-current at the sizing point: gate 0.25 V, drain 1.224 V, source and well at VIN | >= 6 mA | 16.7 | 6.69 | 20.2 | met, SIGNOFF PASS |
-| bulk_amp | clamp bound with the floor drive on | <= 300 mV | 200.6 | 217.5 | 179.0 | met, SIGNOFF PASS |
-| main_amp | DC gain (architecture's budget) | >= 60 dB | 54.3 | 53.5 | 52.8 | **not met**, pending (2) |
-
-(2) Seven recorded attempts (design notes, main_amp's DC gain, and The gate's margin at middle loads
-(D6) and main_amp's gain); 64.4 dB was reached at tt with the nfet cascodes at L 1 um, at the cost of
-pm_gate_0 falling to about 31 deg. Each attempt bought the gain with the branch current or the folded
-node's speed that the gate loop's damping rests on. The whole loop's rows that the budget served (PSRR,
-line, trimmed error) are met.
-
-### Other figures of the extracted run (printed by the benches, no row)
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| untrimmed error, 8 trim samples (least to largest), % | 0.07 to 0.98 | 0.07 to 1.01 | 0.03 to 1.07 |
-| trim codes reached, 8 samples | 12 to 20 | 12 to 20 | 13 to 20 |
-| quiescent current's shares: main_amp from VIN, minimum load, bulk_amp, bias (with the bench's 2 uA), divider, uA | 59.0, 19.7, 35.9, 6.4, 12.3 | 58.4, 19.4, 33.0, 6.1, 11.1 | 59.6, 20.1, 37.7, 6.6, 14.0 |
-| quiescent current with bulk_amp off, uA | 98.3 | 95.6 | 101.6 |
-| loop crossover, no load / 5 mA, MHz | 2.59 / 2.54 | 2.51 / 2.36 | 2.49 / 2.48 |
-| gain margin, no load / 50 uA / 5 mA, dB | 9.9 / 14.9 / 26.7 | 10.3 / 15.0 / 26.4 | 8.8 / 15.0 / 28.9 |
-| gate path alone: loop gain at 10 kHz, 5 mA, dB | 48.3 | 47.5 | 48.3 |
-| PSRR at 10 kHz, 5 mA, bulk_amp off, dB | 55.6 | 43.1 | 58.4 |
-| gate slew during the step, V/us | 2.9 | 2.7 | 3.4 |
-| overshoot at the 5 mA to 50 uA release, mV | 25.9 | 23.4 | 32.6 |
-| quiescent well forward bias (clamp bench, FB = VREF), mV | 27 | 30 | 25 |
-| well gain from FB, V/V; its high-pass corner, kHz; its pole, MHz (clamp bench) | 2.9; 38; 11.1 | 3.8; 10; 9.7 | 1.5; 83; 14.2 |
-| well forward bias with the gate at its floor (clamp bench), mV | 201 | 218 | 179 |
-| start-up: EN to VOUT within 1 %, us | 2.67 | 2.94 | 2.39 |
-| 1 us step, bulk_amp on / off: undershoot, mV | 22.9 / 23.4 | 20.1 / 20.5 | 29.3 / 29.9 |
-| 1 us step, bulk_amp on / off: settling to 1 %, us | 0.093 / 0.099 | 0.073 / 0.089 | 0.121 / 0.119 |
-| 100 ns step, bulk_amp on / off: undershoot, mV | 70.7 / 70.7 | 62.2 / 62.2 | 88.8 / 88.8 |
-| 100 ns step: largest well forward bias, mV | 141 | 163 | 95 |
-| output impedance at 5 mA: peak over the bare 50 pF, dB (near 119 MHz) | 3.8 | 2.5 | 4.4 |
-| BULK_EN toggled under 5 mA: VOUT dip, mV | 30 | 37 | 39 |
-| short, 1 Ohm for 20 us: peak VIN current, mA (50 uA / 5 mA before it) | 53.7 / 55.8 | 40.5 / 44.1 | 56.6 / 59.5 |
-| short: sense current, uA; load-to-sense ratio | 57.6; 280 | 57.0; 315 | 57.7; 248 |
-| vload run: current into 1 Ohm, mA; sense current at no load / 5 mA, uA | 16.16; 0.48 / 24.7 | 17.07; 0.37 / 22.6 | 14.30; 0.80 / 27.9 |
-
-The well path's clamp, parking point, floor drive and start-up hold at every corner and now over the
-span and in a short; what it does not do is catch a fast load step before the gate: the first whole
-circuit's review asked for 1.2 x less undershoot at 100 ns edges and the circuit gives 1.00 (above).
-The datasheet with these comparisons is docs/datasheet.md.
-
 ## Layout of the repository
 
 - analog/: one subcircuit a block; benches/: one ngspice deck a bench, and the model bench
@@ -251,12 +253,14 @@ The datasheet with these comparisons is docs/datasheet.md.
   co-simulation order case, the planted faults); layout/: one Magic Tcl script a drawn block, its
   picture and the picture's generator; docs/: the datasheet, design notes, the design review table,
   the plot scripts (docs/plots/) and the plots they drew (docs/img/).
-- Planted faults, each a patch in tests/cases/faults/ that signoff applies to a copy: in the circuit,
-  bias_vcn_wl_swapped (W and L of the VCN diode swapped, which drops PSRR under its locked row),
-  divider_shunt_half (a mistyped shunt length in fb_divider, which moves the model's fitted trim step
-  past its row), sense_finger_long (the current limit's sense finger at L 0.25 um in pass_array's netlist
-  and layout alike, which short_current catches) and sense_sink_count_swapped (the limit's threshold sink
-  typed 42 for 24 in main_amp's netlist only; since main_amp is simulated from its layout, the patched copy
-  runs the clean circuit: a listed miss in signoff/pending); in the logic, sar_en_gates_start_only (EN only gating the start edge, which the SAR
-  bench catches); in the layout, cc_on_wrong_fold (main_amp) and steer_to_vin (bulk_amp), which LVS
-  catches.
+- Planted faults, each a patch in tests/cases/faults/ that signoff applies to a copy. In the circuit, each
+  made as the same slip in the block's netlist and in its layout script, with a build step that redraws the
+  layouts, since the whole circuit simulates the extractions: bias_vcn_wl_swapped (W and L of the VCN diode
+  swapped, which drops PSRR under its locked row), divider_shunt_half (a mistyped shunt length in
+  fb_divider, which moves the model's fitted trim step past its row), sense_finger_long (the current limit's
+  sense finger at L 0.25 um, which short_current catches) and sense_sink_count_swapped (the limit's
+  threshold sink typed 42 units for 24, which short_current catches). In the logic: sar_en_gates_start_only
+  (EN only gating the start edge, which the SAR bench catches) and sar_stored_reset_by_en (EN and rst_n
+  clearing the stored code's path), in two entries, one caught by the SAR bench and one by trim_kept_shift.
+  In the layout alone: cc_on_wrong_fold (main_amp), steer_to_vin (bulk_amp) and divider_shunt_to_tap1
+  (fb_divider), which LVS catches in the block's own configuration.

@@ -526,3 +526,23 @@ capacitor between VOUT and VSS) and does not use the corner's vdd; its header sa
 prints VCN's diode current, 1.314 / 1.186 / 1.388 uA, and VCP's, 0.959 / 0.894 / 1.010 uA (tt / ss_cold /
 ff_hot, extracted): XMP2, half a unit, copies more than half of 2 uA because its VSD exceeds its diode's;
 analog/bias.spice gives the measured figures beside the devices.
+
+**The margins fell under 45 deg once every block was drawn.** Symptom: extracted run of 2026-12-25 (all
+seven blocks extracted, the floorplan's wire loads): pm_no_load 44.25 / 45.01 / 42.06 deg (tt / ss_cold /
+ff_hot), pm_span least 43.22 / 45.01 / 41.51, pm_gate_0 and pm_gate_min 44.40 at ff_hot; the schematic run
+of the same circuit reads 51.8 / 52.1 / 49.7 deg at no load, and the previous release's extracted run (three
+blocks drawn) 48.3 / 49.0 / 46.1. Cause, at ff_hot (loop bench, scratch runs on the same commit): the
+drawn fb_divider's extraction, whose FB pole falls from 8.1 to 7.0 MHz, costs 2.1 deg (44.20 deg with
+fb_divider from its netlist); the wire loads cost 0.9 deg (42.95 deg without them); the rest of the 4 deg
+came with bias, load_cap and trim_comp extracted (not separated by a run). Not fixed in this issue: its
+part 5 sends a margin row taken under its limit by the drawn blocks and wire loads to signoff/pending with
+its figure and cause, for the next issue ("Margin wherever the regulator runs"), which holds the margins.
+A lever that the divider's note already measured: a faster FB node (twice the divider current, or
+speed-up capacitors across the string).
+
+**The trim bench's mismatch samples moved with the blocks drawn.** The trim bench's 8 samples read an
+untrimmed error of 0.01 to 1.68 % over the three corners (extracted run), against 0.03 to 1.07 % in the
+previous release's extracted run, and the codes reached 15 to 23 (12 to 20 before). The seeds are the
+same; the netlists simulated differ (trim_comp, fb_divider and bias now from their extractions), and which
+devices' draws moved was not run down. Not a failure: every sample is trimmed to 0.38 % at worst (limit 2)
+and keeps its code through the EN cycle.
