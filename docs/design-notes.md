@@ -231,10 +231,12 @@ floor servo.
 - I_MAX x R_W is 0.20 V at tt (plan 0.25 V nominal): the clamp's step stays under 0.30 V at ss_cold, extracted.
 - fb_divider's switches are nfet_01v8_lvt (start-up ramp, above).
 - main_amp's pair has its n-well on the tail node, and its top devices are pfet_01v8_lvt.
-- The divider's pole at FB is 5.5 to 7.8 MHz with 0.5 pF, under the 20 MHz the plan set for the
-  switch tree alone (which meets it, 43 MHz worst; divider bench, CI run); the loop's margins count it.
+- The divider's pole at FB is 5.2 to 7.0 MHz with 0.5 pF, drawn and extracted (5.9 to 8.1 MHz on its
+  netlist; fb_divider's configuration), under the 20 MHz the plan set for the switch tree alone (which
+  meets it, 79 MHz worst, extracted run's divider bench); the loop's margins count it.
 - The comparator bench ramps +-8 mV (221 strobes) rather than +-6 sigma of the 2 mV limit (+-12 mV),
-  to keep one run near 20 s; +-8 mV is about 8 sigma of the measured 0.96 to 1.01 mV (CI run).
+  to keep one run near 20 s; +-8 mV is about 8 sigma of the measured 0.93 to 0.97 mV (trim_comp drawn,
+  extracted run).
 - trim_sar raises done 30 clocks after the clock edge that sees start, up to 31 us after start's
   own rise at a 1 MHz clock (plan: the search ends within 30 us).
 
