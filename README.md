@@ -62,8 +62,10 @@
 | model_own_undershoot: the model's own undershoot of the specified step (tt), mV | <= 150 mV | 21.9 / - / - | 18.8 / - / - | met |
 | model_trim_step: the model's trim step, fitted to the divider's taps (tt), % | 0.2 to 0.3 % | 0.249 / - / - | 0.249 / - / - | met |
 
-Runs: **extracted**, `signoff run signoff/tobulkldo.toml` of 2026-12-25 (5 jobs on 8 cores) on this circuit, with all seven analog blocks simulated from their extracted layouts (capacitance only) and the floorplan's wire loads; rows 1403 s, planted faults 286 s (8 of 8 entries caught).
-**schematic**, the same rows (`--only spec`) the same day on a copy whose configuration drops the seven layout keys (every block from its netlist, the wire loads kept); rows 860 s.
+Runs:
+- **extracted**, `signoff run signoff/tobulkldo.toml` of 2026-12-25 (5 jobs on 8 cores) on this circuit, with all seven analog blocks simulated from their extracted layouts (capacitance only) and the floorplan's wire loads; rows 1403 s, planted faults 286 s (7 of 7 entries caught).
+- **schematic**, the same rows (`--only spec`) the same day on a copy whose configuration drops the seven layout keys (every block from its netlist, the wire loads kept); rows 860 s.
+- **clean-clone CI**, `.ci/run` of commit 16e9bef (empty HOME, 8 cores): green; SIGNOFF OPEN in tobulkldo, load_cap and main_amp (all that failed on the pending list), SIGNOFF PASS in the other five; `make test` 2122 s: tobulkldo 1642 s (rows 1337 s, planted faults 305 s, 7 of 7 caught), trim_comp 322 s, main_amp 104 s, the other five 3 to 10 s each; its 276 values of the whole-circuit rows equal the extracted run's.
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap high), ff_hot (ff, 1.8 V, 85 C, res and
 cap low). The span rows (psrr_span, pm_span) also run VIN 1.6, 1.7 and 1.8 V and 0, 27 and 85 C inside
@@ -141,8 +143,6 @@ plates' overlap).
 | short, 1 Ohm for 20 us: peak VIN current, mA (50 uA / 5 mA before it) | 53.6 / 55.7 | 40.5 / 44.0 | 56.5 / 59.4 |
 | short: sense current, uA; load-to-sense ratio | 57.6; 280 | 57.0; 315 | 57.7; 248 |
 | vload bench: current into 1 Ohm, mA; sense current at no load / 5 mA, uA | 16.16; 0.48 / 24.7 | 17.07; 0.37 / 22.6 | 14.30; 0.80 / 27.9 |
-
-The clean-clone CI run of this circuit is cited in docs/datasheet.md, Where the figures come from.
 
 ## What it is
 

@@ -27,6 +27,7 @@ Runs (2026-12-25, the circuit, benches and logic of this release):
 - **schematic**: the same rows (`--only spec`) on a copy whose configuration drops the seven layout keys, every block from its netlist, the wire loads kept; rows 860 s on 6 jobs.
 - **block runs**: `signoff run signoff/CELL.toml` of each drawn block (its own row, DRC, LVS).
 - **model** and **flow**: the model bench (benches/model.py; model/ldo_model.sv fitted from block runs at tt, in Icarus) and the OpenROAD flow bench (logic/flow/flow.sh) of the extracted run.
+- **clean-clone CI**, `.ci/run` of commit 16e9bef (empty HOME, 8 cores): green; SIGNOFF OPEN in tobulkldo, load_cap and main_amp (all that failed on the pending list), SIGNOFF PASS in the other five; `make test` 2122 s: tobulkldo 1642 s (rows 1337 s, planted faults 305 s, 7 of 7 caught), trim_comp 322 s, main_amp 104 s, the other five 3 to 10 s each; its 276 values of the whole-circuit rows equal the extracted run's.
 
 (1) Under its limit once the whole regulator is drawn: the drawn fb_divider's extraction and the wire loads
 between blocks take the no-load margin from 49.7 to 52.1 deg (schematic) to 42.1 to 45.0 deg; at ff_hot the

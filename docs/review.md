@@ -100,6 +100,6 @@ met but thin. Each is stated in the datasheet (Open items) with its figure in th
 |---|---|---|---|
 | F3', G5 | the trim row could not fail: untrimmed, its 8 samples sat 0.03 to 1.07 % from 1.2 V, so a part fallen back to code 16 read inside 2 % | the row trim_kept_shift judges VOUT's change through the EN cycle at three loads (at most 0.1 %, under half the divider's least step), at every corner without mismatch, with the code fed back on the stored-code port; the planted fault aimed at it too (entry sar_stored_reset_by_en_kept) | extracted run: 0.0006 / 0.0012 / 0.0000 % clean; the fault read 3.94 to 4.18 % (faults check), while the untrimmed samples of the same run sit 0.01 to 1.68 % from 1.2 V (a bound on VOUT alone would have passed a part that lost its code, as the review said) |
 | G3 | a dead planted fault: sense_sink_count_swapped edited main_amp's netlist only, while the whole circuit simulates main_amp's extraction | the same slip (the limit's threshold sink typed 42 units for 24) made in analog/main_amp.spice and layout/main_amp.tcl, with `build = "make -C layout"`, under the same name; its listed miss taken off signoff/pending | extracted run, faults check: caught by short_current, 21.02 to 27.89 mA over the three corners (limit 20) |
-| G6 | drawing a block kills the planted fault in its netlist (bias_vcn_wl_swapped, divider_shunt_half) | both remade as the same slip in the block's netlist and its layout script with `build = "make -C layout"` (VCN's diode W and L swapped in bias; the shunt's length halved in fb_divider), run on the regulator with all seven blocks extracted | extracted run, faults check: bias_vcn_wl_swapped caught by psrr_10k, 29.95 to 35.72 dB (limit 40); divider_shunt_half caught by model_trim_step, 0.193 % (0.2 to 0.3); every fault of the configuration caught (8 of 8 entries), sense_finger_long 20.94 to 24.94 mA |
+| G6 | drawing a block kills the planted fault in its netlist (bias_vcn_wl_swapped, divider_shunt_half) | both remade as the same slip in the block's netlist and its layout script with `build = "make -C layout"` (VCN's diode W and L swapped in bias; the shunt's length halved in fb_divider), run on the regulator with all seven blocks extracted | extracted run, faults check: bias_vcn_wl_swapped caught by psrr_10k, 29.95 to 35.72 dB (limit 40); divider_shunt_half caught by model_trim_step, 0.193 % (0.2 to 0.3); every fault of the configuration caught (7 of 7 entries; the same in the faults check of the clean-clone CI run of commit 16e9bef), sense_finger_long 20.94 to 24.94 mA |
 | G7 | wire loads on four nets only | the floorplan (docs/img/floorplan.png, docs/plots/floorplan.py) places the seven drawn blocks; every net between two blocks gets length x 86.9 aF/um in ldo_core and ldo_top (GATE, WELL, FB's two branches, VOUT's sense, SNS, IBIAS, VCN, VCP, VBP, EN, VREF, BULK_EN, T[4:0], STROBE, CMP_RST, CMP_OUT, VTARGET: 4.9 to 40.1 fF); the margin rows judged with them in place, with all seven blocks extracted | extracted run: pm_no_load 44.25 / 45.01 / 42.06 deg, pm_span least 43.22 / 45.01 / 41.51, pm_gate_0 49.46 / 52.44 / 44.40, pm_gate_min 45.91 / 48.61 / 44.40 (limit 45): under their limit at tt or ff_hot, in signoff/pending for the next issue. At ff_hot (loop bench, scratch runs of the same commit): fb_divider from its schematic 44.20 deg, without the wire loads 42.95 deg: the divider's extraction costs 2.1 deg and the wire loads 0.9 |
 | part 2 | four blocks simulated from SPICE (fb_divider, trim_comp, load_cap, bias) | each drawn by one Magic script (layout/CELL.tcl) with its own configuration: DRC, LVS and one row (fb_divider: smallest and largest step; trim_comp: offset sigma over 30 samples; load_cap: capacitance at 1 MHz; bias: the reference current); layout keys in the whole-circuit configuration; fb_divider's layout fault divider_shunt_to_tap1 | block runs: fb_divider 0.2371 / 0.2600 % (limits 0.2 and 0.3), SIGNOFF PASS, fault caught by LVS; trim_comp 0.926 / 0.969 / 0.955 mV (limit 2), SIGNOFF PASS; bias 2.0000 uA at every corner, SIGNOFF PASS; load_cap 52.32 / 58.50 / 46.48 pF against 43.5 to 56.9, open in signoff/pending with a reason starting 'tool:' (Magic counts the plates' overlap on top of the MIM model; the schematic gives 56.175 pF at ss_cold). The extracted run's notes name no block as simulated from its netlist |
