@@ -31,8 +31,8 @@
 *   (24-27 kOhm at the mid tap) dominates. Off-switch leakage at ff_hot flows through the same path and
 *   is in the divider bench's ff_hot figures. AS AD PS PD given so the junctions (and their leakage) exist.
 *   Whole FB pole (VOUT to FB, 0.5 pF on FB, code 16; divider bench): 6.9 / 5.9 / 8.1 MHz (tt / ss_cold /
-*   ff_hot) on this netlist, 6.0 / 5.2 / 7.0 MHz extracted (fb_divider's configuration): 16 to 21 deg of
-*   lag at 2 MHz, set by the string's 24-27 kOhm at the tap, not by the tree: the loop
+*   ff_hot) on this netlist (schematic run), 6.0 / 5.2 / 7.0 MHz extracted (fb_divider's configuration):
+*   16 to 21 deg of lag at 2 MHz, set by the string's 24-27 kOhm at the tap, not by the tree: the loop
 *   counts it (design notes, The divider's own resistance sets a pole at FB).
 * Local logic from VIN: per bit one inverter makes TnB, a second restores Tn (TnP), so TRIM
 *   sees one small gate and the switch gates swing rail to rail.

@@ -78,7 +78,9 @@ drawn and the nets between blocks carry their wire loads: at ff_hot, loop bench,
 extraction (its FB pole 7.0 MHz against 8.1 on its netlist) costs 2.1 deg and the wire loads 0.9 deg
 (scratch runs on the same commit: 44.20 deg with fb_divider from its netlist, 42.95 without the wire loads,
 42.06 with both). They stand in signoff/pending with these figures, as this issue asks, for the next one
-("Margin wherever the regulator runs"), which holds the margins on this circuit. Thin, though met:
+("Margin wherever the regulator runs"), which holds the margins on this circuit. Under 8 mismatch samples a corner the
+divider's least margin reads 39.5 to 48.7 deg and the gate loop's 41.5 to 48.8 deg, and the gate loop's least
+over the span 43.6 deg at ss_cold (scratch runs; design notes, The margins under mismatch and over the span). Thin, though met:
 pm_no_load at ss_cold (45.0 deg), pm_gate_5m at tt (45.9), iq_corners at ff_hot (138.8 of 140 uA),
 short_fwd at ss_cold (303 of 350 mV).
 
@@ -111,7 +113,8 @@ error) are met.
 
 (4) Magic's extraction counts a metal 4 over metal 3 overlap capacitance between the MIM units' plates
 (about 2.3 pF over the array at ss_cold) on top of the kit's MIM device, whose model already holds it; the
-schematic (the kit's model alone) gives 56.175 pF at ss_cold, inside the row. The item stays open in
+schematic (the kit's model alone) gives 56.175 pF at ss_cold, inside the row (`signoff sim
+signoff/load_cap.toml load_cap_ac --schematic`, 2026-12-25). The item stays open in
 signoff/pending with a reason starting 'tool:' (design notes, load_cap's extracted capacitance counts the
 plates' overlap).
 

@@ -314,7 +314,8 @@ Rows that stand in signoff/pending with their best figures (extracted run unless
   issue, "Margin wherever the regulator runs", which holds the margins on this circuit.
 - **load_cap** (load_cap's own row, 43.5 to 56.9 pF at 1 MHz): 52.32 / 58.50 / 46.48 pF extracted. The
   extraction counts the MIM plates' overlap (about 2.3 pF at ss_cold) on top of the kit's MIM model; the
-  schematic gives 56.175 pF at ss_cold. Open with a reason starting 'tool:'.
+  schematic gives 56.175 pF at ss_cold (`signoff sim signoff/load_cap.toml load_cap_ac --schematic`).
+  Open with a reason starting 'tool:'.
 - **bulk_step_gain** (the project's row, >= 1.2 x less undershoot with bulk_amp on at 100 ns edges):
   0.999 / 0.999 / 0.999. Three recorded attempts reached at best 1.10 at tt, with 6 cycles of ringing and
   151 uA, not kept (design notes, Bulk modulation against a fast gate). The row carries out_of_reach, as
@@ -325,7 +326,10 @@ Rows that stand in signoff/pending with their best figures (extracted run unless
   (D6) and main_amp's gain); those that reached 60 dB took the gate loop's margins to 31 to 39 deg. The
   rows it served are met.
 - Thin, though met: pm_no_load at ss_cold (45.0 deg), pm_gate_5m at tt (45.9 deg), iq_corners at ff_hot
-  (138.8 of 140 uA), short_fwd at ss_cold (303 of 350 mV).
+  (138.8 of 140 uA), short_fwd at ss_cold (303 of 350 mV). The margins do not hold under mismatch (8
+  samples a corner: the divider's least 39.5 to 48.7 deg, the gate loop's 41.5 to 48.8 deg) nor the gate
+  loop's over the span at ss_cold (43.6 deg): scratch runs, design notes, The margins under mismatch and
+  over the span; the next issue's rows.
 - Start-up from EN to VOUT within 1 % takes 2.71 us at tt (no row): the bias charges the mirror gates,
   VOUT overshoots about 51 mV, and the enabling of I_MAX after EN kicks the bias line VBN and the gate
   (design notes, Start-up from EN).

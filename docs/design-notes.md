@@ -231,9 +231,10 @@ floor servo.
 - I_MAX x R_W is 0.20 V at tt (plan 0.25 V nominal): the clamp's step stays under 0.30 V at ss_cold, extracted.
 - fb_divider's switches are nfet_01v8_lvt (start-up ramp, above).
 - main_amp's pair has its n-well on the tail node, and its top devices are pfet_01v8_lvt.
-- The divider's pole at FB is 5.2 to 7.0 MHz with 0.5 pF, drawn and extracted (5.9 to 8.1 MHz on its
-  netlist; fb_divider's configuration), under the 20 MHz the plan set for the switch tree alone (which
-  meets it, 79 MHz worst, extracted run's divider bench); the loop's margins count it.
+- The divider's pole at FB is 5.2 to 7.0 MHz with 0.5 pF, drawn and extracted (fb_divider's
+  configuration; 5.9 to 8.1 MHz on its netlist, schematic run), under the 20 MHz the plan set for the
+  switch tree alone (which meets it, 79 MHz worst, extracted run's divider bench); the loop's margins
+  count it.
 - The comparator bench ramps +-8 mV (221 strobes) rather than +-6 sigma of the 2 mV limit (+-12 mV),
   to keep one run near 20 s; +-8 mV is about 8 sigma of the measured 0.93 to 0.97 mV (trim_comp drawn,
   extracted run).
@@ -502,9 +503,16 @@ trim_kept_shift 3.94 % (limit 0.1); the SAR bench on a patched copy, 437 failure
 string's last unit had a neighbour on one side only; drawn (layout/fb_divider.tcl, slot 80). The psdm and
 rpm gaps between the res_high_po units of the row are filled by Magic when it writes the GDS, so the
 script does not draw them. Extracted, the whole FB pole (VOUT to FB, 0.5 pF on FB, code 16) fell from
-6.94 / 5.92 / 8.08 MHz (schematic) to 6.04 / 5.20 / 7.01 MHz (tt / ss_cold / ff_hot; fb_divider's own
-configuration, divider bench, 2026-12-25): the switch tree's and the row's wiring on the tap; the loop's
+6.94 / 5.92 / 8.08 MHz (schematic run's divider bench) to 6.04 / 5.20 / 7.01 MHz (tt / ss_cold / ff_hot;
+divider bench of fb_divider's own configuration and of the extracted run, 2026-12-25): the switch tree's and the row's wiring on the tap; the loop's
 margin rows count it, since the whole circuit simulates the extraction.
+
+**trim_comp's wiring gave it an offset (helper's).** Symptom: the first drawing, extracted, read -0.88 mV
+of offset at tt without mismatch (the schematic 0.00 mV). Cause: s ran 0.8 um from yn's track (1.8 fF, none to
+xn), and the clock's track coupled 1.04 fF into xn against 1.39 fF into yn. Fix: xn and yn stay in the core
+rows, every track level beside a differential net holds its mirror pair or a static shield, the core's clock
+tracks span both sides, and the pair is a cross-coupled quad (layout/trim_comp.tcl, header). The drawn
+block's offset sigma over 30 samples is 0.926 / 0.969 / 0.955 mV (trim_comp's configuration, 2026-12-25).
 
 **load_cap's VOUT strap (helper's).** DRC, met4.2 (metal 4 spacing) between the metal 4 strap over the
 array that joins the columns' top plates and the bottom plates' via3 strips; fix: the strap starts 0.25 um
@@ -512,7 +520,8 @@ inside the top plates' metal 4, 0.41 um above those strips (layout/load_cap.tcl,
 
 **load_cap's extracted capacitance counts the plates' overlap.** Symptom: load_cap's configuration, row
 load_cap (43.5 to 56.9 pF at 1 MHz): 52.32 / 58.50 / 46.48 pF (tt / ss_cold / ff_hot), over the limit at
-ss_cold. The kit's MIM model alone (the schematic, 40 units) gives 56.175 pF at ss_cold (cap high). Cause:
+ss_cold. The kit's MIM model alone (the schematic, 40 units) gives 56.175 pF at ss_cold (cap high; `signoff sim
+signoff/load_cap.toml load_cap_ac --schematic`, 2026-12-25). Cause:
 Magic's extraction adds a metal 4 over metal 3 overlap capacitance between the top plates' metal 4 and
 the bottom plates' metal 3 (about 2.3 pF over the array at ss_cold) on top of the MIM device, whose model
 already holds the plates' capacitance. Not fixed: the item stays open in signoff/pending with a reason
@@ -548,3 +557,16 @@ previous release's extracted run, and the codes reached 15 to 23 (12 to 20 befor
 same; the netlists simulated differ (trim_comp, fb_divider and bias now from their extractions), and which
 devices' draws moved was not run down. Not a failure: every sample is trimmed to 0.38 % at worst (limit 2)
 and keeps its code through the EN cycle.
+
+**The margins under mismatch and over the span (the next issue's rows, run ahead as scratch rows).** With
+all seven blocks extracted and the wire loads, two scratch runs on a copy of this circuit
+(`signoff sim ... loop loopgate` with three scratch rows added to the copy's configuration, 8 fixed-seed
+mismatch samples a corner, the span VIN 1.6 / 1.7 / 1.8 V x 0 / 27 / 85 C inside each corner; 2026-12-25):
+the loop at the divider's least margin over no load, 50 uA and 5 mA, 8 samples: 39.9 to 47.1 / 40.2 to
+48.7 / 39.5 to 43.7 deg (tt / ss_cold / ff_hot); the gate loop's least over its seven loads, 8 samples:
+44.6 to 46.0 / 47.8 to 48.8 / 41.5 to 46.6 deg (pm_gate_5m alone 45.8 to 46.2 at tt); the gate loop's least
+over the span: 45.3 (tt, 1.8 V, 85 C) / 43.6 (ss_cold, 1.8 V, 0 C) / 44.4 (ff_hot, 1.8 V, 85 C) deg. So
+the margins met within 2 deg of 45 at the three corners (pm_no_load and pm_span at ss_cold, 45.0; pm_gate_5m
+and pm_gate_min at tt, 45.9) do not hold under mismatch, and the gate loop's does not hold over the span at
+ss_cold and ff_hot. Not fixed here: the rows pm_mismatch, pm_gate_span and pm_gate_mismatch, with the design
+that meets them, are the next issue's ("Margin wherever the regulator runs").
