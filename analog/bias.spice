@@ -1,6 +1,6 @@
 * bias: one diode nfet takes the bench's 2 uA; mirrors of it give every current of the regulator.
-* Outputs are mirror gate voltages: IBIAS itself (the nfet unit's gate, 2 uA; the level above calls it VBN), VBP (pfet_01v8_lvt unit, 2 uA),
-* VCN and VCP (gate voltages of the folded cascode's nfet and pfet cascodes).
+* Outputs are mirror gate voltages: IBIAS itself (the nfet unit's gate, 2 uA; the level above calls it VBN),
+* VBP (pfet_01v8_lvt unit, 2 uA), VCN and VCP (gate voltages of the folded cascode's nfet and pfet cascodes).
 * EN low: IBIAS (VBN) to VSS and VBP to VIN, so every mirror of the regulator is off; 2 uA of the bench
 * still flows, into the EN switch. Budget: 4 uA beyond the bench's 2 uA (plan: at most 10): the iq bench reads the
 * bias block's share, the bench's 2 uA included, as 6.38 / 6.12 / 6.55 uA at tt / ss_cold / ff_hot (schematic).
@@ -26,10 +26,8 @@ XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4
 * 0.24 V across the pfet sources.
 XMN3 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
 XMCP VCP VCP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2
-* VCN's capacitor: an nfet_01v8 3/3 with its gate on VCN (about 80 fF), so that the folded node's swing, coupled
-* through the nfet cascodes' gate capacitance, moves VCN less now that its diode has twice the impedance (1 uA).
-* Loop broken at the gate, extracted, no load at ff_hot: 43.9 deg without it, 45.4 with it; 3 / 5 / 10 um
-* traded the no-load margin at ff_hot for the 5 mA margin at tt (design notes, The gate's margins with the
-* bias at 1 uA).
+* VCN's capacitor: an nfet_01v8 3/3 with its gate on VCN (about 80 fF): the folded node's swing, coupled through
+* the nfet cascodes' gate capacitance, moves VCN (its diode at 1 uA has twice the impedance) less. 3 um: pm_gate_0
+* at ff_hot 45.4 deg, 43.9 without it (loopgate bench, extracted, three blocks drawn); larger costs 5 mA margin at tt.
 XCVN VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3
 .ends bias

@@ -1,43 +1,16 @@
 * fb_divider: trimmable feedback divider of tobulkldo
 * VOUT = 1.2 V x (1 + (code - 16) x 0.25%), code = TRIM[4:0] = T4..T0 (VIN-level logic), 16 nominal.
 * The main loop forces FB = VREF = 0.6 V, so the tap fraction FB/VOUT = 0.5 / (1 + (code-16) x 0.0025).
-*
-* String: 79 identical res_high_po units, w = 1.41 um, l = 8 um (R_u about 2.12 kOhm at tt:
-*   body 325 Ohm/sq x (8 + 0.247)/1.409 = 1.90 kOhm plus the 0.22 kOhm head). Same w and l everywhere,
-*   so the ratio holds at every process and temperature corner; each unit is its own instance
-*   (no m) so each mismatches on its own. Bodies b on VSS.
-*   From VSS:  bottom   22 units in series                      VSS .. NB
-*              block H  17 units in series NB..TAP16, taps TAP31..TAP16 on the top 15 of them
-*                       (the lowest 2 are untapped), shunted by 1 unit NB..TAP16
-*              block L  16 units in series TAP16..TAP0, taps TAP16..TAP0, shunted by 1 unit
-*              top      22 units in series                      TAP0 .. VOUT
-*   Total 45.89 R_u = 97 kOhm: 12.3 uA at 1.2 V (tt), 11 uA (ss_cold, res high), 14 uA (ff_hot, res low).
-*   The shunt makes a tap segment R_u/17 (block L) or R_u/18 (block H) without tiny resistors:
-*   the fraction law 0.5/(1+x) is non-uniform (steps in fraction shrink 13% from code 0 to 31),
-*   and the two segment sizes follow it piecewise: ideal steps 0.237-0.260% (0.25 +- 0.013%),
-*   code 16 at 1.2 V +0.007%, span -3.95% / +3.76% (law -4.00% / +3.75%).
-*   Unit sigma about 0.8% (body 2.06%/sqrt(w l), head 6.3%/sqrt(w) on 0.22 kOhm): fraction sigma
-*   about 0.5 x sqrt(2) x 0.8%/sqrt(23) = 0.12%.
-*
-* Tap selection: binary tree of nfet_01v8 switches (5 in series from any tap to FB), T0 picks
-*   between neighbouring taps, T4 between halves. FB drives gates only, so the tree carries no DC.
-*   Switch nfet_01v8_lvt w = 3 l = 0.15: gate at VIN, source near 0.6 V, so the worst case is ss_cold
-*   (VIN 1.6 V, 0 C, Vth raised by 0.6 V of body bias) and a low VIN while it ramps. The first cut's
-*   nfet_01v8 gave 7.3 kOhm for the 5 in series at ss_cold (2.7 kOhm at tt), half the 15 kOhm budget,
-*   but near VIN 1.3 V its tree reached MOhm: with bulk_amp's 1 pF high-pass on FB, FB lagged VOUT and
-*   the start-up ramp left VOUT on VIN until 1.355 V (startup_alive, signoff sim startup at ss_cold);
-*   the lvt switches give 1.273 V there. w = 1.5 gave 16.9 kOhm at ss_cold (over budget); wider than
-*   3 adds tree capacitance and lowers the whole FB pole, which the string's own Thevenin resistance
-*   (24-27 kOhm at the mid tap) dominates. Off-switch leakage at ff_hot flows through the same path and
-*   is in the divider bench's ff_hot figures. AS AD PS PD given so the junctions (and their leakage) exist.
-*   Whole FB pole (VOUT to FB, 0.5 pF on FB, code 16; divider bench): 6.9 / 5.9 / 8.1 MHz (tt / ss_cold /
-*   ff_hot) on this netlist (schematic run), 6.0 / 5.2 / 7.0 MHz extracted (fb_divider's configuration):
-*   16 to 21 deg of lag at 2 MHz, set by the string's 24-27 kOhm at the tap, not by the tree: the loop
-*   counts it (design notes, The divider's own resistance sets a pole at FB).
-* Local logic from VIN: per bit one inverter makes TnB, a second restores Tn (TnP), so TRIM
-*   sees one small gate and the switch gates swing rail to rail.
+* FB's pole (the string's 24-27 kOhm at the tap against FB's load) is led by XCFF from VOUT to FB: with 0.5 pF on FB
+* the divider bench reads FB -5.2 / -4.1 / -5.6 deg against VOUT at 2 MHz (tt / ss_cold / ff_hot, extracted run; design notes,
+* The divider's own resistance sets a pole at FB, and Margin wherever the regulator runs).
 .subckt fb_divider VOUT VSS FB T4 T3 T2 T1 T0 VIN
 
+* String: 79 identical res_high_po units, w 1.41 l 8 um, bodies b on VSS: one size everywhere, so the ratio holds at
+* every process and temperature corner; each its own instance (no m), so each mismatches on its own. R_u about 2.12
+* kOhm at tt (body 325 Ohm/sq x (8 + 0.247)/1.409 = 1.90 kOhm plus the 0.22 kOhm head); 45.89 R_u = 97 kOhm: 12.3 uA
+* at 1.2 V (tt), 11 uA (ss_cold, res high), 14 uA (ff_hot, res low). Unit sigma about 0.8% (body 2.06%/sqrt(w l),
+* head 6.3%/sqrt(w) on 0.22 kOhm): fraction sigma about 0.5 x sqrt(2) x 0.8%/sqrt(23) = 0.12%.
 * bottom: 22 units VSS .. NB
 XRB1 VSS NB1 VSS sky130_fd_pr__res_high_po w=1.41 l=8   $ bottom unit
 XRB2 NB1 NB2 VSS sky130_fd_pr__res_high_po w=1.41 l=8
@@ -61,6 +34,9 @@ XRB19 NB18 NB19 VSS sky130_fd_pr__res_high_po w=1.41 l=8
 XRB20 NB19 NB20 VSS sky130_fd_pr__res_high_po w=1.41 l=8
 XRB21 NB20 NB21 VSS sky130_fd_pr__res_high_po w=1.41 l=8
 XRB22 NB21 NB VSS sky130_fd_pr__res_high_po w=1.41 l=8
+* The shunts across blocks H and L (XRSH, XRSL) make a tap segment R_u/18 or R_u/17 without tiny resistors, and so
+* follow the non-uniform law 0.5/(1+x) (its steps shrink 13% from code 0 to 31) piecewise: ideal steps 0.237-0.260%
+* (0.25 +- 0.013%), code 16 at 1.2 V +0.007%, span -3.95% / +3.76% (law -4.00% / +3.75%).
 * block H: 2 untapped units NB .. TAP31, then TAP31 .. TAP16, one unit per tap segment
 XRH1 NB NH1 VSS sky130_fd_pr__res_high_po w=1.41 l=8   $ untapped: places code 31 (+3.76%)
 XRH2 NH1 TAP31 VSS sky130_fd_pr__res_high_po w=1.41 l=8
@@ -122,7 +98,8 @@ XRT20 NT19 NT20 VSS sky130_fd_pr__res_high_po w=1.41 l=8
 XRT21 NT20 NT21 VSS sky130_fd_pr__res_high_po w=1.41 l=8
 XRT22 NT21 VOUT VSS sky130_fd_pr__res_high_po w=1.41 l=8
 
-* local inverters from VIN: TnB = not Tn, TnP = Tn restored (minimum-size gates, no DC)
+* local inverters from VIN: TnB = not Tn, TnP = Tn restored (minimum-size gates, no DC), so TRIM sees one small gate
+* and the switch gates swing rail to rail.
 XMPT0B T0B T0 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMNT0B T0B T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMPT0P T0P T0B VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -144,7 +121,12 @@ XMNT4B T4B T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.
 XMPT4P T4P T4B VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMNT4P T4P T4B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* switch tree, nfet_01v8_lvt w=3 l=0.15 nf=1: bit n low takes the even branch (gate TnB), high the odd one (gate TnP)
+* switch tree: 5 switches in series from any tap to FB, T0 picking between neighbouring taps, T4 between halves; bit n
+* low takes the even branch (gate TnB), high the odd one (gate TnP). FB drives gates only, so the tree carries no DC;
+* off-switch leakage at ff_hot flows through the same path and is in the divider bench's ff_hot figures.
+* nfet_01v8_lvt w=3 l=0.15 nf=1 (budget 15 kOhm for the 5 in series): gate at VIN, source near 0.6 V, so the worst
+* case is ss_cold (VIN 1.6 V, 0 C, Vth raised by 0.6 V of body bias) and a low VIN while it ramps (design notes, VOUT
+* sat on VIN up to 1.355 V in the start-up ramp); wider adds tree capacitance. AS AD PS PD so the junctions exist.
 XS0_0E TAP0 T0B S0_0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XS0_0O TAP1 T0P S0_0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XS0_1E TAP2 T0B S0_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
@@ -207,4 +189,8 @@ XS3_1E S2_2 T3B S3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=
 XS3_1O S2_3 T3P S3_1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XS4_0E S3_0 T4B FB VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XS4_0O S3_1 T4P FB VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* XCFF: feed-forward MIM 18 x 18 um from VOUT (bottom plate, its substrate parasitic on the low-impedance side) to FB:
+* a zero-pole pair that leads FB's pole near the loop's crossover. 18 um balances the divider loop's margin under
+* mismatch against the gate loop's at no load, which a larger XCFF lowers (design notes, Margin wherever it runs).
+XCFF FB VOUT sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=1
 .ends fb_divider

@@ -15,12 +15,11 @@ xpass VIN GP VOUT WELL VSS SNS pass_array
 vsns SNS SNSM 0
 xdiv VOUT VSS FBD T4 T3 T2 T1 T0 VIN fb_divider
 xload VOUT VSS load_cap
-* Wire loads until a top level is drawn: every net between two drawn blocks, its length in the floorplan
-* (docs/img/floorplan.png, drawn by docs/plots/floorplan.py: a rectilinear spanning tree pin to pin) times
-* 86.9 aF/um, a 0.4 um metal 3 wire over the substrate from the kit's Magic extraction rules. The blocks'
-* own wiring is in their extracted netlists (pass_array's WELL to VSS, about 45 fF, replaced the 150 fF that
-* stood for the well; design review R8). GATE's whole tree sits on GP, the pass side of the gate-loop
-* bench's break; FB's branches sit on FBM and FBB, the amplifiers' side of the loop bench's probe.
+* Wire loads until a top level is drawn: every net between two drawn blocks, its length in the floorplan (datasheet,
+* Plots; a rectilinear spanning tree pin to pin) times 86.9 aF/um, a 0.4 um metal 3 wire over the substrate (the
+* kit's Magic extraction rules). The blocks' own wiring is in their extracted netlists (pass_array's WELL to VSS,
+* about 45 fF; design review R8). GATE's whole tree sits on GP, the pass side of the gate-loop bench's break; FB's
+* branches sit on FBM and FBB, the amplifiers' side of the loop bench's probe.
 cwgate GP VSS 14.3f     $ GATE: main_amp OUT to the pass gate and bulk_amp's floor detector, 164 um
 cwwell WELL VSS 8.8f    $ WELL: bulk_amp to the pass device's well ring, 102 um
 cwfbm FBM VSS 8.1f      $ FB, branch to main_amp: from the divider's FB stub, 93 um

@@ -1,26 +1,16 @@
-* trim_comp: StrongARM latch comparator with an SR hold latch (tobulkldo trim loop)
-*
-* VIN     supply, 1.6-1.8 V (also the logic level of STROBE, CMP_RST and OUT)
-* VSS     ground (substrate)
-* INP     VOUT of the regulator (50 pF on it), common mode 1.2 V
-* INN     VTARGET, a pad forced to 1.2 V
+* trim_comp: StrongARM latch comparator with an SR hold latch (tobulkldo trim loop).
+* VIN     supply, 1.6-1.8 V (also the logic level of STROBE, CMP_RST and OUT); VSS ground (substrate)
+* INP     VOUT of the regulator (50 pF on it), common mode 1.2 V; INN VTARGET, a pad forced to 1.2 V
 * STROBE  low: precharge; rising edge: one decision (from trim_sar)
 * CMP_RST high: hold latch and OUT forced low (power-up, EN low, SAR in reset)
 * OUT     1 when INP > INN, held between strobes; full-swing VIN logic
-*
-* Offset (sigma <= 1.4 mV target, 2 mV limit). The kit's Pelgrom slope for nfet_01v8 is
-* 3.36 mV*um a device (checked here with 60 devices from 1 to 100 uA: 3.4 mV*um, flat with
-* current). The input pair carries it directly: 24/1 um each gives 0.69 mV a device, 0.97 mV
-* for the pair. The latch devices are referred to the input divided by the pair's integration
-* gain, which a weak tail keeps high (small pair overdrive, slow integration).
-* Kickback. The pair's channel charge (~40 fC per decision) would move VOUT's 50 pF by ~1 mV
-* and, INN being forced, shift the threshold. So each gate is sampled through a small pfet
-* switch that opens before the tail turns on and closes only after the precharge has put the
-* pair back in its off state: the channel charge stays on the isolated gates (common mode), and
-* VOUT sees only the switches' own injection (< 1 fC).
-* No static current: while STROBE is low the tail is open and every node of the latch is
-* precharged to VIN; all logic is static CMOS; nothing is biased. Every logic pfet has
-* L = 0.25 um: at ff 85 C an off pfet_01v8 leaks 40 nA/um at L = 0.15 um, 2 pA/um at 0.25.
+* Offset (sigma <= 1.4 mV target, 2 mV limit): the input pair carries it directly; the latch's devices count
+* divided by the pair's integration gain, which a weak tail keeps high (small overdrive, slow integration).
+* Kickback: each gate is sampled through a small pfet switch that opens before the tail turns on and closes only
+* after the precharge has put the pair back off, so the pair's channel charge (~40 fC a decision, ~1 mV on VOUT's
+* 50 pF) stays on the isolated gates and VOUT sees only the switches' own injection (< 1 fC).
+* No static current: with STROBE low the tail is open and every latch node precharged to VIN; all logic is static
+* CMOS, every logic pfet at L 0.25 um (an off pfet_01v8 at ff, 85 C: 40 nA/um at L 0.15 um, 2 pA/um at 0.25).
 
 .subckt trim_comp VIN VSS INP INN STROBE CMP_RST OUT
 
@@ -82,7 +72,7 @@ XCN gn VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * --- StrongARM core
 * tail, three in series: XM0 1/4 with its gate at VIN limits the current to tens of uA so the
 * pair integrates at a small overdrive (gain ahead of the latch; decision ~9 ns at 3 mV);
-* its long gate sits at VIN, not on the clock, which would couple the tail 0.3 V up;
+* its long gate sits at VIN, not on the clock (design notes, trim_comp);
 * XM0S 2/0.15 switches it with clkd; XM0D 2/0.15 opens it once the latch has decided
 * (nd low), so the pair's channel stops growing after the decision.
 XM0 tail VIN tsw VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
@@ -91,7 +81,8 @@ XM0S tsw clkd tdn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM0D tdn nd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* input pair: separate instances (own mismatch draws); 24/1 for the offset (see header);
+* input pair 24/1, separate instances (own mismatch draws): 0.69 mV a device, 0.97 mV for the pair (the kit's
+* Pelgrom slope for nfet_01v8, 3.36 mV*um; 3.4 mV*um, flat with current, over 60 devices from 1 to 100 uA);
 * 4 fingers of 6 um keep the drain junctions on P and Q small and equal
 * tail precharge 2/0.15: puts the tail at VIN between strobes, so the pair is fully off
 * (no channel charge) in a state that does not depend on how long the precharge lasted; the

@@ -1,4 +1,4 @@
-* divider: block bench of fb_divider, all 32 trim codes at VOUT = 1.2 V, current, tree resistance, FB pole
+* divider: block bench of fb_divider, all 32 trim codes at VOUT = 1.2 V, current, tree resistance, VOUT to FB in AC
 * VOUT is an ideal 1.2 V source. The regulator forces FB = 0.6 V, so at each code the VOUT it would
 * give is 0.6 V / (FB/VOUT): vimp = 0.6 x 1.2 / V(FB). Steps and span are of vimp, in % of 1.2 V.
 VVOUT VOUT 0 dc 1.2 ac 1
@@ -32,15 +32,21 @@ let lk = abs(v(fb)[0] - v(xdut.tap0)[0])
 let lk = max(lk, abs(v(fb)[16] - v(xdut.tap16)[16]))
 let leak_uv = max(lk, abs(v(fb)[31] - v(xdut.tap31)[31])) * 1e6
 print step_min_pct step_max_pct monotonic span_lo_pct span_hi_pct nominal_err_pct law_err_max_pct current_ua leak_uv
-* FB pole at code 16: VOUT to FB, 0.5 pF on FB (string Thevenin resistance plus the tree), and the
-* phase FB lags VOUT by at the 2 MHz crossover of the gate path
+* VOUT to FB at code 16 with 0.5 pF on FB (for main_amp's pair and bulk_amp's CHP): the string's Thevenin
+* resistance and the tree against that load, and XCFF from VOUT across them. Printed: FB's phase against VOUT at
+* 2 MHz and 6 MHz (near the loop's crossover and the gate loop's no-load crossover), and FB's gain at 6 MHz and
+* 100 MHz over its DC value (XCFF holds it near 1 where the bare divider's FB pole would take it down)
 ac dec 50 1k 10g
 let g = mag(v(fb)) / mag(v(fb)[0])
-meas ac pole_hz when g = 0.70711 fall=1
 meas ac ph2 find vp(fb) at=2e6
-let pole_mhz = pole_hz / 1e6
+meas ac ph6 find vp(fb) at=6e6
+meas ac g6 find g at=6e6
+meas ac g100 find g at=100e6
 let fb_phase_2m_deg = ph2 * 180 / 3.14159265
-print pole_mhz fb_phase_2m_deg
+let fb_phase_6m_deg = ph6 * 180 / 3.14159265
+let fb_gain_6m = g6
+let fb_gain_100m = g100
+print fb_phase_2m_deg fb_phase_6m_deg fb_gain_6m fb_gain_100m
 * tree resistance at code 16: 1 A of AC into FB, drop from FB to the selected tap at 1 kHz
 alter vvout acmag = 0
 alter itest acmag = 1

@@ -12,6 +12,11 @@ tobulkldo short: 1 Ohm from VOUT to ground for 20 us, then opened, under 50 uA a
 *   short_current_LOAD_ma: mean VIN current over the short's last 10 us (12 to 22 us), mA; the bench's 2 uA
 *     bias included, as in the iq bench.
 *   short_ipeak_LOAD_ma: the largest VIN current of the run, mA (for the record).
+*   short_imax_late_LOAD_ma: the largest VIN current from 1 us after the short begins (3 us) until it opens
+*     (22 us), mA, the 2 uA bias included: the limit's hold once the edge's transient has passed.
+*   short_gate_min_LOAD_v: the gate's least value over the run, V (its edge couples it below VSS).
+*   short_gate_below_LOAD_ns: the total time over the run that the gate is below 0 V (VSS), ns: the indicator
+*     v(gate) < 0 integrated over time (trapezoidal, on the simulator's time points).
 *   short_fwd_LOAD_mv: the largest VIN - WELL at any instant of the run, mV.
 *   short_peak_LOAD_v: VOUT's largest value after the short ends (from 22 us), V.
 *   short_recovery_LOAD_us: from the opening (22 us) until VOUT stays within 1% of its value at 27.9 us, us.
@@ -20,7 +25,8 @@ tobulkldo short: 1 Ohm from VOUT to ground for 20 us, then opened, under 50 uA a
 *   short_ratio_LOAD: the pass device's current there (into the 1 Ohm and the load) over the sense current.
 * short_50u.dat, short_5m.dat (wrdata, in the run's own folder): time (s), v(vout) (V), fwd (VIN - WELL, V),
 *   ivin (VIN current, A), v(gate) (V).
-* The rows take the worse of the two runs: short_current_ma, short_fwd_mv, short_peak_v, short_recovery_us.
+* The rows take the worse of the two runs: short_current_ma, short_fwd_mv, short_peak_v, short_recovery_us,
+* short_imax_late_ma (the larger); short_gate_min_v (the lower, for the record).
 .param iload=50u
 .include analog/ldo_core.spice
 xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
@@ -57,8 +63,15 @@ meas tran vfin_1 find v(vout) at=27.9u
 meas tran vsh_1 find v(vout) at=21.9u
 meas tran gsh_1 find v(gate) at=21.9u
 meas tran isn_1 find i(v.xcore.vsns) at=21.9u
+meas tran iml_1 min i(vin) from=3u to=22u
+meas tran gmn_1 min v(gate)
+let gbelow = v(gate) lt 0
+meas tran gbl_1 integ gbelow from=0 to=28u
 let short_current_50u_ma = -ia_1*1000
 let short_ipeak_50u_ma = -imin_1*1000
+let short_imax_late_50u_ma = -iml_1*1000
+let short_gate_min_50u_v = gmn_1
+let short_gate_below_50u_ns = gbl_1*1e9
 let short_fwd_50u_mv = vecmax(fwd)*1000
 let short_peak_50u_v = vpk_1
 let err = abs(v(vout) - vfin_1)
@@ -71,6 +84,9 @@ let short_isense_50u_ua = isn_1*1e6
 let short_ratio_50u = (vsh_1 + 50u*(1 - exp(-vsh_1/0.05)))/isn_1
 echo "short_current_50u_ma = $&short_current_50u_ma"
 echo "short_ipeak_50u_ma = $&short_ipeak_50u_ma"
+echo "short_imax_late_50u_ma = $&short_imax_late_50u_ma"
+echo "short_gate_min_50u_v = $&short_gate_min_50u_v"
+echo "short_gate_below_50u_ns = $&short_gate_below_50u_ns"
 echo "short_fwd_50u_mv = $&short_fwd_50u_mv"
 echo "short_peak_50u_v = $&short_peak_50u_v"
 echo "short_recovery_50u_us = $&short_recovery_50u_us"
@@ -93,8 +109,15 @@ meas tran vfin_2 find v(vout) at=27.9u
 meas tran vsh_2 find v(vout) at=21.9u
 meas tran gsh_2 find v(gate) at=21.9u
 meas tran isn_2 find i(v.xcore.vsns) at=21.9u
+meas tran iml_2 min i(vin) from=3u to=22u
+meas tran gmn_2 min v(gate)
+let gbelow = v(gate) lt 0
+meas tran gbl_2 integ gbelow from=0 to=28u
 let short_current_5m_ma = -ia_2*1000
 let short_ipeak_5m_ma = -imin_2*1000
+let short_imax_late_5m_ma = -iml_2*1000
+let short_gate_min_5m_v = gmn_2
+let short_gate_below_5m_ns = gbl_2*1e9
 let short_fwd_5m_mv = vecmax(fwd)*1000
 let short_peak_5m_v = vpk_2
 let err = abs(v(vout) - vfin_2)
@@ -107,6 +130,9 @@ let short_isense_5m_ua = isn_2*1e6
 let short_ratio_5m = (vsh_2 + 5m*(1 - exp(-vsh_2/0.05)))/isn_2
 echo "short_current_5m_ma = $&short_current_5m_ma"
 echo "short_ipeak_5m_ma = $&short_ipeak_5m_ma"
+echo "short_imax_late_5m_ma = $&short_imax_late_5m_ma"
+echo "short_gate_min_5m_v = $&short_gate_min_5m_v"
+echo "short_gate_below_5m_ns = $&short_gate_below_5m_ns"
 echo "short_fwd_5m_mv = $&short_fwd_5m_mv"
 echo "short_peak_5m_v = $&short_peak_5m_v"
 echo "short_recovery_5m_us = $&short_recovery_5m_us"
@@ -125,9 +151,15 @@ let a = {$p1}.short_peak_50u_v
 let short_peak_v = (a gt short_peak_5m_v)*a + (a le short_peak_5m_v)*short_peak_5m_v
 let a = {$p1}.short_recovery_50u_us
 let short_recovery_us = (a gt short_recovery_5m_us)*a + (a le short_recovery_5m_us)*short_recovery_5m_us
+let a = {$p1}.short_imax_late_50u_ma
+let short_imax_late_ma = (a gt short_imax_late_5m_ma)*a + (a le short_imax_late_5m_ma)*short_imax_late_5m_ma
+let a = {$p1}.short_gate_min_50u_v
+let short_gate_min_v = (a lt short_gate_min_5m_v)*a + (a ge short_gate_min_5m_v)*short_gate_min_5m_v
 echo "short_current_ma = $&short_current_ma"
 echo "short_fwd_mv = $&short_fwd_mv"
 echo "short_peak_v = $&short_peak_v"
 echo "short_recovery_us = $&short_recovery_us"
+echo "short_imax_late_ma = $&short_imax_late_ma"
+echo "short_gate_min_v = $&short_gate_min_v"
 .endc
 .end

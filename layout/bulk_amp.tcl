@@ -7,7 +7,7 @@
 #      servo gate's nfets XMFK and XMND beside it
 #   C  nfet_lvt: preamp loads, symmetric about the pair's axis (x = 40)
 #   B  pfet_lvt: the preamp pair in its own n-well on TAIL, the pseudo-resistor in its n-well on VREF
-#   A  pfet: the VIN n-well with the tail mirror XMT (eight units), the switches, the VBP units XMFP (two in series),
+#   A  pfet: the VIN n-well with the tail mirror XMT (six units), the switches, the VBP units XMFP (two in series),
 #      XMNP and XMRP, and the inverters' pfets
 # Right of the rows (x 90 to 135): R_W upright, and the MIM capacitors CRDY, CHP and C_W from the
 # bottom up (C_W at y 64 to 78, by R_W's VIN end at y 69).
@@ -55,15 +55,17 @@ proc dev {name type w l nf x yb stripes gates} {
 # half width of a device's diffusion, for placing rows left to right with 1.5 um between devices
 proc hw {l nf} { return [expr {$nf * ($l + 0.29) / 2.0 + 0.145}] }
 # A row's devices placed left to right from x = 24 um, 1.5 um between diffusions. specs: name type w l
-# nf stripes gates, seven items a device; returns the device list that row takes.
-proc pack_left {specs} {
+# nf stripes gates, seven items a device; returns the device list that row takes. keep: name -> a
+# finger count whose width that device keeps in the row (a gap after it), so the rest stays in place.
+proc pack_left {specs {keep {}}} {
     set cx 24.0
     set dl {}
     foreach {nm ty w l nf st gs} $specs {
         set h [hw $l $nf]
         set x [r2 [expr {$cx + $h}]]
         lappend dl [list $nm $ty $w $l $nf $x $st $gs]
-        set cx [expr {$x + $h + 1.5}]
+        set wk [expr {[dict exists $keep $nm] ? 2.0 * [hw $l [dict get $keep $nm]] - $h : $h}]
+        set cx [expr {$x + $wk + 1.5}]
     }
     return $dl
 }
@@ -239,14 +241,15 @@ set g2 [list VREF p [list [list XRHP $PL 0.42 10 1 61.89 {FBH VREF} {VSS}]]]
 set ybB [next_yb $top [llength $sdB]]
 set top [row $ybB [list $g1 $g2] $sdB $gB]
 
-# --- row A: VIN n-well: tail mirror XMT, eight units 4/1 in one diffusion with a dummy finger at each
-# end (all VIN); the tail switch XMTS beside it; the detector's source XMFP with the servo gate's
-# source XMNP beside it (both 0.42/1 units of VBP, same orientation, source on VIN at the left), then
-# XMFS; RDY's source XMRP; the inverters' pfets.
+# --- row A: VIN n-well: tail mirror XMT, six units 4/1 in one diffusion with a dummy finger at each
+# end (all VIN), keeping the width of ten fingers (a gap of 2.6 um more on its right) so that the
+# row's other devices keep their places; the tail switch XMTS beside it; the detector's source
+# XMFP with the servo gate's source XMNP beside it (both 0.42/1 units of VBP, same orientation,
+# source on VIN at the left), then XMFS; RDY's source XMRP; the inverters' pfets.
 set sdA {VIN PT TAIL FDP FD RR BENB ENB RRB RDY FBLO FDQ}
 set gA  {VIN VBP BENB BULK_EN EN RR RRB}
 set dl [pack_left [list \
-    XMT $PL 4 1 10 {VIN VIN PT VIN PT VIN PT VIN PT VIN VIN} {VIN VBP VBP VBP VBP VBP VBP VBP VBP VIN} \
+    XMT $PL 4 1 8 {VIN VIN PT VIN PT VIN PT VIN VIN} {VIN VBP VBP VBP VBP VBP VBP VIN} \
     XMTS $P 4 0.15 1 {PT TAIL} {BENB} \
     XMFP $PL 0.42 1 2 {VIN FDQ FDP} {VBP VBP} \
     XMNP $PL 0.42 1 1 {VIN FBLO} {VBP} \
@@ -255,7 +258,7 @@ set dl [pack_left [list \
     XIB_P $P 0.84 0.15 1 {VIN BENB} {BULK_EN} \
     XIE_P $P 0.84 0.15 1 {VIN ENB} {EN} \
     XIR1_P $P 0.42 1 1 {VIN RRB} {RR} \
-    XIR2_P $P 0.84 0.15 1 {VIN RDY} {RRB}]]
+    XIR2_P $P 0.84 0.15 1 {VIN RDY} {RRB}] {XMT 10}]
 set ybA [next_yb $top [llength $sdA]]
 set top [row $ybA [list [list VIN p $dl]] $sdA $gA]
 foreach rb $ringboxes { if {[lindex $rb 2] > $xr0 - 1.5} { error "rows reach the right columns" } }

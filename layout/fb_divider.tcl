@@ -14,6 +14,8 @@
 #     right under it again, so no line crosses another and the tree needs no channel of its own.
 #   the inverters: bit n's two inverters at the left end of level n's row (pfets in an n-well ring on
 #     VIN, nfets in that row's ring), so that TnB and TnP are the row's own two gate tracks.
+#   the feed-forward MIM XCFF (18 x 18, top plate FB, bottom plate VOUT) in the free corner under the
+#     string, right of the tree's rows: VOUT drops onto it on met3 over the right dummy, FB comes on met4.
 # Wiring rule of every row: each source/drain stripe drops on met1 under the row (sources of the
 # inverters only onto the ring), each gate rises on met1 to its met2 track over the row.
 set cell fb_divider
@@ -31,6 +33,7 @@ proc mcon_at {x y} { um_box [r2 [expr {$x-0.085}]] [r2 [expr {$y-0.085}]] [r2 [e
 proc via1_at {x y} { um_box [r2 [expr {$x-0.13}]] [r2 [expr {$y-0.13}]] [r2 [expr {$x+0.13}]] [r2 [expr {$y+0.13}]]; sky130::via1_draw }
 proc via2_at {x y} { um_box [r2 [expr {$x-0.14}]] [r2 [expr {$y-0.14}]] [r2 [expr {$x+0.14}]] [r2 [expr {$y+0.14}]]; sky130::via2_draw }
 proc via12_at {x y} { via1_at $x $y; via2_at $x $y }
+proc via3_at {x y} { um_box [r2 [expr {$x-0.2}]] [r2 [expr {$y-0.2}]] [r2 [expr {$x+0.2}]] [r2 [expr {$y+0.2}]]; sky130::via3_draw }
 # a met3 line (0.3 um) up or down x from y1 to y2
 proc m3v {x y1 y2} { rect m3 [expr {$x-0.15}] [expr {min($y1,$y2)-0.15}] [expr {$x+0.15}] [expr {max($y1,$y2)+0.15}] }
 # a ring on the box, met1 down its left side: kind p (pfets) an n-well with its n+ ring (VIN), kind n
@@ -275,6 +278,29 @@ for {set lv 0} {$lv <= 4} {incr lv} {
 # FB: level 4's node, on met3 down past the last row
 lassign [lindex $ins 0] n xfb yfb
 m3v $xfb $yfb [expr {$yfb - 1.5}]
+
+# XCFF (MIM 18 x 18, top plate FB, bottom plate VOUT): one generator call in the corner right of the rows, its
+# plate 23 um clear of the tree's met3 (capm.11: 1.34). Cell: plate's met3 +-9.93 x +-9.2, top met4 x -9.535
+# to 8.075, y +-8.805; the bottom plate's own met4 column at x 9.43 to 9.91.
+load ${cell}_cff -force
+snap internal
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w 18 l 18]]
+load $cell
+set xcf 145.5; set ycf -45.5                ;# plate x 135.57 to 155.43, y -54.7 to -36.3 (1 um inside the cell)
+getcell ${cell}_cff child 0 0 parent [r2 $xcf]um [r2 $ycf]um
+# VOUT: from XRT22's top end right onto the dummy XDR's line, straight down over it on met3 into the
+# bottom plate, whose met3 reaches 1.1 um right of that line (0.85 um of overlap under the plate's top edge)
+set xd [lindex $pad([expr {$nslot-1}],top) 1]
+rect m3 [expr {$xvo-0.15}] [expr {$yvo-0.15}] [expr {$xd+0.15}] [expr {$yvo+0.15}]
+m3v $xd $yvo [expr {$ycf + 8.5}]
+# FB: a met3 stub right off its line's foot, via3, met4 along the cell's bottom (0.4 um below the plate's
+# met3) and up into the top plate
+set y4 [expr {$yfb - 1.28}]
+rect m3 [expr {$xfb-0.15}] [expr {$yfb-1.65}] [expr {$xfb+1.15}] [expr {$y4+0.2}]
+via3_at [expr {$xfb+0.9}] $y4
+rect m4 [expr {$xfb+0.7}] [expr {$y4-0.2}] [expr {$xcf-4.5}] [expr {$y4+0.2}]
+rect m4 [expr {$xcf-5.5}] [expr {$y4-0.2}] [expr {$xcf-4.5}] [expr {$ycf-8.0}]
 
 # VSS and VIN columns (met3) on the left; VSS also takes the string's ring at its bottom side
 mcon_at $xvss $ryb

@@ -3,12 +3,12 @@
 # Floor plan (um), seven rows of devices stacked from VSS (bottom) to VIN (top), each pushed right
 # against a channel of vertical met3 trunks (one a net); the two MIM capacitors fill the room left of
 # the narrow rows N2, P1 and P2, next to N2's OUT, FOLDB and VOUT buses, with RX upright left of them:
-#   N0  current limit's sink XMLK (24 fingers 4/2) with XMTR (one more 4/2, the tail diode's feed) at its
-#       right end, dummies; XMLR and the mirror XMLJ/XMLM left of them
-#   N1  sinks XM5/XM6 (two rows of 15 fingers 4/2, drains A B A B ... and B A B A ...), dummies
+#   N0  current limit's sink XMLK (16 fingers 4/1, dummies), then XMTR (one 4/2 finger of its own, the tail
+#       diode's feed, dummy) at the right end; XMLR and the mirror XMLJ/XMLM left of them
+#   N1  sinks XM5/XM6 (two rows of 16 fingers 4/2, drains A B ... A B and B A ... B A), dummies
 #   N2  nfet cascodes XM7/XM8, two-finger units A B B A; minimum load XMLD beside them, dummies
 #   P1  input pair XM1/XM2 (one diffusion, fingers A B B A, dummies) in its n-well on TAIL; the current
-#       limit's pfet mirror XMLP/XMLQ in its own n-well on VIN
+#       limit's pfet mirror XMLP/XMLQ and XMLT (LP into VBPL) in their own n-well on VIN
 #   P2  pfet cascodes XM11/XM12, two-finger units A B B A; left of them the replica XMRP and the cascode
 #       XMCS side by side, each in its own n-well (VOUT, SNS)
 #   P3  pfet sources XM9/XM10 (one diffusion, 16 fingers of 16/4, drains A B A B ... A), dummies; XMOFF
@@ -48,18 +48,21 @@ proc mkdev {name type params} {
 }
 # nfet: gate contact 0.275 um past the diffusion, the device drawn 0.155 um below its centre;
 # pfet: 0.32 and 0.1775. Stripe k of an nf-finger device sits at x = (k - nf/2) (l + 0.29).
-set nlk 24                                  ;# XMLK's units (main_amp.spice: m=24); N0's row is drawn from it
-mkdev lk   sky130_fd_pr__nfet_01v8     [list w 4 l 2 nf [expr {$nlk + 1}]]  ;# XMLK's fingers + XMTR at the right end
-mkdev lr   sky130_fd_pr__nfet_01v8     {w 0.42 l 10 nf 1}  ;# XMLR
-mkdev lj   sky130_fd_pr__nfet_01v8     {w 2 l 1 nf 3}      ;# XMLJ (diode) + XMLM (two fingers)
-mkdev snk  sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 15}     ;# one of the two sink rows, 15 fingers of the bias diode's 4/2
+set nlk 16                                  ;# XMLK's units (main_amp.spice: m=16); N0's row is drawn from it
+mkdev lk   sky130_fd_pr__nfet_01v8     [list w 4 l 1 nf $nlk]  ;# XMLK
+mkdev dk   sky130_fd_pr__nfet_01v8     {w 4 l 1 nf 1 viagate 0}   ;# dummy of XMLK (XDK)
+mkdev tr   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 1}      ;# XMTR
+mkdev lr   sky130_fd_pr__nfet_01v8     {w 0.42 l 2 nf 1}   ;# XMLR
+mkdev lj   sky130_fd_pr__nfet_01v8     {w 2 l 1 nf 2}      ;# XMLJ (diode) + XMLM
+mkdev snk  sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 16}     ;# one of the two sink rows, 16 fingers of the bias diode's 4/2
 mkdev ld   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 10}     ;# XMLD, 10 fingers
-mkdev dn   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 1 viagate 0}   ;# dummy of the sink rows (XDN) and of N0 (XDK)
+mkdev dn   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 1 viagate 0}   ;# dummy of the sink rows (XDN) and of XMTR (XDR)
 mkdev dl   sky130_fd_pr__nfet_01v8     {w 4 l 2 nf 1 viagate 0}   ;# dummy of the XMLD row (XDL)
 mkdev cn   sky130_fd_pr__nfet_01v8     {w 8 l 0.5 nf 2}    ;# one unit pair of XM7 or XM8
 mkdev pr   sky130_fd_pr__pfet_01v8_lvt {w 10 l 2 nf 4}     ;# XM1 + XM2, two 10/2 fingers each
 mkdev dp   sky130_fd_pr__pfet_01v8_lvt {w 10 l 2 nf 1 viagate 0}  ;# dummy of the pair
 mkdev lp   sky130_fd_pr__pfet_01v8     {w 2 l 1 nf 2}      ;# XMLP (diode) + XMLQ
+mkdev lt   sky130_fd_pr__pfet_01v8     {w 0.7 l 1 nf 1}    ;# XMLT
 mkdev cs   sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.5 nf 2}    ;# XMCS
 mkdev rp   sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.5 nf 1}    ;# XMRP
 mkdev cp   sky130_fd_pr__pfet_01v8_lvt {w 16 l 1 nf 2}     ;# one unit pair of XM11 or XM12
@@ -75,7 +78,7 @@ foreach {name w l} {cc 34 34 cx 18 18} {
     sky130::sky130_fd_pr__cap_mim_m3_1_draw \
         [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
 }
-set lrx 34                                   ;# RX's length (main_amp.spice)
+set lrx 24                                   ;# RX's length (main_amp.spice)
 load main_amp_rx -force                     ;# RX, upright, in the kit's p+ guard ring (its body, VSS)
 box values 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_1p41_draw \
@@ -166,82 +169,93 @@ proc diode {xs xg yb w kind} {
     m1 [expr {min($xs, $xg) - 0.17}] [expr {$yb + $w - 0.3}] [expr {max($xs, $xg) + 0.17}] [expr {[pady $yb $w $kind] + 0.17}]
 }
 
-# ============ N0: threshold sink XMLK (24 fingers 4/2) and XMTR; XMLR; mirror XMLJ/XMLM ============
-# XMLK mirrors the bias diode with its own geometry (4/2), its gates on VBL (VBN through XMLR). One
-# diffusion of 25 fingers: stripes VSS LX VSS LX ... VSS for XMLK's 24, then XMTR's drain (VBPL): XMTR,
-# one more unit of the bias diode on VBN feeding the tail's diode XMTD, is the 25th finger, its own gate
-# contact tied apart. Dummies (XDK, all VSS) at both ends, as in the sink rows. Left of them XMLR (0.42/10,
-# gate VIN, VBN to VBL) and the excess mirror side by side in one diffusion of three 2/1 fingers, stripes
-# LX | VSS | LP | VSS: the diode XMLJ, then XMLM's two fingers on LP, same orientation. Buses: 0 VBL
-# (local: XMLR's VBL stripe to a met2 riser up to XMLK's gate bar), 1 VSS, 2 LX, 3 LP, 4 VBN, 5 VBPL,
-# 6 VIN (XMLR's gate). The ring reaches left under RX, whose guard ring it ties.
+# ============ N0: threshold sink XMLK (16 fingers 4/1), XMTR (4/2); XMLR; mirror XMLJ/XMLM ============
+# XMLK, gates on VBL (VBN through XMLR), is one diffusion of nlk 4/1 fingers, stripes VSS LX VSS ... VSS,
+# with 4/1 dummies (XDK, all VSS) at both ends. Right of it XMTR, one unit of the bias diode (4/2 on VBN,
+# drain VBPL: the feed of the tail's diode XMTD), in its own diffusion (stripes VSS | VBPL) between XMLK's
+# dummy and a 4/2 dummy of its own (XDR, all VSS) at the row's right end; its gate contact is tied apart.
+# Left of them XMLR (0.42/2, gate VIN, VBN to VBL) and the excess mirror side by side in one diffusion of
+# two 2/1 fingers, stripes LX | VSS | LP: the diode XMLJ, then XMLM on LP, same orientation.
+# Buses: 0 VBL (local: XMLR's VBL stripe to a met2 riser up to XMLK's gate bar), 1 VSS, 2 LX,
+# 3 LP, 4 VBN, 5 VBPL, 6 VIN (XMLR's gate). The row is drawn leftward from its right end; its ring runs
+# on left under RX, whose guard ring it ties.
 set p 2.29                                  ;# stripe pitch at l 2
+set p1 1.29                                 ;# stripe pitch at l 1 (XMLK)
 set p4 4.29                                 ;# stripe pitch at l 4 (P3, P4)
 set ox 6.5
 set r0 0.0
 set yb [expr {$r0 + 1.6 + 5.4}]
-set dl [expr {($nlk - 24) * $p}]            ;# the row grows to the left with XMLK's count; its right end stays
-place lk [expr {(12 - $nlk / 2.0) * $p}] $yb 4 n
-for {set k 0} {$k <= $nlk + 1} {incr k} {
-    set x [expr {($k - $nlk + 11.5) * $p}]
-    if {$k == $nlk + 1} { stripe $x $yb 5 } elseif {$k % 2} { stripe $x $yb 2 } else { stripe $x $yb 1 }
+set xdr 30.405                              ;# XDR; 0.635 um between the stripes of neighbouring diffusions
+set xtr [expr {$xdr - 0.635 - $p}]          ;# XMTR
+set e [expr {($nlk + 1) / 2.0 * $p1 + 0.635}]   ;# XMLK's centre to its dummies
+set xlk [expr {$xtr - $p / 2.0 - 0.635 - $p1 / 2.0 - $e}]
+place lk $xlk $yb 4 n
+for {set k 0} {$k <= $nlk} {incr k} {
+    set x [expr {$xlk + ($k - $nlk / 2.0) * $p1}]
+    if {$k % 2} { stripe $x $yb 2 } else { stripe $x $yb 1 }
 }
-foreach x [list [expr {-30.405 - $dl}] 30.405] { dummy dn $x $yb 4 2 n 1 }   ;# XDK
+foreach x [list [expr {$xlk - $e}] [expr {$xlk + $e}]] { dummy dk $x $yb 4 1 n 1 }   ;# XDK
+place tr $xtr $yb 4 n
+stripe [expr {$xtr - $p / 2.0}] $yb 1
+stripe [expr {$xtr + $p / 2.0}] $yb 5
+dummy dn $xdr $yb 4 2 n 1                   ;# XDR
 set py [pady $yb 4 n]
-set xv [expr {-32.4 - $dl}]                 ;# VBL's met2 riser, between XMLR and the left dummy
-m1 [expr {$xv - 0.3}] [expr {$py - 0.17}] [expr {11 * $p + 0.5}] [expr {$py + 0.17}]   ;# XMLK's gate bar
+set xv [expr {$xlk - $e - $p1 / 2.0 - 0.85}]   ;# VBL's met2 riser, between XMLR and the left dummy
+m1 [expr {$xv - 0.3}] [expr {$py - 0.17}] [expr {$xlk + ($nlk - 1) / 2.0 * $p1 + 0.5}] [expr {$py + 0.17}]   ;# XMLK's gate bar
 v1 $xv $py
 m2 [expr {$xv - 0.25}] [expr {[busy $yb 0] - 0.25}] [expr {$xv + 0.25}] [expr {$py + 0.25}]
-tie1 VBN $py [expr {12 * $p - 0.3}]         ;# XMTR's gate
-set xlr [expr {$xv - 0.8 - 5.145}]          ;# XMLR: VBN left, VBL right, gate down to the VIN bus
+tie1 VBN $py [expr {$xtr - 0.3}]            ;# XMTR's gate
+set xlr [expr {$xv - 0.8 - $p / 2.0}]       ;# XMLR: VBN left, VBL right, gate down to the VIN bus
 place lr $xlr $yb 0.42 n
-stripe [expr {$xlr + 5.145}] $yb 0 0.17 0.3    ;# 0.42 um wide: the stripe stops below the gate contact
-m2 [expr {$xlr + 4.845}] [expr {[busy $yb 0] - 0.25}] [expr {$xv + 0.25}] [expr {[busy $yb 0] + 0.25}]
-stripe [expr {$xlr - 5.145}] $yb 4 0.17 0.3
+stripe [expr {$xlr + $p / 2.0}] $yb 0 0.17 0.3    ;# 0.42 um wide: the stripe stops below the gate contact
+m2 [expr {$xlr + $p / 2.0 - 0.3}] [expr {[busy $yb 0] - 0.25}] [expr {$xv + 0.25}] [expr {[busy $yb 0] + 0.25}]
+stripe [expr {$xlr - $p / 2.0}] $yb 4 0.17 0.3
 m1 [expr {$xlr - 0.17}] [expr {[busy $yb 6] - 0.2}] [expr {$xlr + 0.17}] [pady $yb 0.42 n]
 v1 $xlr [busy $yb 6]
-set xj [expr {$xlr - 5.145 - 0.9 - 1.935}]  ;# XMLJ/XMLM
-place lj $xj $yb 2 n
-foreach k {0 1 2 3} i {2 1 3 1} { stripe [expr {$xj + ($k - 1.5) * 1.29}] $yb $i }
+set xj [expr {$xlr - $p / 2.0 - 0.9 - 1.935}]  ;# XMLJ/XMLM
+place lj [expr {$xj - $p1 / 2.0}] $yb 2 n   ;# its stripes where a three-finger row's first three were
+foreach k {0 1 2} i {2 1 3} { stripe [expr {$xj + ($k - 1.5) * $p1}] $yb $i }
 diode [expr {$xj - 1.935}] [expr {$xj - 1.29}] $yb 2 n
 set pyj [pady $yb 2 n]
-m1 [expr {$xj - 1.935}] [expr {$pyj - 0.17}] [expr {$xj + 1.29}] [expr {$pyj + 0.17}]
+m1 [expr {$xj - 1.935}] [expr {$pyj - 0.17}] [expr {$xj}] [expr {$pyj + 0.17}]
 bus VSS  $yb 1 [expr {$xj - 0.945}]
 bus LX   $yb 2 [expr {$xj - 2.235}]
 bus LP   $yb 3 [expr {$xj + 0.345}]
-bus VBN  $yb 4 [expr {$xlr - 5.445}]
-bus VBPL $yb 5 [expr {12.5 * $p - 0.3}]
+bus VBN  $yb 4 [expr {$xlr - $p / 2.0 - 0.3}]
+bus VBPL $yb 5 [expr {$xtr + $p / 2.0 - 0.3}]
 bus VIN  $yb 6 [expr {$xlr - 0.3}]
-ring p [expr {-56.1 - $dl}] $r0 32.9 [expr {$py + 0.9}] VSS
-set xn0 [expr {-56.1 - $dl + $ox}]
+ring p -56.1 $r0 32.9 [expr {$py + 0.9}] VSS
+set xn0 [expr {-56.1 + $ox}]
 set yn0 [expr {$py + 0.9}]                  ;# N0's ring top, where RX's guard ring is tied
 set r0 [expr {$py + 0.9 + 2.0}]
 
-# ============ N1: sinks XM5 (A, FOLDA) / XM6 (B, FOLDB), two rows of 15 fingers 4/2, dummies ============
+# ============ N1: sinks XM5 (A, FOLDA) / XM6 (B, FOLDB), two rows of 16 fingers 4/2, dummies ============
 # The bias diode's own geometry, so the mirror ratio is the finger count (design review of the drawn core,
-# F4). Two 15-finger rows (one diffusion each) share a ring. In each row the eight drain stripes (even stripes, the odd ones are sources on VSS) alternate:
-# row a A B A B ... (A 7 fingers, B 8), row b B A B A ... (A 8, B 7), so the rows mirror each other and
-# both devices have their centroid at the rows' centre, 15 fingers each. Buses below each row: 0 VSS,
+# F4). Two 16-finger rows (one diffusion each) share a ring. In each row the 17 stripes are sources on VSS
+# (even, both ends included) and eight drains between (odd, two fingers each), which alternate: row a
+# A B A B A B A B, row b its mirror B A B A B A B A; so each row holds 8 fingers of each device and both
+# devices have their centroid at the rows' centre, 16 fingers each. Buses below each row: 0 VSS,
 # 1 FOLDA, 2 FOLDB; gate bar (VBN) over each row's gate contacts. Dummies (XDN, all VSS) at both ends
-# of both rows. The widest rows with N0 and P3: no shift.
+# of both rows, 1.75 um from the end stripes. The widest rows with N0 and P3: no shift.
 set ox 0.0
 set yb [expr {$r0 + 1.6 + 1.8}]
+set xe [expr {8 * $p}]                     ;# end stripes
 foreach first {A B} {
     place snk 0 $yb 4 n
-    for {set k 0} {$k <= 15} {incr k} {
-        set x [expr {($k - 7.5) * $p}]
+    for {set k 0} {$k <= 16} {incr k} {
+        set x [expr {($k - 8) * $p}]
         set d [expr {(($k / 2) % 2 == 0) == ($first eq "A") ? 1 : 2}]
-        if {$k % 2} { stripe $x $yb 0 } else { stripe $x $yb $d }
+        if {$k % 2} { stripe $x $yb $d } else { stripe $x $yb 0 }
     }
-    foreach x {-18.925 18.925} { dummy dn $x $yb 4 2 n 0 }
+    foreach x [list [expr {-$xe - 1.75}] [expr {$xe + 1.75}]] { dummy dn $x $yb 4 2 n 0 }
     set py [pady $yb 4 n]
-    tie1 VBN $py -17.4                    ;# gate bar over the row's gate contacts
-    bus VSS   $yb 0 -20.5
-    bus FOLDA $yb 1 -17.6
-    bus FOLDB $yb 2 -17.6
+    tie1 VBN $py [expr {-$xe - 0.23}]     ;# gate bar over the row's gate contacts
+    bus VSS   $yb 0 [expr {-$xe - 3.325}]
+    bus FOLDA $yb 1 [expr {-$xe + $p - 0.3}]
+    bus FOLDB $yb 2 [expr {-$xe + $p - 0.3}]
     set yb [expr {$py + 3.4}]
 }
-ring p -21.6 $r0 21.6 [expr {$py + 0.9}] VSS
+ring p [expr {-$xe - 4.425}] $r0 [expr {$xe + 4.425}] [expr {$py + 0.9}] VSS
 set r0 [expr {$py + 0.9 + 2.0}]
 
 # ============ N2: cascodes XM7 (A: FOLDA -> MIRA) and XM8 (B: FOLDB -> OUT), units A B B A ============
@@ -287,11 +301,14 @@ set r0 [expr {$py + 0.9 + 3.0}]
 
 # ============ P1: input pair XM1 (A: FB, FOLDA) / XM2 (B: VREF, FOLDB), fingers A B B A ============
 # One diffusion, four 10/2 fingers: drains A | B B | A, sources (TAIL) between; dummies (all TAIL)
-# at both ends; n-well on TAIL. Buses: 0 TAIL, 1 FOLDA, 2 FOLDB (3: LP of XMLP/XMLQ).
+# at both ends; n-well on TAIL. Buses: 0 TAIL, 1 FOLDA, 2 FOLDB (3 LP, 5 OUT: XMLP/XMLQ; 6 VBPL: XMLT).
 # A gates (outer fingers): via1 to a met2 bar at the contact row; B gates (inner): met1 bar, met1
 # stem up, met2 bar 1.2 um higher. Right of it the current limit's pfet mirror XMLP/XMLQ (2/1 each, side by
-# side in one diffusion, stripes LP | VIN | FOLDB, XMLP the diode) in its own n-well on VIN, which its
-# source stripe ties; XMLQ's drain lands on the pair's FOLDB bus, LP on bus 3.
+# side in one diffusion, stripes LP | VIN | OUT, XMLP the diode) in its own n-well on VIN, which its
+# source stripe ties; LP on bus 3, XMLQ's drain on bus 5 (below the ring's VIN tie) to OUT's trunk.
+# XMLT (0.7/1) right of XMLQ in the same well and orientation, in its own diffusion (stripes VBPL | VIN),
+# its top level with theirs so that one gate bar (LP) runs over all three gates; its source stripe ties
+# the ring as XMLP/XMLQ's does, its drain runs down past the ring to bus 6 and on to VBPL's trunk.
 set ox 14.4
 set yb [expr {$r0 + 1.6 + 2.7}]
 place pr 0 $yb 10 p
@@ -317,18 +334,25 @@ um_box -8.6 [expr {$yb - 3.4}] 8.6 $prt
 sky130::nwell_draw
 mc -8.6 [busy $yb 0]
 v1 -8.6 [busy $yb 0]
-# XMLP/XMLQ
+# XMLP/XMLQ, XMLT
 set xt 17.6
 place lp $xt $yb 2 p
 stripe [expr {$xt - 1.29}] $yb 3
-stripe [expr {$xt + 1.29}] $yb 2
+stripe [expr {$xt + 1.29}] $yb 5
 m1 [expr {$xt - 0.17}] [expr {$yb - 4.5}] [expr {$xt + 0.17}] [expr {$yb + 0.5}]
 mc $xt [expr {$yb - 4.3}]
 diode [expr {$xt - 1.29}] [expr {$xt - 0.645}] $yb 2 p
 set pyt [pady $yb 2 p]
-m1 [expr {$xt - 1.29}] [expr {$pyt - 0.17}] [expr {$xt + 0.645}] [expr {$pyt + 0.17}]
+set xlt [expr {$xt + 1.29 + 0.635 + 0.645}]   ;# XMLT; 0.635 um between its stripe and XMLQ's drain
+place lt $xlt [expr {$yb + 1.3}] 0.7 p
+stripe [expr {$xlt - 0.645}] $yb 6 0.17 1.8
+m1 [expr {$xlt + 0.475}] [expr {$yb - 4.5}] [expr {$xlt + 0.815}] [expr {$yb + 1.8}]
+mc [expr {$xlt + 0.645}] [expr {$yb - 4.3}]
+m1 [expr {$xt - 1.29}] [expr {$pyt - 0.17}] $xlt [expr {$pyt + 0.17}]
 bus LP $yb 3 [expr {$xt - 1.59}]
-ring n [expr {$xt - 2.8}] [expr {$yb - 4.3}] [expr {$xt + 2.8}] [expr {$pyt + 0.9}] VIN
+bus OUT $yb 5 [expr {$xt + 0.99}]
+bus VBPL $yb 6 [expr {$xlt - 0.945}]
+ring n [expr {$xt - 2.8}] [expr {$yb - 4.3}] [expr {$xlt + 2.155}] [expr {$pyt + 0.9}] VIN
 set r0 [expr {$prt + 3.0}]
 
 # ============ P2: pfet cascodes XM11 (A: CASA -> MIRA) and XM12 (B: CASB -> OUT), units A B B A ====
@@ -471,8 +495,8 @@ m4 [expr {$xcr - 12.0}] [expr {$yg1 - 0.25}] [expr {$xr(FOLDB) + 0.25}] [expr {$
 m4 [expr {$xcr - 12.0}] [expr {$ycc + 8.0}] [expr {$xcr - 11.0}] [expr {$yg1 + 0.25}]
 
 # RX (res_high_po 1.41 x lrx, FOLDX to FOLDB) upright beside the capacitors, left of XCC: its top end
-# (FOLDX) by via1, via2 and met3 right into XCX's bottom plate above XCC; its bottom end (FOLDB) by
-# via1 to via3 and met4 up and right into XCC's top plate. Its guard ring (VSS) by met1 down to N0's ring.
+# (FOLDX) by via1, via2 and met3 right into XCX's bottom plate above XCC; its bottom end (FOLDB), beside
+# XCC's top plate, by via1 to via3 and met4 straight right into it. Its guard ring (VSS) by met1 down to N0's ring.
 set xrx [expr {$xcr - 35.86 - 1.0 - 1.48}]
 set yt [expr {$ycc + 20.8}]                 ;# top end's contact, between XCC and XCX
 set hrx [expr {$lrx / 2.0 + 1.0}]          ;# RX's centre to its end contacts
@@ -487,8 +511,7 @@ m2 [expr {$xrx - 0.3}] [expr {$yrb - 0.8}] [expr {$xrx + 0.3}] [expr {$yrb + 0.3
 v2 $xrx $yrb
 m3 [expr {$xrx - 0.3}] [expr {$yrb - 0.3}] [expr {$xrx + 0.3}] [expr {$yrb + 0.9}]
 v3 $xrx [expr {$yrb + 0.6}]
-m4 [expr {$xrx - 0.3}] [expr {$yrb + 0.3}] [expr {$xrx + 0.3}] [expr {$ycc - 14.7}]
-m4 [expr {$xrx - 0.3}] [expr {$ycc - 15.3}] [expr {$xcr - 35.0}] [expr {$ycc - 14.7}]
+m4 [expr {$xrx - 0.3}] [expr {$yrb + 0.3}] [expr {$xcr - 35.0}] [expr {$yrb + 0.9}]
 um_box [expr {$xrx - 1.355}] [expr {$yrx - $hrx - 0.5}] [expr {$xrx - 1.185}] [expr {$yrx - $hrx + 4.5}]
 sky130::mcon_draw vert
 m1 [expr {$xrx - 1.44}] [expr {$yn0 - 0.2}] [expr {$xrx - 1.10}] [expr {$yrx - $hrx + 4.5}]

@@ -4,7 +4,7 @@
 #   make sar        the SAR bench around the model (tb_sar.sv, ../model/ldo_model.sv): prints failures, cases, ...
 #   make reset      the Icarus reset test (tb_reset.sv): prints unknown_bits, ...
 #   make flow       the OpenROAD flow on sky130hd (flow/flow.sh; work in ../build/flow): prints violations,
-#                   setup_slack_ns, hold_slack_ns, area and cell count
+#                   setup_slack_ns, hold_slack_ns, area, cell count and sar_leak_ff_ua (ff_100C_1v95)
 #   make clean      removes what these build in ../build/logic
 # sar and reset print only their figures ("name = number") on stdout; the simulator's log goes to
 # $SIGNOFF_DIR when signoff runs them, else to ../build/logic. Each fails (non-zero exit) when Icarus

@@ -11,6 +11,9 @@
 #   core_area_um2, cell_area_um2, cell_count   the routed core, its standard-cell area, and its cells
 #                    (fill, tap and decap cells not counted)
 #   unconstrained_endpoints   endpoints without a timing check (0 expected)
+#   sar_leak_ff_ua   static current at the fast, hot Liberty corner ff_100C_1v95 (the hottest ff
+#                    Liberty of the kit): the leakage column of OpenSTA's report_power on the routed
+#                    design (every cell, fill, tap and decap too), over that Liberty's nom_voltage, uA
 # Exits non-zero when the flow fails or a report is missing or unparsed.
 set -eu
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
@@ -91,11 +94,42 @@ TCL
 openroad -no_init -threads 1 -exit "$WORK/signoff_sta.tcl" > "$LOGS/sta.log" 2>&1 \
     || { tail -20 "$LOGS/sta.log" >&2; die "the timing pass failed (log: $LOGS/sta.log)"; }
 
+# Static current: a session of its own with the fast, hot Liberty only (the timing pass keeps its two
+# corners); no switching (every input's activity 0) and only the leakage column is read, so the clock's
+# internal and switching power stay out; leakage does not depend on the parasitics (no SPEF).
+LEAKLIB=$LIBDIR/sky130_fd_sc_hd__ff_100C_1v95.lib
+[ -s "$LEAKLIB" ] || die "missing $LEAKLIB"
+vleak=$(sed -n 's/^[[:space:]]*nom_voltage[[:space:]]*:[[:space:]]*\([0-9.]*\)[[:space:]]*;.*$/\1/p' "$LEAKLIB" | head -1)
+[ -n "$vleak" ] || die "no nom_voltage in $LEAKLIB"
+cat > "$WORK/signoff_leak.tcl" <<TCL
+read_liberty $LEAKLIB
+read_db $RES/6_final.odb
+read_sdc $ROOT/logic/flow/constraint.sdc
+set_power_activity -global -activity 0
+set_power_activity -input -activity 0
+report_power -digits 6 > $WORK/power_ff_100C.txt
+set fh [open $WORK/power_ff_100C.txt]
+set txt [read \$fh]
+close \$fh
+puts \$txt
+# the Total row: internal, switching, leakage and total power in W (then a percentage)
+if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} \$txt -> pi ps pl pt]} {
+  error "report_power has no Total row"
+}
+puts "SAR_STA leak_w \$pl"
+TCL
+openroad -no_init -threads 1 -exit "$WORK/signoff_leak.tcl" > "$LOGS/leak.log" 2>&1 \
+    || { tail -20 "$LOGS/leak.log" >&2; die "the leakage pass failed (log: $LOGS/leak.log)"; }
+
 get() {
     v=$(sed -n "s/^SAR_STA $1 \(-\{0,1\}[0-9][0-9.eE+-]*\)\$/\1/p" "$LOGS/sta.log" | head -1)
     [ -n "$v" ] || die "the timing pass printed no $1 (log: $LOGS/sta.log)"
     echo "$v"
 }
+leakw=$(sed -n 's/^SAR_STA leak_w \(-\{0,1\}[0-9][0-9.eE+-]*\)$/\1/p' "$LOGS/leak.log" | head -1)
+[ -n "$leakw" ] || die "the leakage pass printed no leakage power (log: $LOGS/leak.log)"
+awk -v p="$leakw" 'BEGIN { exit !(p > 0) }' || die "the leakage power is not positive: $leakw W (log: $LOGS/leak.log)"
+leak=$(awk -v p="$leakw" -v v="$vleak" 'BEGIN { printf "%.4g", p / v * 1e6 }')
 ss=$(get setup_slow); sf=$(get setup_fast); hs=$(get hold_slow); hf=$(get hold_fast)
 ant=$(get antenna); unc=$(get unconstrained)
 core=$(get core_area); area=$(get cell_area); cells=$(get cell_count)
@@ -113,4 +147,5 @@ echo "unconstrained_endpoints = $unc"
 echo "core_area_um2 = $core"
 echo "cell_area_um2 = $area"
 echo "cell_count = $cells"
+echo "sar_leak_ff_ua = $leak"
 echo "flow_wall_s = $(( $(date +%s) - start ))"

@@ -4,103 +4,115 @@
 
 ### The specification's rows
 
-| row | limit | extracted: tt / ss_cold / ff_hot | schematic: tt / ss_cold / ff_hot | status (extracted) |
+| row | limit | extracted: tt / ss_cold / ff_hot | status |
+|---|---|---|---|
+| trimmed error, 0 to 5 mA, 8 mismatch samples (worst), % | <= 2 % | 0.40 / 0.41 / 0.32 | met |
+| line: VOUT at 1.6 V against 1.8 V, 5 mA, % | <= 2 % | 0.047 / 0.035 / 0.026 | met |
+| undershoot, 50 uA to 5 mA in 1 us, mV | <= 150 mV (stretch 100) | 20.5 / 17.6 / 26.8 | met |
+| settling to 1 % from the step's start, us | <= 2 us | 0.087 / 0.049 / 0.123 | met |
+| well forward bias during the step, mV | <= 350 mV | 55 / 60 / 47 | met |
+| phase margin, no load, deg | >= 45 deg | 57.3 / 61.4 / 53.1 | met |
+| phase margin, 50 uA, deg | >= 45 deg | 71.5 / 75.6 / 67.1 | met |
+| phase margin, 5 mA, deg | >= 45 deg | 80.1 / 84.2 / 76.8 | met |
+| PSRR at 10 kHz, 5 mA, dB | >= 40 dB | 54.3 / 56.8 / 61.2 | met |
+| quiescent current, no load (tt only), uA | <= 160 uA | 133.1 / - / - | met |
+| comparator offset sigma, 30 mismatch samples, mV | <= 2 mV | 0.93 / 0.97 / 0.95 | met |
+| SAR self-checking bench around the model (no corner): failures | 0 | 0 (22 cases) | met |
+| Icarus reset test (no corner): unknown bits | 0 | 0 | met |
+| OpenROAD flow (no corner; slow and fast Liberty, 5 % derate): violations, setup and hold slack | 0, >= 0, >= 0 | 0, 77.43 ns, 0.134 ns | met |
+
+### Margins over the span and under mismatch
+
+Each loop's least margin at the three corners, over VIN 1.6, 1.7 and 1.8 V and 0, 27 and 85 C inside each
+corner (where it is least), in 8 fixed-seed mismatch samples at each corner, and in 8 samples at the span's least
+point (the rows pm_span, pm_mismatch, pm_mismatch_span, pm_gate_span, pm_gate_mismatch, pm_gate_mismatch_span;
+every one at least 45 deg, aim 50):
+
+| margin | at the corner: tt / ss_cold / ff_hot | least over the span (where) | least of 8 mismatch samples: tt / ss_cold / ff_hot | 8 samples at the span's least point |
 |---|---|---|---|---|
-| trimmed error, 0 to 5 mA, 8 mismatch samples (worst) | <= 2 % | 0.32 / 0.32 / 0.38 | 0.32 / 0.25 / 0.31 | met |
-| line: VOUT at 1.6 V against 1.8 V, 5 mA, % | <= 2 % | 0.040 / 0.031 / 0.020 | 0.040 / 0.034 / 0.020 | met |
-| undershoot, 50 uA to 5 mA in 1 us, mV | <= 150 mV (stretch 100) | 23.5 / 20.6 / 30.2 | 18.3 / 16.0 / 23.5 | met, stretch met |
-| settling to 1 % from the step's start, us | <= 2 us | 0.103 / 0.085 / 0.129 | 0.051 / 0.045 / 0.087 | met |
-| well forward bias during the step, mV | <= 350 mV | 62 / 69 / 47 | 57 / 62 / 46 | met |
-| phase margin, no load, deg | >= 45 deg | 44.2 / 45.0 / 42.1 | 51.8 / 52.1 / 49.7 | **not met** at tt and ff_hot, pending (1) |
-| phase margin, 50 uA, deg | >= 45 deg | 57.9 / 58.4 / 55.7 | 63.2 / 63.3 / 61.4 | met |
-| phase margin, 5 mA, deg | >= 45 deg | 66.4 / 65.5 / 65.5 | 69.4 / 69.7 / 68.8 | met |
-| PSRR at 10 kHz, 5 mA, dB | >= 40 dB | 55.7 / 60.2 / 58.4 | 55.7 / 58.1 / 58.5 | met |
-| quiescent current, no load (tt only), uA | <= 160 uA | 133.8 / - / - | 133.8 / - / - | met |
-| comparator offset sigma, 30 mismatch samples, mV | <= 2 mV | 0.93 / 0.97 / 0.95 | 0.96 / 0.98 / 1.01 | met |
-| SAR self-checking bench around the model (no corner): failures | 0 | 0 (22 cases) | | met |
-| Icarus reset test (no corner): unknown bits | 0 | 0 | | met |
-| OpenROAD flow (no corner; slow and fast Liberty, 5 % derate): violations, setup and hold slack | 0, >= 0, >= 0 | 0, 77.43 ns, 0.134 ns | | met |
+| divider loop, least of 0, 50 uA and 5 mA (pm_no_load is its no-load point) | 57.3 / 61.4 / 53.1 (no load) | 57.0 (85 C, 1.8 V) / 61.0 (85 C, 1.8 V) / 52.6 (0 C, 1.6 V) | 53.3 / 56.9 / 50.5 | - / - / 48.6 to 59.4 |
+| gate loop, least of seven loads (pm_gate_min) | 49.1 / 50.9 / 49.4 | 48.5 (0 C, 1.8 V) / 46.8 (0 C, 1.8 V) / 49.4 (85 C, 1.8 V) | 47.2 / 47.3 / 46.7 | - / 46.2 to 47.1 / - |
 
 ### The project's own rows
 
-| row | limit | extracted: tt / ss_cold / ff_hot | schematic: tt / ss_cold / ff_hot | status (extracted) |
-|---|---|---|---|---|
-| psrr_span: least PSRR at 10 kHz, 5 mA, over VIN 1.6 to 1.8 V and 0 to 85 C, dB | >= 40 dB (aim 43) | 47.2 / 45.9 / 48.6 | 47.2 / 46.0 / 48.6 | met |
-| pm_span: least margin at the divider, 0, 50 uA and 5 mA, over the same span, deg | >= 45 deg | 43.2 / 45.0 / 41.5 | 50.0 / 52.1 / 47.7 | **not met** at tt and ff_hot, pending (1) |
-| psrr_mismatch: PSRR at 10 kHz, 5 mA, 1.6 V, 0 C, 30 mismatch samples at tt (least to largest), dB | >= 40 dB | 43.6 to 51.5 / - / - | 42.9 to 50.0 / - / - | met |
-| iq_corners: no-load quiescent current, uA | <= 140 uA | 133.8 / 128.4 / 138.8 | 133.8 / 128.1 / 138.8 | met |
-| short_current: mean VIN current over the last 10 us of a 20 us, 1 Ohm short, worse of 50 uA and 5 mA, mA | <= 20 mA | 16.3 / 18.1 / 14.5 | 16.3 / 18.2 / 14.4 | met |
-| short_fwd: largest VIN - WELL at any instant of the short's run, mV | <= 350 mV | 225 / 303 / 209 | 227 / 284 / 216 | met |
-| short_peak: VOUT's largest value after the short opens, V | <= 1.44 V | 1.256 / 1.224 / 1.260 | 1.235 / 1.210 / 1.245 | met |
-| short_recovery: from the opening until VOUT stays within 1 %, us | <= 2 us | 0.60 / 0.32 / 0.72 | 0.63 / 0.22 / 0.72 | met |
-| limit_onset: load at which VOUT is 2 % low, DC sweep, mA | >= 7.5 mA | 11.09 / 11.23 / 10.07 | 11.09 / 11.27 / 10.01 | met |
-| whole_tt: whole circuit trimmed by its own SAR, no mismatch (tt), % | <= 2 % | 0.19 / - / - | 0.19 / - / - | met |
-| trim_kept: VOUT's error after the stored code is selected and EN cycled, 8 mismatch samples (worst), % | <= 2 % | 0.32 / 0.32 / 0.38 | 0.32 / 0.25 / 0.31 | met |
-| trim_kept_shift: VOUT's largest change through the EN cycle at 0, 2.5 and 5 mA, no mismatch, % | <= 0.1 % | 0.0006 / 0.0012 / 0.0000 | 0.0003 / 0.0010 / 0.0001 | met |
-| fb_divider smallest step, % | >= 0.2 % | 0.237 / 0.237 / 0.237 | 0.237 / 0.237 / 0.237 | met |
-| fb_divider largest step, % | <= 0.3 % | 0.260 / 0.260 / 0.260 | 0.260 / 0.260 / 0.260 | met |
-| fb_divider monotonic | 1 | 1 / 1 / 1 | 1 / 1 / 1 | met |
-| main_amp tail VSD at VIN 1.6 V, mV | >= 100 mV | 360 / 241 / 527 | 360 / 242 / 527 | met |
-| well clamp bound, input overdriven both ways, mV | <= 300 mV | 211 / 237 / 182 | 211 / 237 / 183 | met |
-| pass leakage, gate at main_amp's highest output, 0.22 V well bias (ff_hot only), uA | <= 5 uA | - / - / 0.30 | - / - / 0.29 | met |
-| well forward bias at enable and VIN ramp, mV | <= 300 mV | 26 / 24 / 37 | 27 / 25 / 40 | met |
-| lowest VIN at which the loop holds VOUT, V | <= 1.3 V | 1.204 / 1.283 / 1.191 | 1.204 / 1.283 / 1.191 | met |
-| pm_gate_0: margin at no load, loop broken at the pass gate (D6), deg | >= 45 deg | 49.5 / 52.4 / 44.4 | 50.0 / 51.1 / 47.7 | **not met** at ff_hot, pending (1) |
-| pm_gate_5m: the same at 5 mA, deg | >= 45 deg | 45.9 / 48.6 / 49.4 | 45.7 / 48.7 / 49.3 | met |
-| pm_gate_min: the least over 0, 0.05, 0.2, 0.5, 1, 2, 5 mA, deg | >= 45 deg | 45.9 / 48.6 / 44.4 | 45.7 / 48.7 / 47.7 | **not met** at ff_hot, pending (1) |
-| ring_fast: cycles above 2 mV after 50 uA to 5 mA in 100 ns | <= 3 | 0.5 / 0.5 / 1.5 | 0.5 / 0.5 / 1.0 | met |
-| bulk_step_gain: undershoot bulk_amp off / on, 100 ns edges | >= 1.2 | 0.999 / 0.999 / 0.999 | 1.001 / 1.000 / 1.001 | **not met**, out of reach (2) |
-| bulk_drive_gain: largest load within 2 %, on / off, VIN 1.6 V (ss_cold only) | >= 1.12 | - / 1.142 / - | - / 1.141 / - | met |
-| well_park: quiescent VIN - WELL, 30 mismatch samples at tt, mV | 0 to 100 mV | 12.3 to 54.2 / - / - | 10.5 to 60.0 / - / - | met |
-| untrimmed_3sigma: mean - 3 sigma to mean + 3 sigma of the untrimmed error, 30 samples at tt, % | <= 2.5 % | -2.38 to 2.01 / - / - | -2.02 to 1.20 / - / - | met |
-| untrimmed_mean: mean of the same, % | +-0.5 % | -0.18 / - / - | -0.41 / - / - | met |
-| toggle_fwd: VIN - WELL while BULK_EN falls and rises under 5 mA, mV | <= 350 mV | 27 / 167 / 25 | 27 / 143 / 25 | met |
-| trim_drift: code trimmed at 27 C held, 0 and 85 C, 8 samples at tt (worst), % | <= 2 % | 0.33 / - / - | 0.33 / - / - | met |
-| model's undershoot against the transistors (tt), % | <= 15 % | 6.75 / - / - | 2.79 / - / - | met |
-| model_undershoot_off: the same, bulk_amp off (tt), % | <= 15 % | 6.73 / - / - | 3.28 / - / - | met |
-| model_settled: settled VOUT, model against transistors, 0 and 5 mA, VIN 1.6 and 1.8 V (tt), % | <= 0.2 % | 0.0048 / - / - | 0.0048 / - / - | met |
-| model_own_undershoot: the model's own undershoot of the specified step (tt), mV | <= 150 mV | 21.9 / - / - | 18.8 / - / - | met |
-| model_trim_step: the model's trim step, fitted to the divider's taps (tt), % | 0.2 to 0.3 % | 0.249 / - / - | 0.249 / - / - | met |
+| row | limit | extracted: tt / ss_cold / ff_hot | status |
+|---|---|---|---|
+| psrr_span: least PSRR at 10 kHz, 5 mA, over VIN 1.6 to 1.8 V and 0 to 85 C, dB | >= 40 dB (aim 43) | 46.0 / 44.9 / 47.4 | met |
+| pm_span: least margin at the divider, 0, 50 uA and 5 mA, over the same span, deg | >= 45 deg | 57.0 / 61.0 / 52.6 | met |
+| pm_mismatch: the same at the corner, 8 mismatch samples (least to largest), deg | >= 45 deg | 53.3 to 63.6 / 56.9 to 69.5 / 50.5 to 56.3 | met |
+| pm_mismatch_span: the same at pm_span's least point (ff, 1.6 V, 0 C), 8 samples, deg | >= 45 deg | - / - / 48.6 to 59.4 | met |
+| pm_gate_0: margin at no load, loop broken at the pass gate (D6), deg | >= 45 deg | 51.3 / 51.9 / 49.4 | met |
+| pm_gate_5m: the same at 5 mA, deg | >= 45 deg | 49.1 / 52.1 / 52.2 | met |
+| pm_gate_min: the least over 0, 0.05, 0.2, 0.5, 1, 2, 5 mA, deg | >= 45 deg | 49.1 / 50.9 / 49.4 | met |
+| pm_gate_span: pm_gate_min's least over the span, deg | >= 45 deg | 48.5 / 46.8 / 49.4 | met |
+| pm_gate_mismatch: pm_gate_min, 8 mismatch samples (least to largest), deg | >= 45 deg | 47.2 to 49.3 / 47.3 to 51.0 / 46.7 to 51.7 | met |
+| pm_gate_mismatch_span: the same at pm_gate_span's least point (ss, 1.8 V, 0 C), 8 samples, deg | >= 45 deg | - / 46.2 to 47.1 / - | met |
+| pm_limit: the limit's own loop, 1 Ohm and 1.25 x the onset, the smaller, deg | >= 45 deg | 50.8 / 53.5 / 59.2 | met |
+| psrr_mismatch: PSRR at 10 kHz, 5 mA, 1.6 V, 0 C, 30 mismatch samples at tt (least to largest), dB | >= 40 dB | 42.7 to 49.9 / - / - | met |
+| iq_corners: no-load quiescent current, uA | <= 140 uA | 133.1 / 128.5 / 137.8 | met |
+| iq_aim: the same against the review paper's 99 uA (stretch, gating nothing), uA | <= 99 uA | 133.1 / 128.5 / 137.8 | stretch, not met (gates nothing) |
+| short_current: mean VIN current over the last 10 us of a 20 us, 1 Ohm short, worse of 50 uA and 5 mA, mA | <= 20 mA | 13.16 / 14.90 / 11.04 | met |
+| short_imax_late: largest VIN current from 1 us after the short begins until it opens, the worse load, mA | <= 20 mA | 13.16 / 14.91 / 11.10 | met |
+| short_fwd: largest VIN - WELL at any instant of the short's run, mV | <= 350 mV | 207 / 306 / 206 | met |
+| short_peak: VOUT's largest value after the short opens, V | <= 1.44 V | 1.211 / 1.200 / 1.212 | met |
+| short_recovery: from the opening until VOUT stays within 1 %, us | <= 2 us | 0.42 / 0.47 / 0.81 | met |
+| limit_onset: load at which VOUT is 2 % low, DC sweep, mA | >= 7.5 mA | 10.41 / 10.98 / 8.85 | met |
+| whole_tt: whole circuit trimmed by its own SAR, no mismatch (tt), % | <= 2 % | 0.22 / - / - | met |
+| trim_kept: VOUT's error after the stored code is selected and EN cycled, 8 mismatch samples (worst), % | <= 2 % | 0.40 / 0.41 / 0.32 | met |
+| trim_kept_shift: VOUT's largest change through the EN cycle at 0, 2.5 and 5 mA, no mismatch, % | <= 0.1 % | 0.0005 / 0.0009 / 0.0000 | met |
+| fb_divider smallest step, % | >= 0.2 % | 0.237 / 0.237 / 0.237 | met |
+| fb_divider largest step, % | <= 0.3 % | 0.260 / 0.260 / 0.260 | met |
+| fb_divider monotonic | 1 | 1 / 1 / 1 | met |
+| main_amp tail VSD at VIN 1.6 V, mV | >= 100 mV | 360 / 241 / 527 | met |
+| well clamp bound, input overdriven both ways, mV | <= 300 mV | 215 / 242 / 185 | met |
+| pass leakage, gate at main_amp's highest output, 0.22 V well bias (ff_hot only), uA | <= 5 uA | - / - / 0.37 | met |
+| well forward bias at enable and VIN ramp, mV | <= 300 mV | 26 / 27 / 55 | met |
+| lowest VIN at which the loop holds VOUT, V | <= 1.3 V | 1.194 / 1.299 / 1.191 | met |
+| ring_fast: cycles above 2 mV after 50 uA to 5 mA in 100 ns | <= 3 | 0.5 / 0.5 / 1.5 | met |
+| bulk_step_gain: undershoot bulk_amp off / on, 100 ns edges | >= 1.2 | 1.023 / 1.026 / 1.017 | **not met**, out of reach (1) |
+| bulk_drive_gain: largest load within 2 %, on / off, VIN 1.6 V (ss_cold only) | >= 1.12 | - / 1.142 / - | met |
+| well_park: quiescent VIN - WELL, 30 mismatch samples at tt, mV | 0 to 100 mV | 12.5 to 54.9 / - / - | met |
+| untrimmed_3sigma: mean - 3 sigma to mean + 3 sigma of the untrimmed error, 30 samples at tt, % | <= 2.5 % | -1.98 to 1.73 / - / - | met |
+| untrimmed_mean: mean of the same, % | +-0.5 % | -0.13 / - / - | met |
+| toggle_fwd: VIN - WELL while BULK_EN falls and rises under 5 mA, mV | <= 350 mV | 27 / 170 / 27 | met |
+| trim_drift: code trimmed at 27 C held, 0 and 85 C, 8 samples at tt (worst), % | <= 2 % | 0.43 / - / - | met |
+| model's undershoot against the transistors (tt), % | <= 15 % | 4.71 / - / - | met |
+| model_undershoot_off: the same, bulk_amp off (tt), % | <= 15 % | 3.07 / - / - | met |
+| model_settled: settled VOUT, model against transistors, 0 and 5 mA, VIN 1.6 and 1.8 V (tt), % | <= 0.2 % | 0.0055 / - / - | met |
+| model_own_undershoot: the model's own undershoot of the specified step (tt), mV | <= 150 mV | 19.5 / - / - | met |
+| model_trim_step: the model's trim step, fitted to the divider's taps (tt), % | 0.2 to 0.3 % | 0.249 / - / - | met |
 
 Runs:
-- **extracted**, `signoff run signoff/tobulkldo.toml` of 2026-12-25 (5 jobs on 8 cores) on this circuit, with all seven analog blocks simulated from their extracted layouts (capacitance only) and the floorplan's wire loads; rows 1403 s, planted faults 286 s (7 of 7 entries caught).
-- **schematic**, the same rows (`--only spec`) the same day on a copy whose configuration drops the seven layout keys (every block from its netlist, the wire loads kept); rows 860 s.
-- **clean-clone CI**, `.ci/run` of commit 16e9bef (empty HOME, 8 cores): green; SIGNOFF OPEN in tobulkldo, load_cap and main_amp (all that failed on the pending list), SIGNOFF PASS in the other five; `make test` 2122 s: tobulkldo 1642 s (rows 1337 s, planted faults 305 s, 7 of 7 caught), trim_comp 322 s, main_amp 104 s, the other five 3 to 10 s each; its 276 values of the whole-circuit rows equal the extracted run's.
+- **extracted**, `signoff run signoff/tobulkldo.toml` of 2026-12-26 on a copy of this commit's files (8 jobs on 8 cores), with all seven analog blocks simulated from their extracted layouts (capacitance only) and the floorplan's wire loads; rows 1580 s, planted faults 379 s (7 of 7 entries caught). Every figure above is this run's. The schematic run of the previous release (every block from its netlist) was not repeated for this one.
+- **clean-clone CI**: CI_LINE
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap high), ff_hot (ff, 1.8 V, 85 C, res and
-cap low). The span rows (psrr_span, pm_span) also run VIN 1.6, 1.7 and 1.8 V and 0, 27 and 85 C inside
-each corner's process, resistors and capacitors, and give the least figure over those nine points (pm_span's
-least is at VIN 1.6 V and 0 C at every corner). Where a row runs mismatch samples, the cell gives the worst
-sample, the sigma or the spread, as the row judges.
+cap low). The span rows also run VIN 1.6, 1.7 and 1.8 V and 0, 27 and 85 C inside each corner's process,
+resistors and capacitors, and give the least figure over those nine points. Where a row runs mismatch
+samples, the cell gives the worst sample, the sigma or the spread, as the row judges.
 
-(1) The margins, met on the schematic (no load 49.7 to 52.1 deg), fall under 45 deg once every block is
-drawn and the nets between blocks carry their wire loads: at ff_hot, loop bench, the drawn fb_divider's
-extraction (its FB pole 7.0 MHz against 8.1 on its netlist) costs 2.1 deg and the wire loads 0.9 deg
-(scratch runs on the same commit: 44.20 deg with fb_divider from its netlist, 42.95 without the wire loads,
-42.06 with both). They stand in signoff/pending with these figures, as this issue asks, for the next one
-("Margin wherever the regulator runs"), which holds the margins on this circuit. Under 8 mismatch samples a corner the
-divider's least margin reads 39.5 to 48.7 deg and the gate loop's 41.5 to 48.8 deg, and the gate loop's least
-over the span 43.6 deg at ss_cold (scratch runs; design notes, The margins under mismatch and over the span). Thin, though met:
-pm_no_load at ss_cold (45.0 deg), pm_gate_5m at tt (45.9), iq_corners at ff_hot (138.8 of 140 uA),
-short_fwd at ss_cold (303 of 350 mV).
-
-(2) The well path does not earn its place on a fast load step: the gate, moved through CC, sets the
+(1) The well path does not earn its place on a fast load step: the gate, moved through CC, sets the
 undershoot in the first ten nanoseconds. Best figure in three recorded attempts 1.10 at tt (not kept:
 6 cycles of ringing and 151 uA; docs/attempts/, design notes, Bulk modulation against a fast gate). The
 row carries out_of_reach, as the lead granted in the issue of the regulator over its whole operating
 range, and stays printed as unmet. Where bulk modulation does earn its place is drive at low VIN:
-1.142 x the load at ss_cold (11.32 against 9.92 mA).
+bulk_drive_gain 1.14 at ss_cold.
+
+Thin, though met: the gate loop's least under mismatch, 46.2 deg at ss, VIN 1.8 V, 0 C, at no load in one of the
+8 samples (without mismatch its least there is 46.8 deg at 5 mA), under the 50 deg aim; short_fwd at ss_cold (306 of 350 mV); iq_corners at
+ff_hot (137.8 of 140 uA). The limit now holds a short at 11.0 to 14.9 mA with the gate off its floor at every
+corner, and its own loop has 50.8 to 59.2 deg (design notes, Margin wherever the regulator runs).
 
 ### The drawn blocks' own configurations
 
-`signoff run signoff/CELL.toml` of each block, 2026-12-25, the layouts of this circuit; DRC and LVS clean in
+`signoff run signoff/CELL.toml` of each block, 2026-12-26, on the same copy as the extracted run; DRC and LVS clean in
 all seven; the planted layout faults of bulk_amp, main_amp and fb_divider caught by LVS:
 
 | block | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | pass_array | on-current at the sizing point: gate 0.25 V, drain 1.224 V, source and well at VIN, mA | >= 6 mA | 16.7 | 6.69 | 20.2 | met, SIGNOFF PASS |
-| bulk_amp | clamp bound with the floor drive on, mV | <= 300 mV | 200.6 | 217.5 | 179.0 | met, SIGNOFF PASS |
-| main_amp | DC gain (architecture's budget), dB | >= 60 dB | 54.3 | 53.5 | 52.8 | **not met**, pending (3) |
+| bulk_amp | clamp bound with the floor drive on, mV | <= 300 mV | 200.6 | 217.9 | 179.0 | met, SIGNOFF PASS |
+| main_amp | DC gain (architecture's budget), dB | >= 60 dB | 52.7 | 51.9 | 51.4 | **not met**, out of reach, pending (3) |
 | fb_divider | smallest / largest step, % | 0.2 to 0.3 % | 0.2371 / 0.2600 | 0.2371 / 0.2600 | 0.2371 / 0.2600 | met, SIGNOFF PASS |
 | trim_comp | input offset, sigma of 30 mismatch samples, mV | <= 2 mV | 0.926 | 0.969 | 0.955 | met, SIGNOFF PASS |
 | bias | reference current with the bench's 2 uA, uA | 1.9 to 2.1 uA | 2.0000 | 2.0000 | 2.0000 | met, SIGNOFF PASS |
@@ -108,8 +120,10 @@ all seven; the planted layout faults of bulk_amp, main_amp and fb_divider caught
 
 (3) Seven recorded attempts (design notes, main_amp's DC gain, and The gate's margin at middle loads
 (D6) and main_amp's gain); 64.4 dB was reached at tt with the nfet cascodes at L 1 um, at the cost of
-pm_gate_0 falling to about 31 deg. The whole loop's rows that the budget served (PSRR, line, trimmed
-error) are met.
+pm_gate_0 falling to about 31 deg. The row carries out_of_reach on three of them (docs/attempts/main_amp_gain-1.md
+to -3.md), as the lead granted in the issue Margin wherever the regulator runs, and stays printed as unmet; best
+figure 54.3 dB at tt with fifteen sink units, 52.7 dB with the sixteen that the gate loop's margin took. The whole
+loop's rows that the budget served (PSRR, line, trimmed error) are met.
 
 (4) Magic's extraction counts a metal 4 over metal 3 overlap capacitance between the MIM units' plates
 (about 2.3 pF over the array at ss_cold) on top of the kit's MIM device, whose model already holds it; the
@@ -122,30 +136,32 @@ plates' overlap).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| untrimmed error, the trim bench's 8 samples (least to largest), % | 0.01 to 1.59 | 0.01 to 1.62 | 0.08 to 1.68 |
-| trim codes reached and kept through the EN cycle, 8 samples (no mismatch) | 15 to 23 (16) | 15 to 23 (16) | 15 to 23 (17) |
-| quiescent current's shares: main_amp from VIN, minimum load, bulk_amp, bias (with the bench's 2 uA), divider, uA | 59.0, 19.7, 35.9, 6.4, 12.3 | 58.4, 19.4, 33.0, 6.1, 11.1 | 59.6, 20.1, 37.7, 6.6, 14.0 |
-| quiescent current with bulk_amp off, uA | 98.3 | 95.6 | 101.6 |
-| loop crossover, no load / 5 mA, MHz | 2.52 / 2.49 | 2.44 / 2.31 | 2.44 / 2.45 |
-| gain margin, no load / 50 uA / 5 mA, dB | 8.8 / 14.6 / 26.8 | 9.2 / 14.8 / 24.4 | 9.7 / 14.3 / 29.1 |
-| FB pole (divider bench, 0.5 pF on FB, code 16), MHz | 6.04 | 5.20 | 7.01 |
-| gate path alone: loop gain at 10 kHz, 5 mA, dB | 48.3 | 47.5 | 48.3 |
-| PSRR at 10 kHz, 5 mA, bulk_amp off, dB | 55.6 | 43.1 | 58.3 |
-| gate slew during the step, V/us | 2.9 | 2.7 | 3.3 |
-| overshoot at the 5 mA to 50 uA release, mV | 26.5 | 24.0 | 33.4 |
-| quiescent well forward bias (clamp bench, FB = VREF), mV | 27 | 30 | 25 |
-| well gain from FB, V/V; its high-pass corner, kHz; its pole, MHz (clamp bench) | 2.9; 38; 11.0 | 3.8; 10; 9.7 | 1.5; 82; 14.3 |
+| untrimmed error, the trim bench's 8 samples (least to largest), % | 0.15 to 1.38 | 0.14 to 1.39 | 0.03 to 1.49 |
+| trim codes reached and kept through the EN cycle, 8 samples (no mismatch) | 14 to 21 (16) | 14 to 22 (16) | 15 to 22 (17) |
+| quiescent current's shares: main_amp from VIN, minimum load, bulk_amp, bias (with the bench's 2 uA), divider, uA | 62.7, 19.7, 31.4, 6.4, 12.3 | 62.1, 19.4, 29.4, 6.1, 11.1 | 63.3, 20.1, 33.0, 6.6, 14.0 |
+| quiescent current with bulk_amp off, uA | 102.0 | 99.3 | 105.4 |
+| loop crossover, no load / 5 mA, MHz | 2.59 / 2.57 | 2.57 / 2.43 | 2.46 / 2.49 |
+| gain margin, no load / 50 uA / 5 mA, dB | 21.6 / 21.4 / 30.9 | 20.7 / 20.4 / 31.8 | 17.9 / 22.1 / 32.8 |
+| FB against VOUT (divider bench, 0.5 pF on FB, code 16): phase at 2 MHz, deg; gain at 6 MHz over DC | -5.2; 0.85 | -4.1; 0.87 | -5.6; 0.84 |
+| gate path alone: loop gain at 10 kHz, 5 mA, dB | 48.3 | 47.4 | 48.2 |
+| PSRR at 10 kHz, 5 mA, bulk_amp off, dB | 54.2 | 42.2 | 61.1 |
+| gate slew during the step, V/us | 3.0 | 2.8 | 3.4 |
+| overshoot at the 5 mA to 50 uA release, mV | 25.1 | 22.5 | 31.9 |
+| quiescent well forward bias (clamp bench, FB = VREF), mV | 27 | 29 | 24 |
+| well gain from FB, V/V; its high-pass corner, kHz; its pole, MHz (clamp bench) | 2.8; 39; 9.4 | 3.6; 10; 8.4 | 1.7; 83; 10.9 |
 | well forward bias with the gate at its floor (clamp bench), mV | 201 | 218 | 179 |
-| start-up: EN to VOUT within 1 %, us; its overshoot, mV | 2.71; 51 | 2.98; 41 | 2.43; 64 |
-| 1 us step, bulk_amp on / off: undershoot, mV | 23.5 / 24.0 | 20.6 / 21.0 | 30.2 / 30.7 |
-| 1 us step, bulk_amp on / off: settling to 1 %, us | 0.103 / 0.109 | 0.085 / 0.101 | 0.129 / 0.127 |
-| 100 ns step, bulk_amp on / off: undershoot, mV | 70.9 / 70.8 | 62.3 / 62.2 | 89.1 / 89.0 |
-| 100 ns step: largest well forward bias, mV | 145 | 167 | 96 |
-| output impedance at 5 mA: peak over the bare 50 pF, dB (near, MHz) | 3.4 (119) | 2.1 (112) | 3.9 (119) |
-| BULK_EN toggled under 5 mA: VOUT dip, mV | 28.5 | 35.3 | 37.4 |
-| short, 1 Ohm for 20 us: peak VIN current, mA (50 uA / 5 mA before it) | 53.6 / 55.7 | 40.5 / 44.0 | 56.5 / 59.4 |
-| short: sense current, uA; load-to-sense ratio | 57.6; 280 | 57.0; 315 | 57.7; 248 |
-| vload bench: current into 1 Ohm, mA; sense current at no load / 5 mA, uA | 16.16; 0.48 / 24.7 | 17.07; 0.37 / 22.6 | 14.30; 0.80 / 27.9 |
+| start-up: EN to VOUT within 1 %, us; its overshoot, mV | 2.52; 49 | 2.72; 37 | 2.26; 58 |
+| 1 us step, bulk_amp on / off: undershoot, mV | 20.5 / 21.5 | 17.6 / 18.6 | 26.8 / 27.8 |
+| 1 us step, bulk_amp on / off: settling to 1 %, us | 0.087 / 0.091 | 0.049 / 0.061 | 0.123 / 0.121 |
+| 100 ns step, bulk_amp on / off: undershoot, mV | 66.8 / 68.3 | 58.3 / 59.8 | 84.6 / 86.0 |
+| 100 ns step: largest well forward bias, mV | 127 | 142 | 98 |
+| output impedance at 5 mA: peak over the bare 50 pF, dB (near, MHz) | 2.8 (126) | 1.6 (119) | 3.4 (126) |
+| BULK_EN toggled under 5 mA: VOUT dip, mV | 27.7 | 34.8 | 35.8 |
+| short, 1 Ohm for 20 us: peak VIN current, mA (50 uA / 5 mA before it) | 53.1 / 55.2 | 40.1 / 43.7 | 55.8 / 58.9 |
+| short: the gate's least value, V; time below 0 V, ns (the worse load) | -0.36; 10.4 | -0.41; 13.5 | -0.31; 8.3 |
+| short: the gate through it, V; sense current, uA; load-to-sense ratio (5 mA before it) | 0.50; 48.0; 271 | 0.17; 48.3; 305 | 0.64; 46.7; 233 |
+| vload bench: current into 1 Ohm, mA; sense current at no load / 5 mA, uA | 13.02; 0.48 / 24.7 | 14.64; 0.37 / 22.6 | 10.89; 0.80 / 27.9 |
+| limitloop bench: shorted / compliant margin, deg; onset used, mA | 61.4 / 50.8; 10.41 | 53.5 / 88.9; 10.98 | 59.2 / 60.0; 8.85 |
 
 ## What it is
 
@@ -181,9 +197,9 @@ cites them by title and section.
 | block | file | what it is |
 |---|---|---|
 | pass_array | analog/pass_array.spice | pfet_01v8, 240 um / 0.18 um, 48 fingers, body on WELL, and the current limit's sense finger (1 um / 0.18 um, about 1/240 of the pass current) beside it; drawn (layout/pass_array.tcl) |
-| main_amp | analog/main_amp.spice | folded cascode, pfet_01v8_lvt pair (16 uA tail, 16/4 units on their own 16/4 diode) and top devices, nfet sinks of fifteen units of the bias diode's own 4/2 (28.2 uA each at tt in the operating point of the design notes, schematic), cascode compensation CC (34 x 34 um MIM) into the folded node, CX (18 x 18 um) with RX (res_high_po 1.41 x 34 um) from the output to it, 20 uA minimum load; the current limit: the sense finger's current against a threshold sink of 24 bias units, its excess mirrored into the folded node; drawn (layout/main_amp.tcl) |
-| bulk_amp | analog/bulk_amp.spice | FB into a pfet_01v8_lvt preamp (16 uA tail) through a high-pass (22 x 22 um MIM, pseudo-resistor), nfet_01v8 steering pair (1:6), R_W (res_high_po 1.41 x 43 um) with C_W (14 x 14 um MIM) from VIN to WELL, a floor servo that drives the well to its bound when the gate reaches its floor and is held off while FB is far below VREF, and an RDY delay that holds I_MAX off until the loop regulates; drawn (layout/bulk_amp.tcl) |
-| fb_divider | analog/fb_divider.spice | 79 res_high_po units, 32 taps, 5-level nfet_01v8_lvt tree with local inverters; drawn (layout/fb_divider.tcl) |
+| main_amp | analog/main_amp.spice | folded cascode, pfet_01v8_lvt pair (16 uA tail, 16/4 units on their own 16/4 diode) and top devices, nfet sinks of sixteen units of the bias diode's own 4/2, cascode compensation CC (34 x 34 um MIM) into the folded node, CX (18 x 18 um) with RX (res_high_po 1.41 x 24 um) from the output to it, 20 uA minimum load; the current limit: the sense finger's current against a threshold sink of sixteen 4/1 units, its excess mirrored at unit gain into the gate (OUT) and, through XMLT, cutting the tail; drawn (layout/main_amp.tcl) |
+| bulk_amp | analog/bulk_amp.spice | FB into a pfet_01v8_lvt preamp (12 uA tail) through a high-pass (22 x 22 um MIM, pseudo-resistor), nfet_01v8 steering pair (1:6), R_W (res_high_po 1.41 x 43 um) with C_W (14 x 14 um MIM) from VIN to WELL, a floor servo that drives the well to its bound when the gate reaches its floor and is held off while FB is far below VREF, and an RDY delay that holds I_MAX off until the loop regulates; drawn (layout/bulk_amp.tcl) |
+| fb_divider | analog/fb_divider.spice | 79 res_high_po units, 32 taps, 5-level nfet_01v8_lvt tree with local inverters, and a feed-forward MIM (18 x 18 um) from VOUT to FB; drawn (layout/fb_divider.tcl) |
 | load_cap | analog/load_cap.spice | 40 cap_mim_m3_1 units, 50 pF at tt; drawn (layout/load_cap.tcl) |
 | trim_comp | analog/trim_comp.spice | StrongARM latch, nfet pair at 1.2 V, SR hold latch reset by CMP_RST; drawn (layout/trim_comp.tcl) |
 | bias | analog/bias.spice | 2 uA nfet diode (4/2) and its mirrors: VBP at 2 uA, the cascode references VCN and VCP (1.31 and 0.96 uA at tt, bias_dc bench of bias's configuration, extracted), VCN's gate capacitor XCVN; EN gating; drawn (layout/bias.tcl) |
@@ -198,14 +214,14 @@ generators (sky130::*_draw) with the matching each block needs. `make build` wri
 build/layout/ (not committed). Each has its own configuration of kind analog (signoff/CELL.toml) with DRC,
 LVS and one row on the block alone; in the whole-circuit configuration every bench simulates all seven
 extracted netlists (capacitance only). Areas as `signoff run` of each block's configuration prints them
-(2026-12-25, the layouts of this commit; 83182 um2 for the seven):
+(2026-12-26, the layouts of this commit; 83182 um2 for the seven):
 
 | block | area | matching | picture |
 |---|---|---|---|
 | pass_array | 424 um2 | 48 fingers in one row, symmetric about its axis, in its own n-well, WELL tap ring, VSS substrate ring; the sense finger right of the row in the same n-well, same L and orientation | layout/pass_array.png |
-| main_amp | 16283 um2 | input pair A B B A in one diffusion with dummies, in its own n-well on TAIL; sinks in two rows of 15 fingers of the bias diode's 4/2, drains A B A B and B A B A, so both have their centroid at the rows' centre; sources interdigitated with dummies; cascodes A B B A; tail units either side of their diode in one row with dummies; the limit's threshold sink (24 fingers of 4/2) in one diffusion with dummies | layout/main_amp.png |
-| bulk_amp | 14550 um2 | preamp pair in its own n-well, its loads symmetric about the pair's axis; tail mirror XMT of eight units; steering row S2 S2 S2 S1 S2 S2 S2 with dummies; R_W in its own guard ring, C_W beside its VIN end | layout/bulk_amp.png |
-| fb_divider | 9993 um2 | the 79 res_high_po units in one row, one orientation, at one pitch, with a shorted dummy at each end, in a p+ guard ring on VSS; the two shunts in the middle of the row; the switch tree beside it, a row a level, each in its own ring | layout/fb_divider.png |
+| main_amp | 16283 um2 | input pair A B B A in one diffusion with dummies, in its own n-well on TAIL; sinks in two rows of 16 fingers of the bias diode's 4/2, drains A B A B and B A B A, so both have their centroid at the rows' centre; sources interdigitated with dummies; cascodes A B B A; tail units either side of their diode in one row with dummies; the limit's threshold sink (16 fingers of 4/1) in one diffusion with dummies, XMTR beside it with its own dummy | layout/main_amp.png |
+| bulk_amp | 14550 um2 | preamp pair in its own n-well, its loads symmetric about the pair's axis; tail mirror XMT of six units (in the width of eight); steering row S2 S2 S2 S1 S2 S2 S2 with dummies; R_W in its own guard ring, C_W beside its VIN end | layout/bulk_amp.png |
+| fb_divider | 9993 um2 | the 79 res_high_po units in one row, one orientation, at one pitch, with a shorted dummy at each end, in a p+ guard ring on VSS; the two shunts in the middle of the row; the switch tree beside it, a row a level, each in its own ring; the feed-forward MIM in the lower right corner | layout/fb_divider.png |
 | trim_comp | 10691 um2 | mirror-symmetric about the input pair's axis: the pair a cross-coupled quad of 6/1 fingers (common centroid) with dummy fingers at the ends, the latch's nfets and pfets either side of the axis, the hold capacitors mirror images; each differential net's track beside its mirror pair or a static shield | layout/trim_comp.png |
 | load_cap | 29987 um2 | 40 MIM units of 24.85 x 24.85 um, 5 columns of 8 (no matching needed); top plates on VOUT by a metal 4 strap, bottom plates on VSS by a metal 3 sheet and strap | layout/load_cap.png |
 | bias | 1254 um2 | the diode XMNR and its equal mirror XMN1 in one diffusion sharing their source, the half units beside them, dummies at the rows' ends, every device in one orientation; nfet and pfet rows each in its own tap ring | layout/bias.png |
@@ -262,7 +278,7 @@ The product's datasheet is docs/datasheet.md.
   swapped, which drops PSRR under its locked row), divider_shunt_half (a mistyped shunt length in
   fb_divider, which moves the model's fitted trim step past its row), sense_finger_long (the current limit's
   sense finger at L 0.25 um, which short_current catches) and sense_sink_count_swapped (the limit's
-  threshold sink typed 42 units for 24, which short_current catches). In the logic: sar_en_gates_start_only
+  threshold sink typed 26 units for 16, which short_current catches). In the logic: sar_en_gates_start_only
   (EN only gating the start edge, which the SAR bench catches) and sar_stored_reset_by_en (EN and rst_n
   clearing the stored code's path), in two entries, one caught by the SAR bench and one by trim_kept_shift.
   In the layout alone: cc_on_wrong_fold (main_amp), steer_to_vin (bulk_amp) and divider_shunt_to_tap1

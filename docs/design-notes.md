@@ -200,6 +200,9 @@ floor servo.
 - **pass_array:** the generator call failed with "can't read poverlap" until its parameters were
   merged with the device's `*_defaults` dict; at L 0.18 um (under 0.26 um) the generator contacts
   the gates at alternate ends, so a poly bar and a li bar strap both ends.
+- **pass_array's n-well had a stand-in (design review R8).** Until pass_array was drawn, ldo_core carried a
+  150 fF wire load on WELL for the n-well's capacitance to the substrate; the drawn block's extraction holds
+  about 45 fF from WELL to VSS, which replaced it, and the stand-in went.
 - **bulk_amp:** capm.11 (MIM to unrelated met3 1.34 um; a landing at 1.30 um moved to 1.8 um); the
   ring taps had no via2 to their met3 column, so the VIN, TAIL and VREF wells floated (LVS); R_W's
   met2 runs at the height of row tracks ending at the same columns shorted VIN to FBH (LVS), moved
@@ -369,6 +372,13 @@ pass-to-sense ratio was 315, not 240; (2) in a short the input pair is fully unb
 the tail's current (18.1 uA) before the gate moves, so the limit sat at 315 x (49.8 + 18.1) uA. Fix: the
 excess goes into a diode nfet to VSS (LX lower, the finger's drain with it) and, mirrored with a gain of 2
 through a pfet mirror, into FOLDB: 16.5 / 18.3 / 14.8 mA at tt / ss_cold / ff_hot (short bench).
+
+**With no C_W a short's edge took the well to 521 mV.** Symptom: a short on VOUT under 5 mA at ss_cold, before
+C_W came back, read 521 mV of forward bias for under 1 ns (design review of the drawn core, F2). Cause: VOUT's
+fast fall couples through the pass device's drain junction and channel into WELL, which R_W (10 kOhm) and the
+well's own capacitance (about 45 fF) alone could not hold. Fix: C_W from VIN to WELL beside R_W, its bottom plate
+on VIN (size in the notes below); the first circuit's reason to leave it out, I_MAX charging it at enable, no
+longer holds, since RDY keeps I_MAX off until the loop regulates.
 
 **The limit and the well capacitor took 5 deg of pm_gate_0.** Symptom: loopgate bench, tt: pm_gate_0 43.0 deg
 (row at least 45) against 48.05 before. Causes, from scratch runs of the loopgate deck at no load, tt: (1) at
@@ -570,3 +580,145 @@ the margins met within 2 deg of 45 at the three corners (pm_no_load and pm_span 
 and pm_gate_min at tt, 45.9) do not hold under mismatch, and the gate loop's does not hold over the span at
 ss_cold and ff_hot. Not fixed here: the rows pm_mismatch, pm_gate_span and pm_gate_mismatch, with the design
 that meets them, are the next issue's ("Margin wherever the regulator runs").
+
+## Attempts moved from the netlists' comments (design review G4)
+
+The netlists' comments now give each device's reason and the figure it sets; the earlier sizes tried that they
+carried and that no note above holds are kept here, one paragraph a block, with the runs their comments cited.
+
+**bulk_amp.** C_W at 20 x 20 um read pm_gate_0 43.0 deg at tt before XMLR went into main_amp, and about 3 deg
+under 10 x 10 um with it (scratch runs of the loopgate deck at no load, tt); the sizes kept and the short bench's
+figures are in C_W of 10 x 10 um let the well reach 352 mV in a short at ss_cold, above. At the revision after
+the design review of the first whole circuit (D1, D4), RDY was set to rise about 2 us after EN, when the startup
+bench read VOUT within 1 % in about 1 us; it now rises about 3 us after EN at tt (Start-up from EN).
+
+**pass_array.** The current limit's sense finger is 1 um, not a 5 um finger of the pass device: its current
+under load, 24.7 / 22.5 / 28.0 uA at 5 mA (tt / ss_cold / ff_hot, vload bench, schematic), is the limit's only
+cost there. 0.42 um would need a threshold current 2.4 times smaller again, near the tail current that the limit
+must overcome (main_amp's limit section); no run of either width is recorded.
+
+**trim_comp.** The long tail device XM0 with the clock on its gate would couple the tail 0.3 V up (trim_comp,
+Clock on a long tail device coupled the tail node above VIN); its gate sits at VIN, a separate switch takes the clock.
+
+**fb_divider.** Before the lvt switches, the switch tree's nfet_01v8 at w 3 um gave 7.3 kOhm for the five in
+series at ss_cold and 2.7 kOhm at tt, half the 15 kOhm budget (at w 1.5 um 16.9 kOhm at ss_cold: Divider switches
+too narrow at ss_cold), but reached MOhm near VIN 1.3 V (VOUT sat on VIN up to 1.355 V in the start-up ramp).
+
+bias (VCN's capacitor, 3 / 5 / 10 um), ldo_core (the 150 fF stand-in for the well) and the rest of bulk_amp's
+and pass_array's history were already in the notes above; load_cap and ldo_top carried none.
+
+## Margin wherever the regulator runs (design review of the regulator over its range, G1, G2, G4)
+
+Runs named here: "scratch run" is `signoff sim` of one bench at one corner or point, `--samples 0`, with the blocks
+named from their netlists and the others extracted; "extracted run" is `signoff run signoff/tobulkldo.toml` of
+this release (all seven blocks extracted, the floorplan's wire loads), whose figures the README gives.
+
+**The limit had no authority over the gate at ss_cold (G2).** Symptom: short bench, ss_cold, VIN 1.6 V (the
+review's run): the gate sat at 0.03 to 0.09 V and the VIN current reached 21.05 mA from 1 us after the short
+began. Cause: in a short the input pair is fully unbalanced, so main_amp pulls the gate down with the whole tail
+current (16 uA), and the excess, entering FOLDB, had to cancel that before the gate moved; at ss_cold, VIN 1.6 V,
+the sense current at the pass device's full-on current was not enough for it. A short's 10 ns edge also kicked VBL
+up by about 32 mV through XMLK's 192 um2 of gate, which XMLR's 10 um channel took about 1 us to let go. Fix, in
+three parts: XMLQ's drain on OUT; XMLK sixteen 4/1 units (W/L 64 for 48, 64 um2 of gate) and XMLR 0.42/2; and
+XMLT, a 0.7/1 pfet on LP that pushes about 0.35 of the excess into VBPL, where it displaces the tail diode's share of
+XMTR's 2 uA, so the tail, and with it the pull-down the limit must beat, falls eight times as fast. Attempts (scratch
+runs; short bench at ss_cold, limitloop bench; main_amp and fb_divider, later bulk_amp too, from their netlists):
+1. XMLQ two units into OUT, XMLK eight 8/1 units: 16.40 mA at most from 1 us on; with sixteen 4/1 units 15.26 mA,
+   but the limit's own loop with the compliant load read 28.7 deg at 175 MHz at tt (next note).
+2. XMLQ one unit (gain 2): 17.37 mA, 38.5 deg; the excess mirror at unit gain (XMLM one unit): 47.1 / 49.7 deg at
+   tt / ff_hot and 18.84 mA at ss_cold, but at ss_cold in the short the gate sat at its floor (0.064 V) and the limit
+   loop's gain was -7.7 dB at 10 Hz: the pass device's own strength set the current (extracted run of the first
+   form of this release: pm_limit had no crossing at ss_cold).
+3. Gain 2 at DC only, a second XMLM unit whose gate is LX through an nfet resistor and a MIM to VSS: the
+   operating point failed at ss_cold with the resistor at 0.42/20; at 0.42/10 with 14 x 14 um the short's loop gain
+   at ss_cold was 1.2 dB at 10 Hz, 44.2 deg compliant at tt: not kept.
+4. The tail path: XMLT at 0.5 / 0.7 / 1 um wide: the short at ss_cold 15.19 / 14.90 / 14.60 mA; the limit's own loop,
+   shorted and compliant, at ss_cold 76.5 and 90.8 / 59.2 and 89.7 / 38.0 and 82.7 deg, at tt 73.5 and 45.5 / 72.4
+   and 49.0 / 71.1 and 52.9, at ff_hot 71.0 and 52.0 / 70.3 and 57.2 / 69.7 and 62.1: 0.7 um kept. The wider the
+   path the more it leads at DC, and the nearer its own pole (VBPL against the tail's gates) comes to the shorted
+   loop's crossover at ss_cold (3.8 MHz).
+XMLK at 15 and 14 units (with the unit-gain mirror) put the onset at ff_hot at 8.40 and 7.66 mA (limit_onset at
+least 7.5) for 0.3 and 0.6 mA less in the short: kept at 16. Before this release the limitloop bench read 45.4 deg
+shorted and 38.6 deg compliant at tt.
+
+**The limit's gain raised CC's local loop in an overload (pm_limit).** Symptom: limitloop bench, compliant load at
+1.25 x the onset (about 12 mA, VOUT 0.4 to 1 V), tt: 28.7 deg with the excess mirrored into OUT with a gain of 4,
+38.5 deg with 2. Cause: with the regulator in its limit VOUT is no longer held, and the loop through the gate is
+CC's local loop at 12 mA (pass device, VOUT, CC, FOLDB, gate) with the limit's path beside it; above VOUT's pole
+both are single integrators on the gate's capacitance, and the limit's adds (k/240)/(CC/C_L), about 18 % for a
+gain k of 2, to a crossover already at 150 to 175 MHz. Fix: the direct path at unit gain, and the DC authority
+from the tail path above, which VBPL's pole rolls off long before that crossover. RX at 24 um (below) helps too.
+
+**The gate goes below VSS at a short's edge.** The short bench prints the gate's least value and its time below
+0 V: -0.36 / -0.41 / -0.31 V, below 0 V for at most 10.4 / 13.5 / 8.3 ns (tt / ss_cold / ff_hot, the worse of the two loads) (extracted run). The gate node OUT carries one n+ diffusion, XM8's drain in the p-substrate (XM12's,
+XMLQ's and XMOFF's drains are p+ in n-wells on VIN, which a low gate reverse-biases); at -0.4 V that junction is
+forward-biased by 0.4 V for about 12 ns, under the 0.6 V at which an n+/p-substrate junction conducts
+noticeably, and injects a small charge into the substrate beside main_amp's sinks. The pass gate is poly over
+oxide and takes no current. It lasts while the short's edge pulls VOUT through CC into FOLDB, until the loop and
+the limit take the gate back up.
+
+**The divider's pole cost the no-load margin (G1); a feed-forward capacitor.** Symptom: pm_no_load 42.06 deg at
+ff_hot (extracted run of the previous release). Cause: FB's pole (the switch tree and the string's Thevenin
+resistance against about 0.8 pF on FB: main_amp's pair and bulk_amp's CHP) at 6 to 7 MHz, a few times the loop's
+crossover. Fix: XCFF from VOUT to FB. Loop bench at ff_hot, least over the nine span points (scratch runs,
+main_amp and fb_divider from their netlists): none 46.4 deg, 12 um 53.5, 16 um 57.4, 24 um 63.4; the gate loop at
+ff_hot, no load: 45.33, 46.79, 46.34, 43.22 deg: above FB's pole a larger XCFF raises the divider path's gain,
+and with it the gate loop's no-load crossover. 12 um at first (next note), then 18 um (the note after it).
+
+**The gate loop's no-load margin at ss, VIN 1.8 V, 85 C (G1).** Symptom: loopgate bench, the least of its span:
+43.88 deg at no load there (scratch run, main_amp from its netlist, with XCFF 16 um and RX 24 um). Attempts, each
+a scratch run at that point unless named: CC 30, 37 and 40 um (34 kept): CC 30 took the no-load gate margin at
+ff_hot to 39.7 deg and the divider loop's to 44.6; 37 and 40 gave 43.66 and 42.35 at the least point. RX 34, 30,
+26, 22 um at ss, 1.8 V, 0 C: no load 46.51 / 46.08 / 45.64 / 45.20 deg, 5 mA 42.07 / 43.98 / 46.16 / 48.62
+(at ff_hot 46.34 / 46.22 / 46.12 / 46.01 and 48.48 / 50.22 / 52.05 / 53.87): 24 um kept for the 5 mA margin. At the
+least point, main_amp, bulk_amp and fb_divider from their netlists (44.36 deg): BULK_EN low 37.46 (the well path
+gives the gate loop 6.4 deg at no load); bulk_amp's preamp at six units 44.82 (the same comparison with its
+twelve units, main_amp and bulk_amp from their netlists, read 44.34 against 44.99); the sinks at 16 units with the preamp
+at six 46.36, at 17 units 47.74; 16 units, the preamp at six and XCFF at 12 um 47.52. A minimum load of 30 uA
+in place of 20 read 45.86 (main_amp from its netlist). Kept: sinks of 16 units, preamp of six, XCFF 12 um; the iq
+bench at ff_hot read 137.8 uA against 138.8 before (scratch run). The extracted figures are in the README.
+
+**The divider loop's margin under mismatch follows the well's parking current (G1).** Symptom: the first extracted
+run of this release (XCFF 12 um): pm_mismatch_span, ff at VIN 1.6 V and 0 C, 8 samples, 41.81 to 50.38 deg, five
+under 45; the same 8 samples at tt 46.18 to 53.94, and the gate loop's 8 samples within 0.7 deg. Cause: the loop
+bench's well_k_0 (the well path's DC gain, no load) ran from 0.00033 in the worst sample to 0.00075 in the best at
+that point: the steering stage is exponential in the preamp's offset (about 35 mV an e-fold at its input), so
+mismatch moves the current parked in XMS1, and with it the well path's share of the loop at no load, which leads
+the divider loop's phase there. Fix: XCFF 18 um. The same 8 samples at that point (scratch runs, fb_divider from its
+netlist, the rest extracted): XCFF 12 / 16 / 20 um, worst 43.41 / 47.53 / 50.93 deg; 18 um takes about 2 deg of the
+gate loop's no-load margin, which had 49.2 deg at its least (extracted run with 12 um). A steering stage less
+sensitive to the preamp's offset would remove the cause; not done in this release.
+
+**Where the margins stand (extracted run of 2026-12-26).** Divider loop: 57.3 / 61.4 / 53.1 deg at no load
+(tt / ss_cold / ff_hot), 52.6 at the span's least point (ff, 1.6 V, 0 C), 50.5 in the worst of the 8 samples at a
+corner and 48.6 at that point. Gate loop: 49.1 / 50.9 / 49.4, 46.8 over the span (ss, 1.8 V, 0 C, 5 mA), 46.7 in
+the worst sample at a corner and 46.2 at that point, at no load in that sample (50.6 without mismatch): every row
+met, the gate loop under the 50 deg aim. Its 5 mA point would take RX lower (22 against 26 um gave it 2.5 deg more
+for 0.45 deg of the no-load one at ss, 1.8 V, 0 C, scratch runs above), but under mismatch its no-load point is as
+low, and that follows the well's parking current (note above); not taken in this release. The limit's own loop: 50.8 / 53.5 / 59.2 deg.
+
+**What each degree cost.** At the least point above (scratch runs): one more sink unit a side, 3.75 uA for 1.5
+deg, paid by the preamp's two units less (4 uA), which gave 0.5 deg more; XCFF, RX and the limit's mirror gain no
+current; XCFF 144 um2 of MIM in fb_divider's free corner. A minimum load of 30 uA would have cost 10 uA for 2.0
+deg, which iq_corners (at most 140 uA) had no room for.
+
+**Where the quiescent current goes.** iq bench, extracted run, no load, tt / ss_cold / ff_hot: 133.1 / 128.5 / 137.8 uA in all (the bench's 2 uA included): main_amp from VIN 62.7 / 62.1 / 63.3, its minimum load 19.7 / 19.4 / 20.1, bulk_amp 31.4 / 29.4 / 33.0, bias with the bench's 2 uA 6.4 / 6.1 / 6.6, the divider 12.3 / 11.1 / 14.0; the comparator and the rest under 1 uA. With BULK_EN low 102.0 / 99.3 / 105.4 uA. The
+trim logic's leakage at the fast, hot Liberty corner (ff_100C_1v95) is 0.757 uA (flow bench, sar_leak_ff_ua),
+which the datasheet's quiescent figure counts.
+
+**The divider bench lost its FB pole.** Symptom: divider bench, tt: `meas pole_hz` found no point 3 dB down once
+XCFF was in. Cause: XCFF holds VOUT to FB flat where the bare divider's pole fell. Fix: the bench prints FB's phase
+at 2 and 6 MHz and its gain at 6 and 100 MHz over DC instead.
+
+**The limitloop bench's first forms.** Its case counter was a vector, lost when the next analysis made a new plot
+(ngspice: RHS "kc + 1" invalid): the loop runs over a shell variable now. Its phase normalisation handled one
+wrap: with CC at 30 um the compliant case's continuous phase passed -360 deg and read -319.5; each phase is now
+brought into (-180, 180] first.
+
+**main_amp's comments (G4).** Cut from 105 comment lines to 57 for 35 devices; what left them and was not in
+these notes already: RX, on the gate-loop bench (main_amp from its netlist, pass_array and bulk_amp extracted),
+least margin over the seven loads 30.1 / 28.8 / 33.1 deg without RX and 45.9 / 47.5 / 46.1 with 37 um (tt /
+ss_cold / ff_hot); ideal resistors of 5 / 10 / 20 kOhm gave 41.6 / 44.0 / 34.4 deg at tt. The limit's first
+figures (vload bench, tt, schematic, with the excess into FOLDB): onset 11.1 mA at a load-to-sense ratio of 234,
+16.4 mA into 1 Ohm at 281, 0.48 uA of sense current at no load; the iq bench read 133.3 uA at tt against 133.7
+before the limit went in.

@@ -4,10 +4,18 @@ Each finding of the design review of the architecture plan (R1 to R10), each cas
 review of the plan, each finding of the design review of the first whole circuit (D1 to D6), each item
 that the drawn core's closing note left open, each finding of the review runs of the model and trim
 logic, each finding of the design review of the drawn core (F1 to F5), and the findings of the design
-review of the regulator over its range that this release builds (F3', G3, G5 to G7, and the blocks drawn),
-with the test or run that shows it in this project and its result. Results name the run that made them.
+review of the regulator over its range (F3', G3, G5 to G7 and the blocks drawn in the previous release; G1, G2,
+G4, G8 and G9 in this one), with the test or run that shows it in this project and its result. Results name the
+run that made them.
 
-This release (the kept trim and all seven blocks drawn): "extracted run" is `signoff run
+This release (margin wherever the regulator runs, last section): "extracted run of 2026-12-26" is `signoff run
+signoff/tobulkldo.toml` on a copy of this commit's files (8 jobs on 8 cores; rows 1580 s, planted faults 379 s),
+all seven blocks extracted with the floorplan's wire loads, and "block runs of 2026-12-26" `signoff run
+signoff/CELL.toml` of each block on the same copy; "scratch run" is `signoff sim` of one bench while designing,
+with the blocks it names from their netlists. The rows of the earlier sections cite the runs named below, of
+the circuits of their day.
+
+The previous release (the kept trim and all seven blocks drawn): "extracted run" is `signoff run
 signoff/tobulkldo.toml` of this circuit on 2026-12-25 (5 jobs on 8 cores), with all seven analog blocks
 simulated from their extracted layouts (capacitance only) and the floorplan's wire loads on the nets between
 them (the rows took 1403 s of wall time, the planted faults 286 s; build/signoff/tobulkldo/spec/table.md,
@@ -103,3 +111,16 @@ met but thin. Each is stated in the datasheet (Open items) with its figure in th
 | G6 | drawing a block kills the planted fault in its netlist (bias_vcn_wl_swapped, divider_shunt_half) | both remade as the same slip in the block's netlist and its layout script with `build = "make -C layout"` (VCN's diode W and L swapped in bias; the shunt's length halved in fb_divider), run on the regulator with all seven blocks extracted | extracted run, faults check: bias_vcn_wl_swapped caught by psrr_10k, 29.95 to 35.72 dB (limit 40); divider_shunt_half caught by model_trim_step, 0.193 % (0.2 to 0.3); every fault of the configuration caught (7 of 7 entries; the same in the faults check of the clean-clone CI run of commit 16e9bef), sense_finger_long 20.94 to 24.94 mA |
 | G7 | wire loads on four nets only | the floorplan (docs/img/floorplan.png, docs/plots/floorplan.py) places the seven drawn blocks; every net between two blocks gets length x 86.9 aF/um in ldo_core and ldo_top (GATE, WELL, FB's two branches, VOUT's sense, SNS, IBIAS, VCN, VCP, VBP, EN, VREF, BULK_EN, T[4:0], STROBE, CMP_RST, CMP_OUT, VTARGET: 4.9 to 40.1 fF); the margin rows judged with them in place, with all seven blocks extracted | extracted run: pm_no_load 44.25 / 45.01 / 42.06 deg, pm_span least 43.22 / 45.01 / 41.51, pm_gate_0 49.46 / 52.44 / 44.40, pm_gate_min 45.91 / 48.61 / 44.40 (limit 45): under their limit at tt or ff_hot, in signoff/pending for the next issue. At ff_hot (loop bench, scratch runs of the same commit): fb_divider from its schematic 44.20 deg, without the wire loads 42.95 deg: the divider's extraction costs 2.1 deg and the wire loads 0.9 |
 | part 2 | four blocks simulated from SPICE (fb_divider, trim_comp, load_cap, bias) | each drawn by one Magic script (layout/CELL.tcl) with its own configuration: DRC, LVS and one row (fb_divider: smallest and largest step; trim_comp: offset sigma over 30 samples; load_cap: capacitance at 1 MHz; bias: the reference current); layout keys in the whole-circuit configuration; fb_divider's layout fault divider_shunt_to_tap1 | block runs: fb_divider 0.2371 / 0.2600 % (limits 0.2 and 0.3), SIGNOFF PASS, fault caught by LVS; trim_comp 0.926 / 0.969 / 0.955 mV (limit 2), SIGNOFF PASS; bias 2.0000 uA at every corner, SIGNOFF PASS; load_cap 52.32 / 58.50 / 46.48 pF against 43.5 to 56.9, open in signoff/pending with a reason starting 'tool:' (Magic counts the plates' overlap on top of the MIM model; the schematic gives 56.175 pF at ss_cold). The extracted run's notes name no block as simulated from its netlist |
+
+## Design review of the regulator over its range: margins and the current limit (this release)
+
+| id | finding | test or run in this project | result |
+|---|---|---|---|
+| G1 | both loops' margins rested on three points: mismatch (divider loop 43.9 to 48.2 deg, gate loop 43.9 to 47.6 at ff_hot) and points between the corners (gate loop 43.6 deg at ss, 1.8 V, 0 C) took them under 45 | rows pm_mismatch and pm_gate_mismatch (8 fixed-seed samples at each corner), pm_gate_span (the gate loop over VIN 1.6 / 1.7 / 1.8 V and 0 / 27 / 85 C inside each corner, as pm_span does), pm_mismatch_span and pm_gate_mismatch_span (8 samples at the span's least point: ff, 1.6 V, 0 C and ss, 1.8 V, 0 C); the design: a feed-forward MIM in fb_divider (18 x 18 um), RX 24 um, main_amp's sinks at sixteen units paid by bulk_amp's preamp at six, so iq_corners keeps its room (design notes, Margin wherever the regulator runs) | extracted run of 2026-12-26, every margin row met: divider loop 57.3 / 61.4 / 53.1 deg at no load, least over the span 52.6 (ff, 1.6 V, 0 C), least of the samples 53.3 / 56.9 / 50.5, at the span's least point 48.6 to 59.4; gate loop 49.1 / 50.9 / 49.4, least over the span 46.8 (ss, 1.8 V, 0 C, 5 mA), least of the samples 47.2 / 47.3 / 46.7, at the span's least point 46.2 to 47.1 (under the 50 deg aim); iq_corners 133.1 / 128.5 / 137.8 uA |
+| G2 | the limit not in control at ss_cold: the gate at its floor through a short, 21.05 mA at most from 1 us on | row short_imax_late (the largest VIN current from 1 us after the short begins, at most 20 mA); the short bench prints the gate's least value and its time below 0 V; the limit's excess into the gate itself at unit gain and, through XMLT, cutting main_amp's tail (whose imbalance holds the gate down in a short); XMLK sixteen 4/1 units, XMLR 0.42/2 | extracted run: short_imax_late 13.2 / 14.9 / 11.1 mA, short_current 13.2 / 14.9 / 11.0 mA, the gate through the short 0.50 / 0.17 / 0.64 V (short bench, 5 mA before it); limit_onset 10.4 / 11.0 / 8.85 mA (at least 7.5), bulk_drive_gain 1.14 (at least 1.12); the gate's least value at the short's edge -0.36 / -0.41 / -0.31 V, below 0 V for at most 13.5 ns (design note on the junction it forward-biases) |
+| G4 | the netlists read like lab logs (main_amp: 105 comment lines for 33 devices) | each device's comment cut to its reason and the figure it sets in at most three lines, section comments at most three more; the attempts moved to the design notes (Attempts moved from the netlists' comments; main_amp's comments) | comment lines, read in each netlist: main_amp 105 to 57 (35 devices), bulk_amp 88 to 56, trim_comp 59 to 50, fb_divider 44 to 29, bias 21 to 19, pass_array 17 to 14, ldo_core 15 to 14, load_cap 9 to 6; every figure left in a comment is one of the extracted run or of a bench named beside it |
+| G8 | limit and margin work share nodes and the last 1.2 uA | the limit first, then the margins; limit_onset, the short rows and bulk_drive_gain rerun after each change to the sinks, the gate and VBN (scratch runs in the design notes), and all rows in the extracted run; the quiescent split per block in the design notes and the README | extracted run: iq_corners 137.8 of 140 uA at ff_hot (was 138.8), split main_amp 63.3, minimum load 20.1, bulk_amp 33.0, bias 6.6, divider 14.0 uA; the trim logic's leakage at its fast, hot Liberty corner 0.757 uA (flow bench, sar_leak_ff_ua), counted in the datasheet's quiescent figure |
+| G9 | the limit's own loop was never broken | limitloop bench: Tian's double injection at the pass gate (every loop through the gate passes there, the limit's among them), with 1 Ohm on VOUT and with a compliant load of 1.25 x the onset it finds at the corner; row pm_limit (at least 45 deg) | extracted run: pm_limit 50.8 / 53.5 / 59.2 deg; shorted 61.4 / 53.5 / 59.2 and compliant 50.8 / 88.9 / 60.0 deg (limitloop bench prints) |
+| G9 (also) | the mismatch margin rows ran only at the corners | pm_mismatch_span and pm_gate_mismatch_span, 8 samples each at the span's least point, as psrr_mismatch does | extracted run: 48.6 to 59.4 deg and 46.2 to 47.1 deg, met |
+| main_amp_gain | unmet after seven recorded attempts; out_of_reach granted by the issue | three attempt records (docs/attempts/main_amp_gain-1.md to -3.md) and out_of_reach on the row in main_amp's configuration; the row stays pending | block run of 2026-12-26: 52.7 / 51.9 / 51.4 dB, SIGNOFF OPEN (best figure 54.3 dB at tt with fifteen sink units) |
+| faults | the limit's planted fault was typed against the old sink (42 for 24) | remade as the same kind of slip on the new sink: XMLK typed 26 units for 16, in the netlist and the layout script alike | extracted run, faults check: 7 of 7 entries caught; sense_sink_count_swapped by short_current, 21.69 mA at tt; sense_finger_long by short_current, 20.85 mA at tt |
