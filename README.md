@@ -8,7 +8,7 @@
 |---|---|---|---|
 | trimmed error, 0 to 5 mA, 8 mismatch samples (worst), % | <= 2 % | 0.40 / 0.41 / 0.32 | met |
 | line: VOUT at 1.6 V against 1.8 V, 5 mA, % | <= 2 % | 0.047 / 0.035 / 0.026 | met |
-| undershoot, 50 uA to 5 mA in 1 us, mV | <= 150 mV (stretch 100) | 20.5 / 17.6 / 26.8 | met |
+| undershoot, 50 uA to 5 mA in 1 us, mV | <= 150 mV (stretch 100) | 20.5 / 17.6 / 26.8 | met, stretch met |
 | settling to 1 % from the step's start, us | <= 2 us | 0.087 / 0.049 / 0.123 | met |
 | well forward bias during the step, mV | <= 350 mV | 55 / 60 / 47 | met |
 | phase margin, no load, deg | >= 45 deg | 57.3 / 61.4 / 53.1 | met |
@@ -83,8 +83,8 @@ every one at least 45 deg, aim 50):
 | model_trim_step: the model's trim step, fitted to the divider's taps (tt), % | 0.2 to 0.3 % | 0.249 / - / - | met |
 
 Runs:
-- **extracted**, `signoff run signoff/tobulkldo.toml` of 2026-12-26 on a copy of this commit's files (8 jobs on 8 cores), with all seven analog blocks simulated from their extracted layouts (capacitance only) and the floorplan's wire loads; rows 1580 s, planted faults 379 s (7 of 7 entries caught). Every figure above is this run's. The schematic run of the previous release (every block from its netlist) was not repeated for this one.
-- **clean-clone CI**: CI_LINE
+- **extracted**, `signoff run signoff/tobulkldo.toml` of 2026-12-26 on a copy of this circuit's files (its netlists' comments edited after it) (8 jobs on 8 cores), with all seven analog blocks simulated from their extracted layouts (capacitance only) and the floorplan's wire loads; rows 1580 s, planted faults 379 s (7 of 7 entries caught). Every figure above is this run's. The schematic run of the previous release (every block from its netlist) was not repeated for this one.
+- **clean-clone CI**: `.ci/run` of commit ac597f8 on a clean clone (empty HOME, 8 cores): green; SIGNOFF OPEN in tobulkldo, main_amp and load_cap (all that failed on the pending list: bulk_step_gain, main_amp_gain, load_cap), SIGNOFF PASS in the other five; `make test` 2576 s: tobulkldo 1979 s (rows 1583 s, planted faults 396 s, 7 of 7 caught), trim_comp 394 s, main_amp 150 s, the other five 4 to 13 s each; its 376 values of the whole-circuit rows equal the extracted run's.
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap high), ff_hot (ff, 1.8 V, 85 C, res and
 cap low). The span rows also run VIN 1.6, 1.7 and 1.8 V and 0, 27 and 85 C inside each corner's process,

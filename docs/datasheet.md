@@ -23,8 +23,9 @@
 | model's undershoot against the transistors' (tt) | <= 15 % | 4.71 % (19.54 against 20.50 mV) | met |
 
 Runs (2026-12-26, the circuit, benches and logic of this release):
-- **extracted**: `signoff run signoff/tobulkldo.toml`, as `make test` calls it, on a copy of this commit's files (8 jobs on 8 cores): all seven analog blocks simulated from their extracted layouts (capacitance only), the floorplan's wire loads on the nets between them; rows 1580 s, planted faults 379 s, 7 of 7 caught. The previous release's schematic run (every block from its netlist) was not repeated for this one.
+- **extracted**: `signoff run signoff/tobulkldo.toml`, as `make test` calls it, on a copy of this circuit's files (its netlists' comments edited after it) (8 jobs on 8 cores): all seven analog blocks simulated from their extracted layouts (capacitance only), the floorplan's wire loads on the nets between them; rows 1580 s, planted faults 379 s, 7 of 7 caught. The previous release's schematic run (every block from its netlist) was not repeated for this one.
 - **block runs**: `signoff run signoff/CELL.toml` of each drawn block (its own row, DRC, LVS), the same day on the same copy.
+- **clean-clone CI**, `.ci/run` of commit ac597f8 on a clean clone (empty HOME, 8 cores): green; SIGNOFF OPEN in tobulkldo, main_amp and load_cap (all that failed on the pending list: bulk_step_gain, main_amp_gain, load_cap), SIGNOFF PASS in the other five; `make test` 2576 s: tobulkldo 1979 s (rows 1583 s, planted faults 396 s, 7 of 7 caught), trim_comp 394 s, main_amp 150 s, the other five 4 to 13 s each; its 376 values of the whole-circuit rows equal the extracted run's.
 - **model** and **flow**: the model bench (benches/model.py; model/ldo_model.sv fitted from block runs at tt, in Icarus) and the OpenROAD flow bench (logic/flow/flow.sh) of the extracted run.
 
 (1) Every margin is met, over the span and under mismatch too. Each loop's least margin at the three corners,

@@ -9,7 +9,7 @@ G4, G8 and G9 in this one), with the test or run that shows it in this project a
 run that made them.
 
 This release (margin wherever the regulator runs, last section): "extracted run of 2026-12-26" is `signoff run
-signoff/tobulkldo.toml` on a copy of this commit's files (8 jobs on 8 cores; rows 1580 s, planted faults 379 s),
+signoff/tobulkldo.toml` on a copy of this circuit's files (its netlists' comments edited after it) (8 jobs on 8 cores; rows 1580 s, planted faults 379 s),
 all seven blocks extracted with the floorplan's wire loads, and "block runs of 2026-12-26" `signoff run
 signoff/CELL.toml` of each block on the same copy; "scratch run" is `signoff sim` of one bench while designing,
 with the blocks it names from their netlists. The rows of the earlier sections cite the runs named below, of
