@@ -113,9 +113,10 @@ foreach kc 1 2
   if ok = 1
     meas ac ph1 find tph at=f1
     meas ac phl find tph at=fl
-* cph is continuous and may run past -360 deg: each phase is brought into (-180, 180] first
-    let pn1 = ph1 - 360*ceil((ph1 - 180)/360)
-    let pnl = phl - 360*ceil((phl - 180)/360)
+* cph is continuous and may run past -360 deg: each phase is wrapped into (-360, 0] first, whatever its turns,
+* so a loop that crosses with positive phase reads a negative margin
+    let pn1 = ph1 - 360*ceil(ph1/360)
+    let pnl = phl - 360*ceil(phl/360)
     let pm1 = 180 + pn1
     let pml = 180 + pnl
     let pm = (pm1 lt pml)*pm1 + (pm1 ge pml)*pml

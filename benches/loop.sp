@@ -38,8 +38,8 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 * Each case runs the two injections at one load and mode, then prints for it: ugf (Hz), pm (deg; the
-* phase at crossover is wrapped into (-360, 0] first, so a loop that crosses with positive phase reads
-* a negative margin), gm_db (least -|T| in dB where the phase is at or past -180 deg; 400 if it never
+* phase at crossover is wrapped into (-360, 0] first, whatever its turns, so a loop that crosses with
+* positive phase reads a negative margin), gm_db (least -|T| in dB where the phase is at or past -180 deg; 400 if it never
 * gets there), g10k_db (|T| at 10 kHz) and dcg (|T| at 10 Hz).
 * pm_min_deg: the least of pm_0_deg, pm_50u_deg and pm_5m_deg (project row pm_span judges it over VIN and
 * temperature inside each corner).
@@ -71,7 +71,7 @@ foreach mode 0 1 2
     else
       meas ac ugf when tdb=0
       meas ac phx find tph at=ugf
-      let phn = phx - 360*(phx gt 0)
+      let phn = phx - 360*ceil(phx/360)
       let pm = 180 + phn
       let fm = ugf/1e6
       echo "mode $mode load $il: ugf_mhz $&fm pm_deg $&pm gm_db $&gm_db dc_gain_db $&dcg gain_10k_db $&g10k"

@@ -53,8 +53,8 @@ foreach il 0 50e-6 2e-4 5e-4 1e-3 2e-3 5e-3
   meas ac fl when tdb=0 cross=last
   meas ac ph1 find tph at=f1
   meas ac phl find tph at=fl
-  let pn1 = ph1 - 360*(ph1 gt 0)
-  let pnl = phl - 360*(phl gt 0)
+  let pn1 = ph1 - 360*ceil(ph1/360)
+  let pnl = phl - 360*ceil(phl/360)
   let pm1 = 180 + pn1
   let pml = 180 + pnl
   let pm = (pm1 lt pml)*pm1 + (pm1 ge pml)*pml

@@ -712,8 +712,12 @@ at 2 and 6 MHz and its gain at 6 and 100 MHz over DC instead.
 
 **The limitloop bench's first forms.** Its case counter was a vector, lost when the next analysis made a new plot
 (ngspice: RHS "kc + 1" invalid): the loop runs over a shell variable now. Its phase normalisation handled one
-wrap: with CC at 30 um the compliant case's continuous phase passed -360 deg and read -319.5; each phase is now
-brought into (-180, 180] first.
+wrap: with CC at 30 um the compliant case's continuous phase passed -360 deg and read -319.5. A second form brought
+each phase into (-180, 180], which would read a crossing between -360 and -180 deg, an unstable loop, as a margin
+over 180 deg (found reading the change again). Each phase is now wrapped into (-360, 0] whatever its turns, and the
+loop and loopgate benches, which handled one turn only, do the same; on this circuit no value moves (scratch runs
+of loop and loopgate at tt and limitloop at tt and ss_cold, all seven blocks extracted: the same 26 values as the
+extracted run of 2026-12-26).
 
 **main_amp's comments (G4).** Cut from 105 comment lines to 57 for 35 devices; what left them and was not in
 these notes already: RX, on the gate-loop bench (main_amp from its netlist, pass_array and bulk_amp extracted),
