@@ -16,11 +16,12 @@ behind the corner's header and the cells' netlist (the drawn blocks extracted):
   model_step.sp  the transistors' settled VOUT at 0 and 5 mA, VIN 1.8 and 1.6 V, and the step of
                  benches/step.sp (50 uA to 5 mA, 1 us edge) with bulk_amp on and off
 Then it writes a testbench around model/ldo_model.sv with every fitted parameter, runs it in Icarus (settled
-points and the same step, bulk_en high and low) and prints, as "name = number" on stdout (only figures):
+points and the same step, bulk_en high and low; the settled points once more with the model's defaults) and prints, as "name = number" on stdout (only figures):
   undershoot_err_pct        |model - transistor| / transistor undershoot, bulk_amp on (locked row model_undershoot)
   undershoot_off_err_pct    the same with BULK_EN low
   undershoot_model_mv, undershoot_tr_mv, undershoot_model_off_mv, undershoot_tr_off_mv
   settled_err_pct           largest |model - transistor| / 1.2 V of settled VOUT over the four DC points
+  settled_default_err_pct   the same for the model as it ships, no parameter overridden (its defaults)
   trim_step_pct             the model's trim step TRIM_STEP, fitted to fb_divider's 32 taps (in %)
   set_point_v               the model's VOUT at code 16 with main_amp's input at its transfer's centre (U0)
   the fitted parameters (p_NAME), for the datasheet
@@ -473,6 +474,12 @@ module model_tb;
     m_d (.vin(vin_d), .iload(il_0), .en(one), .bulk_en(one), .trim(code), .vos(zero), .vout(vo_d)),
     m_on (.vin(vin_s), .iload(il_s), .en(one), .bulk_en(one), .trim(code), .vos(zero), .vout(vo_on)),
     m_off (.vin(vin_s), .iload(il_s), .en(one), .bulk_en(nul), .trim(code), .vos(zero), .vout(vo_off));
+  // the model as it ships: no parameter overridden, at the same four settled points
+  real dvo_a, dvo_b, dvo_c, dvo_d;
+  ldo_model d_a (.vin(vin_a), .iload(il_0), .en(one), .bulk_en(one), .trim(code), .vos(zero), .vout(dvo_a)),
+    d_b (.vin(vin_b), .iload(il_5), .en(one), .bulk_en(one), .trim(code), .vos(zero), .vout(dvo_b)),
+    d_c (.vin(vin_c), .iload(il_5), .en(one), .bulk_en(one), .trim(code), .vos(zero), .vout(dvo_c)),
+    d_d (.vin(vin_d), .iload(il_0), .en(one), .bulk_en(one), .trim(code), .vos(zero), .vout(dvo_d));
   real t;
   integer fd;
   initial begin
@@ -482,6 +489,10 @@ module model_tb;
     $fdisplay(fd, "settled 5 1.8 %%.9f", vo_b);
     $fdisplay(fd, "settled 5 1.6 %%.9f", vo_c);
     $fdisplay(fd, "settled 0 1.6 %%.9f", vo_d);
+    $fdisplay(fd, "dsettled 0 1.8 %%.9f", dvo_a);
+    $fdisplay(fd, "dsettled 5 1.8 %%.9f", dvo_b);
+    $fdisplay(fd, "dsettled 5 1.6 %%.9f", dvo_c);
+    $fdisplay(fd, "dsettled 0 1.6 %%.9f", dvo_d);
     // the step: t counts from the settled start as benches/step.sp's time; ramp 2 to 3 us
     t = 0.0;
     while (t < 11000.0) begin
@@ -512,10 +523,14 @@ mo = open(os.path.join(D, "model_out.txt")).read()
 m_settled = {}
 for a, b, v in re.findall(r"^settled (\S+) (\S+) (\S+)$", mo, re.M):
     m_settled[(float(a), float(b))] = float(v)
+d_settled = {}
+for a, b, v in re.findall(r"^dsettled (\S+) (\S+) (\S+)$", mo, re.M):
+    d_settled[(float(a), float(b))] = float(v)
 m_step = [[float(x) for x in l.split()[1:]] for l in mo.splitlines() if l.startswith("s ")]
-if len(m_settled) != 4 or len(m_step) < 5000:
+if len(m_settled) != 4 or len(d_settled) != 4 or len(m_step) < 5000:
     fail("model output incomplete")
-if any(not math.isfinite(v) for row in m_step for v in row) or any(not math.isfinite(v) for v in m_settled.values()):
+if any(not math.isfinite(v) for row in m_step for v in row) or \
+        any(not math.isfinite(v) for v in list(m_settled.values()) + list(d_settled.values())):
     fail("model output not finite")
 
 
@@ -554,6 +569,9 @@ if set(m_settled) != set(tr_settled):
     fail("the model's settled points are not the transistors' (%s, %s)" % (sorted(m_settled), sorted(tr_settled)))
 settled_errs = {k: abs(m_settled[k] - tr_settled[k]) / 1.2 * 100.0 for k in tr_settled}
 settled_err = max(settled_errs.values())
+if set(d_settled) != set(tr_settled):
+    fail("the shipped model's settled points are not the transistors' (%s)" % sorted(d_settled))
+default_errs = {k: abs(d_settled[k] - tr_settled[k]) / 1.2 * 100.0 for k in tr_settled}
 with open(os.path.join(D, "model_step.csv"), "w") as cf:
     cf.write("time_us,vout_model_on,vout_tr_on,vout_model_off,vout_tr_off\n")
     for k in range(901):
@@ -562,6 +580,8 @@ with open(os.path.join(D, "model_step.csv"), "w") as cf:
                                                  interp(m_step, 2, t * 1e9), interp(tr_off, 1, t)))
 note("settled (mA, VIN): model / transistors: " + ", ".join(
     "%s: %.5f / %.5f" % (k, m_settled[k], tr_settled[k]) for k in sorted(tr_settled)))
+note("settled (mA, VIN): the model as it ships (its defaults) / transistors: " + ", ".join(
+    "%s: %.5f / %.5f" % (k, d_settled[k], tr_settled[k]) for k in sorted(tr_settled)))
 note("bench wall time %.1f s" % (time.time() - T_START))
 LOG.close()
 
@@ -577,6 +597,9 @@ out = [
     ("settled_err_5m_1v8_pct", settled_errs[(5, 1.8)]),
     ("settled_err_5m_1v6_pct", settled_errs[(5, 1.6)]),
     ("settled_err_0m_1v6_pct", settled_errs[(0, 1.6)]),
+    ("settled_default_err_pct", max(default_errs.values())),
+    ("settled_default_err_5m_1v8_pct", default_errs[(5, 1.8)]),
+    ("settled_default_err_5m_1v6_pct", default_errs[(5, 1.6)]),
     ("pass_fit_rms_pct", pass_rms),
     ("pass_gm_err_50u_pct", gm_errs[0]),
     ("pass_gm_err_5m_pct", gm_errs[1]),
