@@ -5,14 +5,13 @@
 * GO is main_amp's output and GP the pass gate; ldo_top joins them. The gate-loop bench breaks the loop
 * there, which every gate-path loop passes, CC's local one included (design review of the first whole
 * circuit, D6).
-.subckt ldo_core VIN VSS VOUT VREF IBIAS EN BULK_EN T4 T3 T2 T1 T0 FBD FBM FBB GO GP
+* SNS is the current limit's sense finger (pass_array's drain) and SNSM main_amp's limit input; ldo_top joins
+* them. The short, vload and limitloop benches put their own 0 V source between them to read the sense current.
+.subckt ldo_core VIN VSS VOUT VREF IBIAS EN BULK_EN T4 T3 T2 T1 T0 FBD FBM FBB GO GP SNS SNSM
 xbias VIN VSS IBIAS EN VBP VCN VCP bias
 xmain VIN VSS FBM VREF GO VOUT IBIAS VCN VCP EN SNSM main_amp
 xbulk VIN VSS FBB VREF WELL IBIAS VBP BULK_EN EN GP bulk_amp
 xpass VIN GP VOUT WELL VSS SNS pass_array
-* The current limit's sense finger (pass_array's SNS) drains into main_amp's limit (SNSM) through an ammeter, vsns,
-* so that a bench reads the sense current on the schematic and on the extracted netlists alike.
-vsns SNS SNSM 0
 xdiv VOUT VSS FBD T4 T3 T2 T1 T0 VIN fb_divider
 xload VOUT VSS load_cap
 * Wire loads until a top level is drawn: every net between two drawn blocks, its length in the floorplan (datasheet,

@@ -2,7 +2,7 @@
 * Ports as the plan of record (architecture, Ports of the regulator); TRIM[4:0] = T4..T0.
 .include ldo_core.spice
 .subckt ldo_top VIN VSS VOUT VREF IBIAS EN BULK_EN T4 T3 T2 T1 T0 VTARGET STROBE CMP_RST CMP_OUT
-xcore VIN VSS VOUT VREF IBIAS EN BULK_EN T4 T3 T2 T1 T0 FB FB FB GATE GATE ldo_core
+xcore VIN VSS VOUT VREF IBIAS EN BULK_EN T4 T3 T2 T1 T0 FB FB FB GATE GATE SNS SNS ldo_core
 xcomp VIN VSS VOUT VTARGET STROBE CMP_RST CMP_OUT trim_comp
 * Wire loads (the floorplan, datasheet, Plots; 86.9 aF/um of metal 3, as in ldo_core): the comparator's nets to
 * trim_sar and VTARGET to the plan's edge (its pad).

@@ -8,7 +8,7 @@ tobulkldo drive: the largest load that holds VOUT within 2% of its no-load value
 *   well_fwd_drive_mv: VIN - WELL at the load iload_on_ma, bulk on (for the record).
 .param ben_on=1
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate sns sns ldo_core
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u

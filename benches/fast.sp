@@ -18,7 +18,7 @@ tobulkldo fast: a 50 uA to 5 mA step with 100 ns edges, bulk_amp on and off, and
 *   zout_peak_mhz, zout_peak_ohm: where that largest ratio lies, and the impedance there.
 .param ben_on=1 iac=0
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate sns sns ldo_core
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u

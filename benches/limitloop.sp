@@ -24,10 +24,12 @@ tobulkldo limitloop: the current limit's own loop, broken at the pass gate, with
 *   gm_limit_short_db, gm_limit_comp_db: gain margin, dB (400 if the phase never reaches -180 deg).
 *   vout_comp_v: VOUT under the compliant load, V; vout_short_mv: VOUT on 1 Ohm, mV (for the record).
 *   gate_short_v, gate_comp_v: the pass gate, V (for the record: on or off main_amp's floor).
-*   isense_short_ua, isense_comp_ua: the sense current (ldo_core's ammeter vsns), uA (for the record).
+*   isense_short_ua, isense_comp_ua: the sense current (the bench's ammeter vsns, SNS to SNSM), uA (for the record).
 .param run=1 rsh=1e12 icomp=0
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb go gp ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb go gp sns snsm ldo_core
+* the sense current: pass_array's SNS into main_amp's limit input SNSM through the bench's own ammeter
+vsns sns snsm 0
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u
@@ -50,7 +52,7 @@ vi gp go dc 0 ac {run==1 ? 1 : 0}
 ii 0 go dc 0 ac {run==2 ? 1 : 0}
 .control
 set noaskquit
-save v(vout) v(lg) v(go) v(gp) i(vi) i(v.xcore.vsns)
+save v(vout) v(lg) v(go) v(gp) i(vi) i(vsns)
 * the limit's onset, as in the vload bench
 dc vlg -9 0 0.05
 let iload = v(vout)*exp(2.302585093*v(lg))
@@ -78,7 +80,7 @@ foreach kc 1 2
   op
   let vo = v(vout)
   let vg = v(gp)
-  let isn = i(v.xcore.vsns)*1e6
+  let isn = i(vsns)*1e6
   echo "case $nm: VOUT $&vo V, gate $&vg V, sense current $&isn uA"
   if $kc = 1
     let vo = vo*1000

@@ -4,7 +4,7 @@ tobulkldo line: VOUT at VIN 1.6 V against VOUT at VIN 1.8 V, both at 5 mA
 * tail_vsd_mv, bulk_tail_vsd_mv: the source-drain voltage of main_amp's tail and of bulk_amp's preamp
 * tail (with its enable switch) at VIN 1.6 V, 5 mA (design review R6: >= 100 mV at ss_cold).
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate sns sns ldo_core
 vref vref 0 0.6
 iib vin ibias 2u
 ven en 0 {vdd}

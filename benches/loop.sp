@@ -10,7 +10,7 @@ tobulkldo loop: loop gain broken at the divider tap, Tian's method, at no load, 
 * tdb (|T|, dB) and tph (phase of T, deg, unwrapped), the vectors the margins below are read from.
 .param iload=0 run=1 mode=0
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fbd fbm fbb gate gate ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fbd fbm fbb gate gate sns sns ldo_core
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u

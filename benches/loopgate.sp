@@ -15,7 +15,7 @@ tobulkldo loopgate: loop gain broken at the pass gate, Tian's method, from no lo
 *   reaches -180 deg).
 .param iload=0 run=1
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb go gp ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb go gp sns sns ldo_core
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u

@@ -16,7 +16,8 @@ behind the corner's header and the cells' netlist (the drawn blocks extracted):
   model_step.sp  the transistors' settled VOUT at 0 and 5 mA, VIN 1.8 and 1.6 V, and the step of
                  benches/step.sp (50 uA to 5 mA, 1 us edge) with bulk_amp on and off
 Then it writes a testbench around model/ldo_model.sv with every fitted parameter, runs it in Icarus (settled
-points and the same step, bulk_en high and low; the settled points once more with the model's defaults) and prints, as "name = number" on stdout (only figures):
+points and the same step, bulk_en high and low; the settled points once more with the model's own defaults) and
+prints, as "name = number" on stdout (only figures):
   undershoot_err_pct        |model - transistor| / transistor undershoot, bulk_amp on (locked row model_undershoot)
   undershoot_off_err_pct    the same with BULK_EN low
   undershoot_model_mv, undershoot_tr_mv, undershoot_model_off_mv, undershoot_tr_off_mv

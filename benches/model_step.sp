@@ -8,7 +8,7 @@ tobulkldo model_step: the transistors' step and settled VOUT against which the m
 .param ben_on=1 vinv={vdd} idc=0 kstep=1
 * the corner's VIN as a source, so that the control block can restore it for the step
 vpv pv 0 {vdd}
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate sns sns ldo_core
 vin vin 0 {vinv}
 vref vref 0 0.6
 iib vin ibias 2u

@@ -7,7 +7,7 @@ tobulkldo park: the well's quiescent point and the untrimmed error, operating po
 *     rows: 3 sigma at most 2.5%, |mean| at most 0.5%; D2).
 .param iload=0
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate sns sns ldo_core
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u

@@ -5,7 +5,7 @@ tobulkldo psrr: rejection of ripple on VIN at 5 mA
 * psrr_on.dat, psrr_off.dat (wrdata, in the run's own folder): frequency (Hz), rejection (dB).
 .param ben_on=1
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate sns sns ldo_core
 vref vref 0 0.6
 iib vin ibias 2u
 ven en 0 {vdd}

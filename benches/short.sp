@@ -21,7 +21,7 @@ tobulkldo short: 1 Ohm from VOUT to ground for 20 us, then opened, under 50 uA a
 *   short_peak_LOAD_v: VOUT's largest value after the short ends (from 22 us), V.
 *   short_recovery_LOAD_us: from the opening (22 us) until VOUT stays within 1% of its value at 27.9 us, us.
 *   short_vout_LOAD_mv: VOUT at 21.9 us, mV; short_gate_LOAD_v: the gate at 21.9 us, V (for the record).
-*   short_isense_LOAD_ua: the current limit's sense current at 21.9 us (ldo_core's ammeter vsns), uA;
+*   short_isense_LOAD_ua: the current limit's sense current at 21.9 us (the bench's ammeter vsns, SNS to SNSM), uA;
 *   short_ratio_LOAD: the pass device's current there (into the 1 Ohm and the load) over the sense current.
 * short_50u.dat, short_5m.dat (wrdata, in the run's own folder): time (s), v(vout) (V), fwd (VIN - WELL, V),
 *   ivin (VIN current, A), v(gate) (V).
@@ -29,7 +29,9 @@ tobulkldo short: 1 Ohm from VOUT to ground for 20 us, then opened, under 50 uA a
 * short_imax_late_ma (the larger); short_gate_min_v (the lower, for the record).
 .param iload=50u
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate sns snsm ldo_core
+* the sense current: pass_array's SNS into main_amp's limit input SNSM through the bench's own ammeter
+vsns sns snsm 0
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u
@@ -52,7 +54,7 @@ bsh vout 0 i = v(vout)*pow(10, v(lg))
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) v(gate) v(xcore.well) i(vin) i(v.xcore.vsns)
+save v(vout) v(vin) v(gate) v(xcore.well) i(vin) i(vsns)
 * run 1: 50 uA
 tran 1n 28u 0 2n
 let fwd = v(vin) - v(xcore.well)
@@ -62,7 +64,7 @@ meas tran vpk_1 max v(vout) from=22u to=28u
 meas tran vfin_1 find v(vout) at=27.9u
 meas tran vsh_1 find v(vout) at=21.9u
 meas tran gsh_1 find v(gate) at=21.9u
-meas tran isn_1 find i(v.xcore.vsns) at=21.9u
+meas tran isn_1 find i(vsns) at=21.9u
 meas tran iml_1 min i(vin) from=3u to=22u
 meas tran gmn_1 min v(gate)
 let gbelow = v(gate) lt 0
@@ -108,7 +110,7 @@ meas tran vpk_2 max v(vout) from=22u to=28u
 meas tran vfin_2 find v(vout) at=27.9u
 meas tran vsh_2 find v(vout) at=21.9u
 meas tran gsh_2 find v(gate) at=21.9u
-meas tran isn_2 find i(v.xcore.vsns) at=21.9u
+meas tran isn_2 find i(vsns) at=21.9u
 meas tran iml_2 min i(vin) from=3u to=22u
 meas tran gmn_2 min v(gate)
 let gbelow = v(gate) lt 0

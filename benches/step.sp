@@ -9,7 +9,7 @@ tobulkldo step: 50 uA to 5 mA load step with 1 us edges, well and gate monitored
 * step_on.dat and step_off.dat, columns time (s), v(vout) (V), fwd (VIN - WELL, V); bulk_amp on and off.
 .param ben_on=1
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate sns sns ldo_core
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u

@@ -7,7 +7,7 @@ tobulkldo toggle: BULK_EN switched under a 5 mA load
 *   toggle_fwd_mv: the largest VIN - WELL over the run (project row: at most 350 mV, the specification's bound
 *     on forward bias).
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate sns sns ldo_core
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u

@@ -10,14 +10,16 @@ tobulkldo vload: VOUT against load from no load through the current limit to a 1
 *   ilim_short_ma: the load current into 1 Ohm, mA; ivin_short_ma: the VIN current there, mA.
 *   ilim_peak_ma: the largest load current of the sweep, mA.
 *   fwd_short_mv: VIN - WELL at 1 Ohm, mV.
-*   isense_noload_ua, isense_5m_ua: the current limit's sense current (ldo_core's ammeter vsns) at no load and
-*     where the load passes 5 mA, uA.
+*   isense_noload_ua, isense_5m_ua: the current limit's sense current (the bench's ammeter vsns, SNS to SNSM) at
+*     no load and where the load passes 5 mA, uA.
 *   sense_ratio_onset, sense_ratio_short: the load current over the sense current, at the 2 % point and at 1 Ohm
 *     (the pass device also carries the divider's and the minimum load's 32 uA, under 0.3 % of either).
 *   servo_gate_fb_v: FB where the servo gate's FBLO (bulk_amp) crosses VIN / 2 as VOUT falls into the limit: the
 *     floor servo is held off below it.
 .include analog/ldo_core.spice
-xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate ldo_core
+xcore vin 0 vout vref ibias en ben t4 t3 t2 t1 t0 fb fb fb gate gate sns snsm ldo_core
+* the sense current: pass_array's SNS into main_amp's limit input SNSM through the bench's own ammeter
+vsns sns snsm 0
 vin vin 0 {vdd}
 vref vref 0 0.6
 iib vin ibias 2u
@@ -35,7 +37,7 @@ bld vout 0 i = v(vout)*pow(10, v(lg))
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) v(gate) v(fb) v(lg) v(xcore.well) v(xcore.xbulk.fblo) i(vin) i(v.xcore.vsns)
+save v(vout) v(vin) v(gate) v(fb) v(lg) v(xcore.well) v(xcore.xbulk.fblo) i(vin) i(vsns)
 dc vlg -9 0 0.05
 let iload = v(vout)*exp(2.302585093*v(lg))
 let ivin = -i(vin)
@@ -54,7 +56,7 @@ let vhalf = v(vin)[0]/2
 meas dc lgs when v(xcore.xbulk.fblo)=$&vhalf rise=1
 meas dc servo_gate_fb_v find v(fb) at=lgs
 let vout_noload_v = v0
-let isn = i(v.xcore.vsns)
+let isn = i(vsns)
 let isense_noload_ua = isn[0]*1e6
 meas dc lg5 when iload=5m rise=1
 meas dc isn5 find isn at=lg5

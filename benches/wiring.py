@@ -67,7 +67,7 @@ for path in WIRING:
             sub = None
             continue
         if key == ".include":
-            if sub is not None or len(tok) != 2 or os.path.basename(tok[1]) not in [os.path.basename(w) for w in WIRING]:
+            if sub is not None or len(tok) != 2 or os.path.basename(tok[1]) not in map(os.path.basename, WIRING):
                 fail("%s: an .include this bench does not read: '%s'" % (path, line))
             continue
         if key.startswith("."):
