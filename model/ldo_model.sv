@@ -2,9 +2,9 @@
 // the plan, R10; the second review of the plan, case 1).
 //
 // Every parameter is measured by the model bench (benches/model.py) on the transistors at the corner; the
-// defaults below are its typical (tt) fit, copied from model_params.txt of the run named in the block of
-// defaults. The model runs on its own fixed time step DT_NS (an always loop): a bench only drives the inputs
-// and reads vout. Its equations, one state variable each:
+// defaults below are its typical (tt) fit, written from that run's model_params.txt by model/set_defaults.py
+// (the block of defaults names the run). The model runs on its own fixed time step DT_NS (an always loop): a
+// bench only drives the inputs and reads vout. Its equations, one state variable each:
 //
 //   set point   beta = BETA16 / (1 + (trim - 16) TRIM_STEP); FB follows beta VOUT through the pole F_FB of
 //               the divider's Thevenin resistance on the amplifiers' inputs.
@@ -39,54 +39,57 @@
 // start-up detail beyond the slew and the RDY delay, temperature drift within a run, noise.
 `timescale 1ns/1ps
 module ldo_model #(
-  // Defaults: the tt fit, model_params.txt of the model bench's run `signoff sim CONFIG model --corner tt`
-  // (this issue's scratch configuration with the bench's entries; pass_array, main_amp and bulk_amp extracted,
-  // the other blocks from their netlists). Each comment names the deck of benches/model.py that measures it.
-  parameter real DT_NS      = 0.25,         // ns, fixed step (explicit Euler; the fastest pole, F_CC, is ~16 ns)
-  parameter real UT         = 0.0258649,    // V, kT/q at 27 C
-  parameter real VREF       = 0.6,          // V, the reference at both amplifiers' inputs
+  // Defaults: the tt fit, written by model/set_defaults.py from model_params.txt of the model bench's run `signoff
+  // sim signoff/tobulkldo.toml model --corner tt` of commit 74121ec (2026-12-26; every block extracted). Each comment
+  // names the deck of benches/model.py that measures it; DT_NS and T_RDY are set by hand.
+  parameter real DT_NS      = 0.25,             // ns, explicit Euler's fixed step: under 1/5 of the fastest pole's tau
+  parameter real UT         = 0.0258649258,     // V, kT/q at 27 C
+  parameter real VREF       = 0.6,              // V, the reference at both amplifiers' inputs
   // set point and output node (model_div: fb_divider at every code, load_cap; model_amp: VOUT pin)
-  parameter real BETA16     = 0.500034,     // FB / VOUT at code 16
-  parameter real TRIM_STEP  = 0.00248803,   // VOUT step per code
-  parameter real R_DIV      = 97292.8,      // Ohm, the divider string
-  parameter real I_MIN      = 2.10037e-5,   // A, main_amp's minimum load
-  parameter real C_OUT      = 5.27898e-11,  // F, load_cap and CC's load on VOUT
-  parameter real F_FB       = 1.01707e7,    // Hz, the FB node's pole
+  parameter real BETA16     = 0.500034167,      // FB / VOUT at code 16
+  parameter real TRIM_STEP  = 0.00248802884,    // VOUT step per code
+  parameter real R_DIV      = 97292.8271,       // Ohm, the divider string
+  parameter real I_MIN      = 1.97404e-05,      // A, main_amp's minimum load
+  parameter real C_OUT      = 5.49518165e-11,   // F, load_cap and CC's load on VOUT
+  parameter real F_FB       = 89951743.4,       // Hz, the FB node's pole
   // main_amp's DC transfer (model_amp, DC): e_eq(u) = sum (E_k + (VIN - 1.8) EV_k) (u - U0)^k, V at FB
-  parameter real U0         = 1.0,
-  parameter real E0 = -0.00182348, E1 = -0.00525027, E2 = -0.000114346, E3 = -0.0033182, E4 = 0.000858201,
-  parameter real EV0 = 0.00184829, EV1 = 0.00704402, EV2 = 0.0101553, EV3 = 0.026789, EV4 = 0.0220972,
+  parameter real U0         = 1,
+  parameter real E0 = -0.000895443687, EV0 = 0.000568454799,
+  parameter real E1 = -0.00226467054, EV1 = 0.00193050287,
+  parameter real E2 = -9.38492177e-06, EV2 = 0.00453659314,
+  parameter real E3 = -0.00146200508, EV3 = 0.0171176809,
+  parameter real E4 = -0.000234414059, EV4 = 0.0194563439,
   // main_amp's dynamics on the pass gate (model_amp, AC and transient), at the gates of 50 uA and 5 mA
-  parameter real U_50U      = 0.7624,       // V, VSG at 50 uA
-  parameter real U_5M       = 1.1674,        // V, VSG at 5 mA
-  parameter real W_I_50U    = 1.87248e8,       // rad/s, gain-bandwidth FB to gate
-  parameter real W_I_5M     = 1.60431e8,
-  parameter real F_P2_50U   = 5.677e6,       // Hz, the folded node's pole on the pair's current
-  parameter real F_P2_5M    = 6.20572e6,
-  parameter real A_CC_50U   = 5.35125,         // V/V, gate over VOUT through CC
-  parameter real A_CC_5M    = 4.55808,
-  parameter real F_CC_50U   = 1.03306e7,      // Hz, the folded node's pole on CC's current
-  parameter real F_CC_5M    = 1.15877e7,
-  parameter real C_GD       = 7.90794e-14,    // F, the pass device's gate-drain capacitance
-  parameter real SR_UP      = 1.68433e7,      // V/s, gate slew up
-  parameter real SR_DN      = 1.5333e7,       // V/s, gate slew down
-  parameter real VG_LO      = 0.0811907,         // V, main_amp's lowest output
-  parameter real VG_HI_DROP = 0.143331,        // V, main_amp's highest output below VIN
+  parameter real U_50U      = 0.7625,           // V, VSG at 50 uA
+  parameter real U_5M       = 1.167599,         // V, VSG at 5 mA
+  parameter real W_I_50U    = 181096387,        // rad/s, gain-bandwidth FB to gate
+  parameter real W_I_5M     = 156318794,
+  parameter real F_P2_50U   = 5677002.35,       // Hz, the folded node's pole on the pair's current
+  parameter real F_P2_5M    = 6205715.3,
+  parameter real A_CC_50U   = 5.03412082,       // V/V, gate over VOUT through CC
+  parameter real A_CC_5M    = 4.350559,
+  parameter real F_CC_50U   = 11152530.4,       // Hz, the folded node's pole on CC's current
+  parameter real F_CC_5M    = 12509741.7,
+  parameter real C_GD       = 1.09280691e-13,   // F, the pass device's gate-drain capacitance
+  parameter real SR_UP      = 15785447.8,       // V/s, gate slew up
+  parameter real SR_DN      = 15511624.9,       // V/s, gate slew down
+  parameter real VG_LO      = 0.0612385115,     // V, main_amp's lowest output
+  parameter real VG_HI_DROP = 0.100241356,      // V, main_amp's highest output below VIN
   // well path (model_fb: AC from FB, park point, bound)
-  parameter real VSW_MAX    = 0.191341,       // V, I_MAX x R_W
-  parameter real K_STEER    = 6.03357,        // park at VSW_MAX / (1 + K_STEER)
-  parameter real G_PRE      = 128.659,       // 1/V, preamp gain over the steering pair's n UT
-  parameter real F_HP       = 39958.4,       // Hz, the high-pass into the preamp
-  parameter real F_W        = 8.22724e6,       // Hz, the well's pole
-  parameter real T_RDY      = 2000.0,      // ns, RDY after en rises (bulk_amp's comment: about 2 us; not fitted)
+  parameter real VSW_MAX    = 0.207519273,      // V, I_MAX x R_W
+  parameter real K_STEER    = 6.79611295,       // park at VSW_MAX / (1 + K_STEER)
+  parameter real G_PRE      = 131.07774,        // 1/V, preamp gain over the steering pair's n UT
+  parameter real F_HP       = 39958.3574,       // Hz, the high-pass into the preamp
+  parameter real F_W        = 6509675.23,       // Hz, the well's pole
+  parameter real T_RDY      = 2000.0,           // ns, RDY after en rises (bulk_amp's comment: about 2 us; not fitted)
   // pass device (model_pass: DC sweeps of pass_array)
-  parameter real IS         = 0.000577924,      // A
-  parameter real VT         = 0.904649,       // V
-  parameter real N          = 1.57139,
-  parameter real ALPHA      = 1.38158,
-  parameter real KB         = 0.27758,       // V of |Vth| per V of forward well bias
-  parameter real LAMBDA     = 0.98344,        // 1/V
-  parameter real THETA      = -0.0939848       // 1/V
+  parameter real IS         = 0.000577923636,   // A
+  parameter real VT         = 0.904649436,      // V
+  parameter real N          = 1.57139311,
+  parameter real ALPHA      = 1.3815828,
+  parameter real KB         = 0.277580344,      // V of |Vth| per V of forward well bias
+  parameter real LAMBDA     = 0.983439923,      // 1/V
+  parameter real THETA      = -0.0939848744     // 1/V
 ) (
   input  real        vin,      // V, supply (1.6 to 1.8 V in the specification)
   input  real        iload,    // A, current the load draws from VOUT (>= 0)

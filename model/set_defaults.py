@@ -3,10 +3,10 @@ a model bench run at tt (benches/model.py), and the comment above the defaults n
 
     python3 model/set_defaults.py PATH/model_params.txt "the run, as the comment should name it"
 
-Only the values of the parameters that model_params.txt lists and the lines of the provenance comment change; the
-equations, the names and each value's own comment stay. It fails (non-zero exit, the model untouched) if the file is
-not of corner tt, if a parameter it lists is not in the model exactly once, or if a parameter of the model is
-neither listed nor one of those set by hand (NOT_FITTED).
+Only the parameter lines (values and spacing) and the provenance comment change; the equations, the names and each
+value's own comment stay. It fails (non-zero exit, the model untouched) if the file is not of corner tt, if a
+parameter it lists is not in the model exactly once, or if a parameter of the model is neither listed nor one of
+those set by hand (NOT_FITTED).
 """
 import re
 import sys
@@ -15,6 +15,7 @@ MODEL = "model/ldo_model.sv"
 NOT_FITTED = {"DT_NS", "T_RDY"}
 NUM = r"[-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?"
 BEGIN = "  // Defaults:"
+COMMENT_COL = 48
 
 
 def fail(msg):
@@ -36,38 +37,50 @@ for line in lines[1:]:
 
 src = open(MODEL).read()
 start = src.index("module ldo_model #(")
-end = src.index(") (", start)
-block = src[start:end]
-declared = set(re.findall(r"\b([A-Z][A-Z0-9_]*)\s*=\s*" + NUM, block))
-if declared - set(fit) - NOT_FITTED:
-    fail("not in %s and not set by hand: %s" % (params_path, sorted(declared - set(fit) - NOT_FITTED)))
-for name, val in fit.items():
-    pat = re.compile(r"\b(%s\s*=\s*)(%s)(,?)( *)" % (name, NUM))
-    hits = pat.findall(block)
-    if len(hits) != 1:
-        fail("%s appears %d times among the model's parameters" % (name, len(hits)))
-
-    def put(m, val=val):
-        # the new value in the old one's columns where it fits, so that the comments stay aligned
-        old = m.group(2) + m.group(3) + m.group(4)
-        new = "%.9g" % val + m.group(3)
-        return m.group(1) + new + " " * max(len(old) - len(new), 1 if m.group(4) else 0)
-    block = pat.sub(put, block)
-
-# the provenance comment: from BEGIN to the line before the first parameter
-if BEGIN not in block:
-    fail("no '%s' comment among the model's parameters" % BEGIN.strip())
-head, rest = block.split(BEGIN, 1)
-rest = rest[rest.index("\n  parameter "):]
-words = ("Defaults: the tt fit, written by model/set_defaults.py from model_params.txt of " + run +
-         ". Each comment names the deck of benches/model.py that measures it; DT_NS and T_RDY are set by hand.").split()
-comment, cur = [], "  //"
-for w in words:
-    if len(cur) + 1 + len(w) > 118:
-        comment.append(cur)
+end = src.index("\n) (", start)
+out, seen = [], {}
+skipping = False
+for line in src[start:end].split("\n"):
+    if line.startswith(BEGIN):
+        # the provenance comment, rewritten; its old lines run to the next parameter line
+        words = ("Defaults: the tt fit, written by model/set_defaults.py from model_params.txt of " + run +
+                 ". Each comment names the deck of benches/model.py that measures it; DT_NS and T_RDY are set by"
+                 " hand.").split()
         cur = "  //"
-    cur += " " + w
-comment.append(cur)
-block = head + "\n".join(comment) + rest
-open(MODEL, "w").write(src[:start] + block + src[end:])
+        for w in words:
+            if len(cur) + 1 + len(w) > 118:
+                out.append(cur)
+                cur = "  //"
+            cur += " " + w
+        out.append(cur)
+        skipping = True
+        continue
+    m = re.match(r"  parameter real (.*?)(,?)\s*(//.*)?$", line)
+    if not m:
+        if not (skipping and line.startswith("  //")):
+            out.append(line)
+        continue
+    skipping = False
+    body, comma, comment = m.group(1), m.group(2), m.group(3)
+    pairs = []
+    for item in body.split(","):
+        pm = re.fullmatch(r"\s*([A-Z][A-Z0-9_]*)\s*=\s*(%s)\s*" % NUM, item)
+        if not pm:
+            fail("cannot read the parameter line '%s'" % line)
+        name, val = pm.group(1), pm.group(2)
+        seen[name] = seen.get(name, 0) + 1
+        if name in fit:
+            val = "%.9g" % fit[name]
+        elif name not in NOT_FITTED:
+            fail("%s is not in %s and not set by hand" % (name, params_path))
+        pairs.append((name, val))
+    text = "  parameter real " + ", ".join("%-10s = %s" % (n, v) if len(pairs) == 1 else "%s = %s" % (n, v)
+                                           for n, v in pairs) + comma
+    if comment:
+        text = text.ljust(COMMENT_COL - 1) + " " + comment
+    out.append(text)
+missing = [k for k in fit if seen.get(k) != 1]
+if missing:
+    fail("not exactly once among the model's parameters: %s" % missing)
+open(MODEL, "w").write(src[:start] + "\n".join(out) + src[end:])
 print("set_defaults: %d parameters of %s written from %s" % (len(fit), MODEL, params_path))
