@@ -7,14 +7,14 @@
 | row | limit | extracted: tt / ss_cold / ff_hot | status |
 |---|---|---|---|
 | trimmed error, 0 to 5 mA, 8 mismatch samples (worst), % | <= 2 % | 0.40 / 0.41 / 0.32 | met |
-| line: VOUT at 1.6 V against 1.8 V, 5 mA, % | <= 2 % | 0.047 / 0.035 / 0.026 | met |
+| line: VOUT at 1.6 V against 1.8 V, 5 mA, EN held steady (2), % | <= 2 % | 0.047 / 0.035 / 0.026 | met |
 | undershoot, 50 uA to 5 mA in 1 us, mV | <= 150 mV (stretch 100) | 20.5 / 17.6 / 26.8 | met, stretch met |
 | settling to 1 % from the step's start, us | <= 2 us | 0.087 / 0.049 / 0.123 | met |
 | well forward bias during the step, mV | <= 350 mV | 55 / 60 / 47 | met |
 | phase margin, no load, deg | >= 45 deg | 57.3 / 61.4 / 53.1 | met |
 | phase margin, 50 uA, deg | >= 45 deg | 71.5 / 75.6 / 67.1 | met |
 | phase margin, 5 mA, deg | >= 45 deg | 80.1 / 84.2 / 76.8 | met |
-| PSRR at 10 kHz, 5 mA, dB | >= 40 dB | 54.3 / 56.8 / 61.2 | met |
+| PSRR at 10 kHz, 5 mA, EN held steady (2), dB | >= 40 dB | 54.3 / 56.8 / 61.2 | met |
 | quiescent current, no load (tt only), uA | <= 160 uA | 133.1 / - / - | met |
 | comparator offset sigma, 30 mismatch samples, mV | <= 2 mV | 0.93 / 0.97 / 0.95 | met |
 | SAR self-checking bench around the model (no corner): failures | 0 | 0 (22 cases) | met |
@@ -66,7 +66,7 @@ every one at least 45 deg, aim 50):
 | main_amp tail VSD at VIN 1.6 V, mV | >= 100 mV | 360 / 241 / 527 | met |
 | well clamp bound, input overdriven both ways, mV | <= 300 mV | 215 / 242 / 185 | met |
 | pass leakage, gate at main_amp's highest output, 0.22 V well bias (ff_hot only), uA | <= 5 uA | - / - / 0.37 | met |
-| well forward bias at enable and VIN ramp, mV | <= 300 mV | 26 / 27 / 55 | met |
+| well forward bias at enable and VIN ramp, at 50 uA, 50 us VIN ramp (5), mV | <= 300 mV | 26 / 27 / 55 | met |
 | lowest VIN at which the loop holds VOUT, V | <= 1.3 V | 1.194 / 1.299 / 1.191 | met |
 | ring_fast: cycles above 2 mV after 50 uA to 5 mA in 100 ns | <= 3 | 0.5 / 0.5 / 1.5 | met |
 | bulk_step_gain: undershoot bulk_amp off / on, 100 ns edges | >= 1.2 | 1.023 / 1.026 / 1.017 | **not met**, out of reach (1) |
@@ -81,6 +81,8 @@ every one at least 45 deg, aim 50):
 | model_settled: settled VOUT, model against transistors, 0 and 5 mA, VIN 1.6 and 1.8 V (tt), % | <= 0.2 % | 0.0055 / - / - | met |
 | model_own_undershoot: the model's own undershoot of the specified step (tt), mV | <= 150 mV | 19.5 / - / - | met |
 | model_trim_step: the model's trim step, fitted to the divider's taps (tt), % | 0.2 to 0.3 % | 0.249 / - / - | met |
+| model_defaults_settled: model_settled for the model as it ships, no parameter overridden (tt), % | <= 0.2 % | 0.0055 / - / - | met |
+| wiring_levels: elements of ldo_core and ldo_top other than the blocks' instances and wire loads (no corner) | 0 | 0 | met |
 
 Runs:
 - **extracted**, `signoff run signoff/tobulkldo.toml` of 2026-12-26 on a copy of this circuit's files (its netlists' comments edited after it) (8 jobs on 8 cores), with all seven analog blocks simulated from their extracted layouts (capacitance only) and the floorplan's wire loads; rows 1580 s, planted faults 379 s (7 of 7 entries caught). Every figure above is this run's. The schematic run of the previous release (every block from its netlist) was not repeated for this one.
@@ -97,6 +99,18 @@ undershoot in the first ten nanoseconds. Best figure in three recorded attempts 
 row carries out_of_reach, as the lead granted in the issue of the regulator over its whole operating
 range, and stays printed as unmet. Where bulk modulation does earn its place is drive at low VIN:
 bulk_drive_gain 1.14 at ss_cold.
+
+(2) The psrr and line benches hold EN on a steady source at the corner's VIN (1.8 V at tt and ff_hot, 1.6 V at
+ss_cold) while VIN carries the ripple or is swept. EN is VIN logic, and in use it follows VIN; with EN at VIN
+the fast, hot corner rejects less ripple and line change: at ff_hot, 5 mA, PSRR reads 53.5 dB at 1 and 10 kHz
+and 55.0 dB at 100 kHz (53.4 dB at 10 kHz with bulk_amp off), against 61.2 dB with EN steady, and line 0.046 %
+(2.75 mV/V) against 0.026 % (1.6 mV/V). tt and ss_cold move by under 0.3 dB and 0.001 %, psrr_span's least
+(44.9 dB, ss at 1.6 V and 27 C) is unchanged, and every row holds (scratch runs of 2026-12-26: `signoff sim`
+of the psrr and line benches at the three corners, extracted, on a copy whose two decks tie EN to VIN).
+
+(5) The startup bench runs at 50 uA: EN rises with VIN present, then VIN ramps from 0 in 50 us with EN
+high. A faster or slower VIN ramp under load takes the well's forward bias up to the clamp bench's bound
+(218 mV at ss_cold, Other figures), inside the specification's 350 mV.
 
 Thin, though met: the gate loop's least under mismatch, 46.2 deg at ss, VIN 1.8 V, 0 C, at no load in one of the
 8 samples (without mismatch its least there is 46.8 deg at 5 mA), under the 50 deg aim; short_fwd at ss_cold (306 of 350 mV); iq_corners at
@@ -144,13 +158,13 @@ plates' overlap).
 | gain margin, no load / 50 uA / 5 mA, dB | 21.6 / 21.4 / 30.9 | 20.7 / 20.4 / 31.8 | 17.9 / 22.1 / 32.8 |
 | FB against VOUT (divider bench, 0.5 pF on FB, code 16): phase at 2 MHz, deg; gain at 6 MHz over DC | -5.2; 0.85 | -4.1; 0.87 | -5.6; 0.84 |
 | gate path alone: loop gain at 10 kHz, 5 mA, dB | 48.3 | 47.4 | 48.2 |
-| PSRR at 10 kHz, 5 mA, bulk_amp off, dB | 54.2 | 42.2 | 61.1 |
+| PSRR at 10 kHz, 5 mA, bulk_amp off, EN held steady (2), dB | 54.2 | 42.2 | 61.1 |
 | gate slew during the step, V/us | 3.0 | 2.8 | 3.4 |
 | overshoot at the 5 mA to 50 uA release, mV | 25.1 | 22.5 | 31.9 |
 | quiescent well forward bias (clamp bench, FB = VREF), mV | 27 | 29 | 24 |
 | well gain from FB, V/V; its high-pass corner, kHz; its pole, MHz (clamp bench) | 2.8; 39; 9.4 | 3.6; 10; 8.4 | 1.7; 83; 10.9 |
 | well forward bias with the gate at its floor (clamp bench), mV | 201 | 218 | 179 |
-| start-up: EN to VOUT within 1 %, us; its overshoot, mV | 2.52; 49 | 2.72; 37 | 2.26; 58 |
+| start-up at 50 uA, 50 us VIN ramp (startup bench): EN to VOUT within 1 %, us; its overshoot, mV | 2.52; 49 | 2.72; 37 | 2.26; 58 |
 | 1 us step, bulk_amp on / off: undershoot, mV | 20.5 / 21.5 | 17.6 / 18.6 | 26.8 / 27.8 |
 | 1 us step, bulk_amp on / off: settling to 1 %, us | 0.087 / 0.091 | 0.049 / 0.061 | 0.123 / 0.121 |
 | 100 ns step, bulk_amp on / off: undershoot, mV | 66.8 / 68.3 | 58.3 / 59.8 | 84.6 / 86.0 |
@@ -203,9 +217,9 @@ cites them by title and section.
 | load_cap | analog/load_cap.spice | 40 cap_mim_m3_1 units, 50 pF at tt; drawn (layout/load_cap.tcl) |
 | trim_comp | analog/trim_comp.spice | StrongARM latch, nfet pair at 1.2 V, SR hold latch reset by CMP_RST; drawn (layout/trim_comp.tcl) |
 | bias | analog/bias.spice | 2 uA nfet diode (4/2) and its mirrors: VBP at 2 uA, the cascode references VCN and VCP (1.31 and 0.96 uA at tt, bias_dc bench of bias's configuration, extracted), VCN's gate capacitor XCVN; EN gating; drawn (layout/bias.tcl) |
-| ldo_core, ldo_top | analog/ldo_core.spice, analog/ldo_top.spice | wiring only, included by the benches |
+| ldo_core, ldo_top | analog/ldo_core.spice, analog/ldo_top.spice | wiring only (the blocks' instances and wire loads), included by the benches; ldo_core's pieces of FB (FBD, FBM, FBB), of the gate (GO, GP) and of the sense line (SNS, SNSM) are ports that ldo_top joins, so that a bench breaks a loop or reads the sense current with its own source |
 | trim_sar | logic/trim_sar.sv | 5-bit search: its state reset to code 16 by rst_n or EN low, five trials MSB first, SETTLE clocks, one strobe a trial, its result readable; TRIM = sel ? the search's result : stored, the code the SoC supplies from its fuses (combinational, reset by neither EN nor rst_n), so the trim is kept through every EN cycle; routed on sky130_fd_sc_hd by logic/flow/flow.sh: 108 cells, 1124.8 um2 of cells in a 2432.3 um2 core (flow bench of the extracted run above) |
-| ldo_model | model/ldo_model.sv | real-number SystemVerilog model of VOUT (load, line, trim code, enable, bulk enable), its parameters fitted from block runs by the model bench, benches/model.py |
+| ldo_model | model/ldo_model.sv | real-number SystemVerilog model of VOUT (load, line, trim code, enable, bulk enable), its parameters fitted from block runs by the model bench, benches/model.py; its defaults the tt fit, written by model/set_defaults.py |
 
 ### Drawn blocks
 
@@ -245,8 +259,9 @@ analog/ldo_top.spice: 4.9 fF (SNS) to 40.1 fF (VOUT's sense).
   verdict for each configuration in signoff/, and only a last line reading **SIGNOFF PASS** is
   signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 - ngspice 45 with its d_cosim Icarus bridge (ivlng), Icarus Verilog (iverilog), GNU make, Magic (the
-  layout scripts), python3 (the trim bench's held-code step, benches/trim_drift.py, and the model
-  bench, benches/model.py), OpenROAD-flow-scripts in FLOW_HOME with openroad and yosys (the trim
+  layout scripts), python3 (the trim bench's held-code step, benches/trim_drift.py, the model
+  bench, benches/model.py, the wiring levels' bench, benches/wiring.py, and the script that writes the model's
+  defaults, model/set_defaults.py), OpenROAD-flow-scripts in FLOW_HOME with openroad and yosys (the trim
   logic's flow), matplotlib for python3 (the datasheet's plots, docs/plots/); the sky130A kit under
   PDK_ROOT. KLayout's Python module only for redrawing the layout pictures.
 
@@ -264,8 +279,9 @@ The product's datasheet is docs/datasheet.md.
 
 ## Layout of the repository
 
-- analog/: one subcircuit a block; benches/: one ngspice deck a bench, and the model bench
-  (benches/model.py with its decks benches/model_*.sp); model/: the real-number model of VOUT;
+- analog/: one subcircuit a block; benches/: one ngspice deck a bench, the model bench
+  (benches/model.py with its decks benches/model_*.sp) and the wiring levels' bench (benches/wiring.py, which
+  reads ldo_core and ldo_top); model/: the real-number model of VOUT and the script that writes its defaults;
   logic/: trim_sar, its co-simulation wrapper, its self-checking bench around the model (tb_sar.sv),
   its reset test (tb_reset.sv) and its flow script (logic/flow/); signoff/: the configurations, the
   locked limits' copy and the pending list; tests/cases/: the project's own test inputs (the

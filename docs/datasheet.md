@@ -5,14 +5,14 @@
 | figure | limit | extracted: tt / ss_cold / ff_hot | status |
 |---|---|---|---|
 | trimmed error, 0 to 5 mA, 8 mismatch samples (worst), % | <= 2 % | 0.40 / 0.41 / 0.32 | met |
-| line: VOUT at 1.6 V against 1.8 V, 5 mA, % | <= 2 % | 0.047 / 0.035 / 0.026 | met |
+| line: VOUT at 1.6 V against 1.8 V, 5 mA, EN held steady (3), % | <= 2 % | 0.047 / 0.035 / 0.026 | met |
 | undershoot, 50 uA to 5 mA in 1 us, mV | <= 150 mV (stretch 100) | 20.5 / 17.6 / 26.8 | met, stretch met |
 | settling to 1 % from the step's start, us | <= 2 us | 0.087 / 0.049 / 0.123 | met |
 | well forward bias during the step, mV | <= 350 mV | 55 / 60 / 47 | met |
 | phase margin, no load, deg | >= 45 deg | 57.3 / 61.4 / 53.1 | met (1) |
 | phase margin, 50 uA, deg | >= 45 deg | 71.5 / 75.6 / 67.1 | met |
 | phase margin, 5 mA, deg | >= 45 deg | 80.1 / 84.2 / 76.8 | met |
-| PSRR at 10 kHz, 5 mA, dB | >= 40 dB | 54.3 / 56.8 / 61.2 | met |
+| PSRR at 10 kHz, 5 mA, EN held steady (3), dB | >= 40 dB | 54.3 / 56.8 / 61.2 | met |
 | quiescent current, no load (tt only), uA | <= 160 uA | 133.1 / - / - | met (2) |
 | comparator offset sigma, 30 mismatch samples, mV | <= 2 mV | 0.93 / 0.97 / 0.95 | met |
 | SAR self-checking bench around the model: failures | 0 | 0 (22 cases) | met |
@@ -41,6 +41,14 @@ pm_gate_span, pm_gate_mismatch, pm_gate_mismatch_span; each at least 45 deg, aim
 (2) The iq bench leaves the trim logic out. Its leakage at its fast, hot Liberty corner (ff_100C_1v95) is
 0.757 uA (flow bench, sar_leak_ff_ua); counted at that figure, the no-load total is 133.8 / 129.2 / 138.6 uA
 at tt / ss_cold / ff_hot (137.8 + 0.76 = 138.6 uA at ff_hot), under iq_corners' 140 uA.
+
+(3) The psrr and line benches hold EN on a steady source at the corner's VIN (1.8 V at tt and ff_hot, 1.6 V at
+ss_cold) while VIN carries the ripple or is swept. EN is VIN logic, and in use it follows VIN; with EN at VIN
+the fast, hot corner rejects less ripple and line change: at ff_hot, 5 mA, PSRR reads 53.5 dB at 1 and 10 kHz
+and 55.0 dB at 100 kHz (53.4 dB at 10 kHz with bulk_amp off), against 61.2 dB with EN steady, and line 0.046 %
+(2.75 mV/V) against 0.026 % (1.6 mV/V). tt and ss_cold move by under 0.3 dB and 0.001 %, psrr_span's least
+(44.9 dB, ss at 1.6 V and 27 C) is unchanged, and every row holds (scratch runs of 2026-12-26: `signoff sim`
+of the psrr and line benches at the three corners, extracted, on a copy whose two decks tie EN to VIN).
 
 Capacitor-less 1.2 V, 5 mA low-dropout regulator with bulk modulation, on SKY130 (sky130A), for the core
 supply of a wireless biomedical implant SoC. A folded-cascode main amplifier drives the gate of a PMOS
@@ -204,7 +212,7 @@ Extracted run; cells read bulk_amp on / off.
 | undershoot, 50 uA to 5 mA in 100 ns | 66.8 / 68.3 mV | 58.3 / 59.8 mV | 84.6 / 86.0 mV | fast |
 | settling to 1 %, 100 ns edges | 0.140 / 0.132 us | 0.143 / 0.135 us | 0.141 / 0.135 us | fast |
 | largest load within 2 % of the no-load VOUT at VIN 1.6 V | - | 11.21 / 9.82 mA (1.142 x) | - | drive |
-| PSRR at 10 kHz, 5 mA | 54.3 / 54.2 dB | 56.8 / 42.2 dB | 61.2 / 61.1 dB | psrr |
+| PSRR at 10 kHz, 5 mA, EN held steady (3) | 54.3 / 54.2 dB | 56.8 / 42.2 dB | 61.2 / 61.1 dB | psrr |
 | quiescent current, no load | 133.1 / 102.0 uA | 128.5 / 99.3 uA | 137.8 / 105.4 uA | iq |
 | area | bulk_amp 14550 um2 of 83182 um2 of drawn blocks | | | layout |
 
@@ -259,13 +267,13 @@ Drawn by the scripts in docs/plots/ (`make plots`) from the extracted run's outp
 | gain margin, no load / 50 uA / 5 mA, dB | 21.6 / 21.4 / 30.9 | 20.7 / 20.4 / 31.8 | 17.9 / 22.1 / 32.8 |
 | FB against VOUT (divider bench, 0.5 pF on FB, code 16): phase at 2 MHz, deg; gain at 6 MHz over DC | -5.2; 0.85 | -4.1; 0.87 | -5.6; 0.84 |
 | gate path alone: loop gain at 10 kHz, 5 mA, dB | 48.3 | 47.4 | 48.2 |
-| PSRR at 10 kHz, 5 mA, bulk_amp off, dB | 54.2 | 42.2 | 61.1 |
+| PSRR at 10 kHz, 5 mA, bulk_amp off, EN held steady (3), dB | 54.2 | 42.2 | 61.1 |
 | gate slew during the step, V/us | 3.0 | 2.8 | 3.4 |
 | overshoot at the 5 mA to 50 uA release, mV | 25.1 | 22.5 | 31.9 |
 | quiescent well forward bias (clamp bench, FB = VREF), mV | 27 | 29 | 24 |
 | well gain from FB, V/V; its high-pass corner, kHz; its pole, MHz (clamp bench) | 2.8; 39; 9.4 | 3.6; 10; 8.4 | 1.7; 83; 10.9 |
 | well forward bias with the gate at its floor (clamp bench), mV | 201 | 218 | 179 |
-| start-up: EN to VOUT within 1 %, us; its overshoot, mV | 2.52; 49 | 2.72; 37 | 2.26; 58 |
+| start-up at 50 uA, 50 us VIN ramp (startup bench): EN to VOUT within 1 %, us; its overshoot, mV | 2.52; 49 | 2.72; 37 | 2.26; 58 |
 | 1 us step, bulk_amp on / off: undershoot, mV | 20.5 / 21.5 | 17.6 / 18.6 | 26.8 / 27.8 |
 | 1 us step, bulk_amp on / off: settling to 1 %, us | 0.087 / 0.091 | 0.049 / 0.061 | 0.123 / 0.121 |
 | 100 ns step, bulk_amp on / off: undershoot, mV | 66.8 / 68.3 | 58.3 / 59.8 | 84.6 / 86.0 |
@@ -278,13 +286,13 @@ Drawn by the scripts in docs/plots/ (`make plots`) from the extracted run's outp
 | vload bench: current into 1 Ohm, mA; sense current at no load / 5 mA, uA | 13.02; 0.48 / 24.7 | 14.64; 0.37 / 22.6 | 10.89; 0.80 / 27.9 |
 | limitloop bench: shorted / compliant margin, deg; onset used, mA | 61.4 / 50.8; 10.41 | 53.5 / 88.9; 10.98 | 59.2 / 60.0; 8.85 |
 | VOUT at 5 mA, code 16, no mismatch (step bench), V | 1.1973 | 1.1970 | 1.1959 |
-| line regulation at 5 mA, mV/V | 2.8 | 2.1 | 1.6 |
-| PSRR at 1 kHz / 100 kHz / 1 MHz, 5 mA, dB | 54.3 / 54.6 / 29.0 | 57.4 / 54.0 / 27.9 | 61.2 / 58.3 / 27.7 |
+| line regulation at 5 mA, EN held steady (3), mV/V | 2.8 | 2.1 | 1.6 |
+| PSRR at 1 kHz / 100 kHz / 1 MHz, 5 mA, EN held steady (3), dB | 54.3 / 54.6 / 29.0 | 57.4 / 54.0 / 27.9 | 61.2 / 58.3 / 27.7 |
 | ring_fast: cycles above 2 mV after the 100 ns step (row, <= 3) | 0.5 | 0.5 | 1.5 |
 | well clamp: largest VIN - WELL with FB overdriven both ways (row clamp_bound, <= 300 mV), mV | 215 | 242 | 185 |
 | pass leakage, gate at main_amp's highest output, 0.22 V of well bias (row pass_leakage, <= 5 uA), uA | - | - | 0.37 |
 | lowest VIN at which the loop holds VOUT (row startup_alive, <= 1.3 V), V | 1.194 | 1.299 | 1.191 |
-| largest VIN - WELL at enable and VIN ramp (row startup_well, <= 300 mV), mV | 26 | 27 | 55 |
+| largest VIN - WELL at enable and VIN ramp, at 50 uA, 50 us VIN ramp (row startup_well, <= 300 mV; a faster or slower ramp under load takes it up to the clamp bench's bound, 218 mV at ss_cold), mV | 26 | 27 | 55 |
 | BULK_EN toggled under 5 mA: largest VIN - WELL (row toggle_fwd, <= 350 mV), mV | 27 | 170 | 27 |
 | main_amp tail VSD at VIN 1.6 V (row tail_headroom, >= 100 mV), mV | 360 | 241 | 527 |
 | the comparator's idle current from VIN (iq bench), nA | 0.10 | 0.09 | 0.60 |
@@ -295,13 +303,16 @@ model/ldo_model.sv models VOUT from vin, iload, en, bulk_en, trim[4:0] and an in
 the chip's simulations. Its header gives its equations. Every parameter is fitted by the model bench
 from block runs at the corner (pass_array's DC sweeps; main_amp on the pass gate, DC at VIN 1.8 and
 1.6 V, AC at the gates of 50 uA and 5 mA, slew; fb_divider at all 32 codes; load_cap; the FB node, the
-well's park point, gain, pole and bound); its defaults are the tt fit. Model bench of the extracted run:
+well's park point, gain, pole and bound); its defaults are the tt fit below, written into the model by
+model/set_defaults.py from the model bench's run at tt of commit 74121ec, whose fit equals the extracted
+run's. Model bench of the extracted run, and for the model as it ships that of commit 74121ec's successor:
 
 | figure | model | transistors | row |
 |---|---|---|---|
 | undershoot, 50 uA to 5 mA in 1 us, bulk_amp on | 19.54 mV | 20.50 mV | 4.71 % apart (locked row, <= 15 %; aim 5 %) |
 | the same, bulk_amp off | 20.85 mV | 21.51 mV | 3.07 % apart (row model_undershoot_off, <= 15 %) |
 | settled VOUT at 0 and 5 mA, VIN 1.8 and 1.6 V, largest difference over 1.2 V | | | 0.0055 % (row model_settled, <= 0.2 %) |
+| the same for the model as it ships, no parameter overridden | | | 0.0055 % (row model_defaults_settled, <= 0.2 %) |
 | the model's own undershoot against the specification's limit | 19.54 mV | | row model_own_undershoot, <= 150 mV |
 | trim step fitted to the divider's 32 taps | 0.249 % | | row model_trim_step, 0.2 to 0.3 % |
 
@@ -315,7 +326,8 @@ capacitance 54.95 pF (load_cap's extraction, which counts the MIM plates' overla
 and main_amp's VOUT pin). Left out of the model: bulk_amp's floor servo (it acts when the gate reaches its
 floor, as at ss_cold and VIN 1.6 V under heavy load), the current limit, CC's local loop above its pole (the
 ringing near 60 to 120 MHz), main_amp outside saturation, temperature within a run, noise and mismatch (vos
-stands in for the offset).
+stands in for the offset), and the start-up from EN beyond the slew and the RDY delay: the model's VOUT settles
+well before the transistors' (start-up row), so time power-up by the transistors' figure.
 
 ## Trim logic
 
@@ -368,6 +380,8 @@ Rows that stand in signoff/pending with their best figures (extracted run unless
   mismatch follows the current that mismatch parks in the well's steering stage; a steering stage less
   sensitive to the preamp's offset would remove the cause, not done in this release (design notes, Margin
   wherever the regulator runs).
-- Start-up from EN to VOUT within 1 % takes 2.52 us at tt (no row): the bias charges the mirror gates,
-  VOUT overshoots about 49 mV, and the enabling of I_MAX after EN kicks the bias line VBN and the gate
-  (design notes, Start-up from EN).
+- Start-up from EN to VOUT within 1 % takes 2.52 us at tt at 50 uA, 50 us VIN ramp (startup bench; no
+  row): the bias charges the mirror gates, VOUT overshoots about 49 mV, and the enabling of I_MAX after EN
+  kicks the bias line VBN and the gate (design notes, Start-up from EN). A faster or slower VIN ramp under
+  load takes the well's forward bias up to the clamp bench's bound (218 mV at ss_cold), inside the
+  specification's 350 mV.

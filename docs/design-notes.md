@@ -224,7 +224,9 @@ floor servo.
   currents; the amplifiers' ports carry those voltages in place of one IB port.
 - ldo_core has three FB ports (the divider's tap FBD and each amplifier's input, FBM and FBB), which
   ldo_top joins; the loop bench keeps them apart to break both loops with one probe and to measure
-  each path alone.
+  each path alone. The gate (GO, GP) and the sense line (pass_array's SNS, main_amp's SNSM) are port
+  pairs that ldo_top joins in the same way: the gate-loop bench breaks the loop at the gate, and the short,
+  vload and limitloop benches read the sense current through their own 0 V source.
 - bulk_amp's five-transistor preamp has diode loads with cross-coupled devices beside them (gain about
   7) behind a high-pass from FB, so the well's quiescent point is set by design and not by the offsets
   (architecture, The well's operating point); the first cut's C_W is gone (RDY holds I_MAX off instead).

@@ -1,31 +1,35 @@
 # Design review table
 
-Each finding of the design review of the architecture plan (R1 to R10), each case of the second
-review of the plan, each finding of the design review of the first whole circuit (D1 to D6), each item
-that the drawn core's closing note left open, each finding of the review runs of the model and trim
-logic, each finding of the design review of the drawn core (F1 to F5), and the findings of the design
-review of the regulator over its range (F3', G3, G5 to G7 and the blocks drawn in the previous release; G1, G2,
-G4, G8 and G9 in this one), with the test or run that shows it in this project and its result. Results name the
-run that made them.
+Each finding of the design review of the architecture plan (R1 to R10), each case of the second review of the
+plan, each finding of the design review of the first whole circuit (D1 to D6), each item that the drawn core's
+closing note left open, each finding of the review runs of the model and trim logic, each finding of the
+design review of the drawn core (F1 to F5), and the findings of the design review of the regulator over its
+range (F3', G3, G5 to G7 and the blocks drawn in the release of the kept trim; G1, G2, G4, G8 and G9 in the
+release of the margins), and the faults in the views that ship and in the conditions their figures name (V1,
+V2, this release), with the test or run that shows it in this project and its result. Results name the run
+that made them.
 
-This release (margin wherever the regulator runs, last section): "extracted run of 2026-12-26" is `signoff run
-signoff/tobulkldo.toml` on a copy of this circuit's files (its netlists' comments edited after it) (8 jobs on 8 cores; rows 1580 s, planted faults 379 s),
-all seven blocks extracted with the floorplan's wire loads, and "block runs of 2026-12-26" `signoff run
-signoff/CELL.toml` of each block on the same copy; "scratch run" is `signoff sim` of one bench while designing,
-with the blocks it names from their netlists. The rows of the earlier sections cite the runs named below, of
-the circuits of their day.
+This release (the views that ship, the last section): "scratch runs" are `signoff sim` of one bench at the
+corners they name, every block extracted, on this release's circuit or, where said, on a copy with a deck changed.
 
-The previous release (the kept trim and all seven blocks drawn): "extracted run" is `signoff run
-signoff/tobulkldo.toml` of this circuit on 2026-12-25 (5 jobs on 8 cores), with all seven analog blocks
+The release of the margins (margin wherever the regulator runs, the section before the last): "extracted run
+of 2026-12-26" is `signoff run signoff/tobulkldo.toml` on a copy of that circuit's files (its netlists'
+comments edited after it) (8 jobs on 8 cores; rows 1580 s, planted faults 379 s), all seven blocks extracted
+with the floorplan's wire loads, and "block runs of 2026-12-26" `signoff run signoff/CELL.toml` of each block
+on the same copy; "scratch run" is `signoff sim` of one bench while designing, with the blocks it names from
+their netlists. The rows of the earlier sections cite the runs named below, of the circuits of their day.
+
+The release of the kept trim (all seven blocks drawn): "extracted run" is `signoff run
+signoff/tobulkldo.toml` of that circuit on 2026-12-25 (5 jobs on 8 cores), with all seven analog blocks
 simulated from their extracted layouts (capacitance only) and the floorplan's wire loads on the nets between
 them (the rows took 1403 s of wall time, the planted faults 286 s; build/signoff/tobulkldo/spec/table.md,
 values.csv and the bench logs); "schematic run" is the same rows (`--only spec`) on a copy of the same
 circuit whose configuration drops the seven layout keys, so that every block is simulated from its netlist,
 the wire loads kept; "block runs" are `signoff run signoff/CELL.toml` of each drawn block, the same day;
-"scratch run" is `signoff sim` of one bench while designing. Rows F3 and those of the last section cite
-these.
+"scratch run" is `signoff sim` of one bench while designing. Rows F3 and those of the section of the items
+that issue built cite these.
 
-Earlier rows cite the previous release's runs (commit 8378895, with pass_array, main_amp and bulk_amp drawn
+Earlier rows cite the runs of the release before it (commit 8378895, with pass_array, main_amp and bulk_amp drawn
 and the other blocks simulated from their netlists): "previous extracted run" is its `signoff run
 signoff/tobulkldo.toml` (rows 1174 s on 8 cores), "vload run" its `signoff sim signoff/tobulkldo.toml vload`
 at the three corners, and "previous clean-clone CI run" its `.ci/run` (empty HOME, 8 cores), which was green
@@ -112,7 +116,7 @@ met but thin. Each is stated in the datasheet (Open items) with its figure in th
 | G7 | wire loads on four nets only | the floorplan (docs/img/floorplan.png, docs/plots/floorplan.py) places the seven drawn blocks; every net between two blocks gets length x 86.9 aF/um in ldo_core and ldo_top (GATE, WELL, FB's two branches, VOUT's sense, SNS, IBIAS, VCN, VCP, VBP, EN, VREF, BULK_EN, T[4:0], STROBE, CMP_RST, CMP_OUT, VTARGET: 4.9 to 40.1 fF); the margin rows judged with them in place, with all seven blocks extracted | extracted run: pm_no_load 44.25 / 45.01 / 42.06 deg, pm_span least 43.22 / 45.01 / 41.51, pm_gate_0 49.46 / 52.44 / 44.40, pm_gate_min 45.91 / 48.61 / 44.40 (limit 45): under their limit at tt or ff_hot, in signoff/pending for the next issue. At ff_hot (loop bench, scratch runs of the same commit): fb_divider from its schematic 44.20 deg, without the wire loads 42.95 deg: the divider's extraction costs 2.1 deg and the wire loads 0.9 |
 | part 2 | four blocks simulated from SPICE (fb_divider, trim_comp, load_cap, bias) | each drawn by one Magic script (layout/CELL.tcl) with its own configuration: DRC, LVS and one row (fb_divider: smallest and largest step; trim_comp: offset sigma over 30 samples; load_cap: capacitance at 1 MHz; bias: the reference current); layout keys in the whole-circuit configuration; fb_divider's layout fault divider_shunt_to_tap1 | block runs: fb_divider 0.2371 / 0.2600 % (limits 0.2 and 0.3), SIGNOFF PASS, fault caught by LVS; trim_comp 0.926 / 0.969 / 0.955 mV (limit 2), SIGNOFF PASS; bias 2.0000 uA at every corner, SIGNOFF PASS; load_cap 52.32 / 58.50 / 46.48 pF against 43.5 to 56.9, open in signoff/pending with a reason starting 'tool:' (Magic counts the plates' overlap on top of the MIM model; the schematic gives 56.175 pF at ss_cold). The extracted run's notes name no block as simulated from its netlist |
 
-## Design review of the regulator over its range: margins and the current limit (this release)
+## Design review of the regulator over its range: margins and the current limit
 
 | id | finding | test or run in this project | result |
 |---|---|---|---|
@@ -124,3 +128,10 @@ met but thin. Each is stated in the datasheet (Open items) with its figure in th
 | G9 (also) | the mismatch margin rows ran only at the corners | pm_mismatch_span and pm_gate_mismatch_span, 8 samples each at the span's least point, as psrr_mismatch does | extracted run: 48.6 to 59.4 deg and 46.2 to 47.1 deg, met |
 | main_amp_gain | unmet after seven recorded attempts; out_of_reach granted by the issue | three attempt records (docs/attempts/main_amp_gain-1.md to -3.md) and out_of_reach on the row in main_amp's configuration; the row stays pending | block run of 2026-12-26: 52.7 / 51.9 / 51.4 dB, SIGNOFF OPEN (best figure 54.3 dB at tt with fifteen sink units) |
 | faults | the limit's planted fault was typed against the old sink (42 for 24) | remade as the same kind of slip on the new sink: XMLK typed 26 units for 16, in the netlist and the layout script alike | extracted run, faults check: 7 of 7 entries caught; sense_sink_count_swapped by short_current, 21.69 mA at tt; sense_finger_long by short_current, 20.85 mA at tt |
+
+## The views that ship, and the conditions behind figures (this release)
+
+| id | finding | test or run in this project | result |
+|---|---|---|---|
+| V1 | the model shipped an older fit as its defaults (0.34 % low at 5 mA); an ideal ammeter in ldo_core | rows model_defaults_settled, wiring_levels; defaults written by model/set_defaults.py; SNS, SNSM a port pair | scratch runs: 0.0055 %, 0 elements; met |
+| V2 | PSRR, line and start-up figures named fewer conditions than they hold under | README and datasheet name EN held steady, 50 uA and the 50 us ramp; the model's start-up among its omissions | scratch runs, EN at VIN, ff_hot: 53.5 dB, 0.046 %; rows met |
