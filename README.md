@@ -85,8 +85,8 @@ every one at least 45 deg, aim 50):
 | wiring_levels: elements of ldo_core and ldo_top other than the blocks' instances and wire loads (no corner) | 0 | 0 | met |
 
 Runs:
-- **extracted**, `signoff run signoff/tobulkldo.toml` of 2026-12-26 on a copy of this circuit's files (its netlists' comments edited after it) (8 jobs on 8 cores), with all seven analog blocks simulated from their extracted layouts (capacitance only) and the floorplan's wire loads; rows 1580 s, planted faults 379 s (7 of 7 entries caught). Every figure above is this run's. The schematic run of the previous release (every block from its netlist) was not repeated for this one.
-- **clean-clone CI**: `.ci/run` of commit ac597f8 on a clean clone (empty HOME, 8 cores): green; SIGNOFF OPEN in tobulkldo, main_amp and load_cap (all that failed on the pending list: bulk_step_gain, main_amp_gain, load_cap), SIGNOFF PASS in the other five; `make test` 2576 s: tobulkldo 1979 s (rows 1583 s, planted faults 396 s, 7 of 7 caught), trim_comp 394 s, main_amp 150 s, the other five 4 to 13 s each; its 376 values of the whole-circuit rows equal the extracted run's.
+- **extracted**, `signoff run signoff/tobulkldo.toml` of 2026-12-26 on a copy of the previous release's files (the circuit of the issue Margin wherever the regulator runs, its netlists' comments edited after it; this release changes ldo_core's sense-line ports and the model's defaults) (8 jobs on 8 cores), with all seven analog blocks simulated from their extracted layouts (capacitance only) and the floorplan's wire loads; rows 1580 s, planted faults 379 s (7 of 7 entries caught). Every figure above is this run's, but the two rows new in this release (the clean-clone CI's). The schematic run of the release of the kept trim (every block from its netlist) was not repeated since.
+- **clean-clone CI**: `.ci/run` of commit 3a7fb0a on a clean clone (empty HOME, 8 cores): green; SIGNOFF OPEN in tobulkldo, main_amp and load_cap (all that failed on the pending list: bulk_step_gain, main_amp_gain, load_cap), SIGNOFF PASS in the other five; `make test` 3369 s: tobulkldo 2642 s (rows 2152 s, planted faults 489 s, 7 of 7 caught), trim_comp 461 s, main_amp 189 s, the other five 5 to 19 s each; every value of the rows printed here equals the extracted run's to the digits printed (read row by row from its values.csv), and the two rows new in this release, model_defaults_settled and wiring_levels, are its figures.
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, res and cap high), ff_hot (ff, 1.8 V, 85 C, res and
 cap low). The span rows also run VIN 1.6, 1.7 and 1.8 V and 0, 27 and 85 C inside each corner's process,

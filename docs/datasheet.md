@@ -22,10 +22,10 @@
 | OpenROAD flow: worst hold slack, slow and fast corners, 5 % derate | >= 0 | 0.134 ns | met |
 | model's undershoot against the transistors' (tt) | <= 15 % | 4.71 % (19.54 against 20.50 mV) | met |
 
-Runs (2026-12-26, the circuit, benches and logic of this release):
-- **extracted**: `signoff run signoff/tobulkldo.toml`, as `make test` calls it, on a copy of this circuit's files (its netlists' comments edited after it) (8 jobs on 8 cores): all seven analog blocks simulated from their extracted layouts (capacitance only), the floorplan's wire loads on the nets between them; rows 1580 s, planted faults 379 s, 7 of 7 caught. The previous release's schematic run (every block from its netlist) was not repeated for this one.
+Runs (2026-12-26):
+- **extracted**: `signoff run signoff/tobulkldo.toml`, as `make test` calls it, on a copy of the previous release's files (its netlists' comments edited after it; this release changes ldo_core's sense-line ports and the model's defaults) (8 jobs on 8 cores): all seven analog blocks simulated from their extracted layouts (capacitance only), the floorplan's wire loads on the nets between them; rows 1580 s, planted faults 379 s, 7 of 7 caught. The schematic run of the release of the kept trim (every block from its netlist) was not repeated since.
 - **block runs**: `signoff run signoff/CELL.toml` of each drawn block (its own row, DRC, LVS), the same day on the same copy.
-- **clean-clone CI**, `.ci/run` of commit ac597f8 on a clean clone (empty HOME, 8 cores): green; SIGNOFF OPEN in tobulkldo, main_amp and load_cap (all that failed on the pending list: bulk_step_gain, main_amp_gain, load_cap), SIGNOFF PASS in the other five; `make test` 2576 s: tobulkldo 1979 s (rows 1583 s, planted faults 396 s, 7 of 7 caught), trim_comp 394 s, main_amp 150 s, the other five 4 to 13 s each; its 376 values of the whole-circuit rows equal the extracted run's.
+- **clean-clone CI**, `.ci/run` of commit 3a7fb0a on a clean clone (empty HOME, 8 cores): green; SIGNOFF OPEN in tobulkldo, main_amp and load_cap (all that failed on the pending list: bulk_step_gain, main_amp_gain, load_cap), SIGNOFF PASS in the other five; `make test` 3369 s: tobulkldo 2642 s (rows 2152 s, planted faults 489 s, 7 of 7 caught), trim_comp 461 s, main_amp 189 s, the other five 5 to 19 s each; every value of the rows printed here equals the extracted run's to the digits printed (read row by row from its values.csv), and the two rows new in this release, model_defaults_settled and wiring_levels, are its figures.
 - **model** and **flow**: the model bench (benches/model.py; model/ldo_model.sv fitted from block runs at tt, in Icarus) and the OpenROAD flow bench (logic/flow/flow.sh) of the extracted run.
 
 (1) Every margin is met, over the span and under mismatch too. Each loop's least margin at the three corners,
@@ -230,7 +230,9 @@ threshold. Its price is 31.4 uA of quiescent current at tt (bulk_amp's share, iq
 ## Plots
 
 Drawn by the scripts in docs/plots/ (`make plots`) from the extracted run's output
-(build/signoff/tobulkldo/spec); `make test` draws them again from its own run into build/plots/.
+(build/signoff/tobulkldo/spec), but docs/img/trim.png, drawn from the clean-clone CI run's (the SAR bench
+around the model with this release's defaults); `make test` draws them again from its own run into
+build/plots/.
 
 - Load step, 50 uA to 5 mA in 1 us, bulk_amp on and off, three corners: docs/img/step.png
   (docs/plots/plot_step.py).
@@ -305,7 +307,8 @@ from block runs at the corner (pass_array's DC sweeps; main_amp on the pass gate
 1.6 V, AC at the gates of 50 uA and 5 mA, slew; fb_divider at all 32 codes; load_cap; the FB node, the
 well's park point, gain, pole and bound); its defaults are the tt fit below, written into the model by
 model/set_defaults.py from the model bench's run at tt of commit 74121ec, whose fit equals the extracted
-run's. Model bench of the extracted run, and for the model as it ships that of commit 74121ec's successor:
+run's. Model bench of the extracted run; the model as it ships, of the clean-clone CI run (its other figures
+equal the extracted run's):
 
 | figure | model | transistors | row |
 |---|---|---|---|

@@ -9,8 +9,10 @@ release of the margins), and the faults in the views that ship and in the condit
 V2, this release), with the test or run that shows it in this project and its result. Results name the run
 that made them.
 
-This release (the views that ship, the last section): "scratch runs" are `signoff sim` of one bench at the
-corners they name, every block extracted, on this release's circuit or, where said, on a copy with a deck changed.
+This release (the views that ship, the last section): "CI of 3a7fb0a" is `.ci/run` of that
+commit on a clean clone (empty HOME, 8 cores; green, `make test` 3369 s); "scratch runs" are `signoff sim` of
+one bench at the corners they name, every block extracted, on this release's circuit or, where said, on a copy
+with a deck changed.
 
 The release of the margins (margin wherever the regulator runs, the section before the last): "extracted run
 of 2026-12-26" is `signoff run signoff/tobulkldo.toml` on a copy of that circuit's files (its netlists'
@@ -133,5 +135,5 @@ met but thin. Each is stated in the datasheet (Open items) with its figure in th
 
 | id | finding | test or run in this project | result |
 |---|---|---|---|
-| V1 | the model shipped an older fit as its defaults (0.34 % low at 5 mA); an ideal ammeter in ldo_core | rows model_defaults_settled, wiring_levels; defaults written by model/set_defaults.py; SNS, SNSM a port pair | scratch runs: 0.0055 %, 0 elements; met |
-| V2 | PSRR, line and start-up figures named fewer conditions than they hold under | README and datasheet name EN held steady, 50 uA and the 50 us ramp; the model's start-up among its omissions | scratch runs, EN at VIN, ff_hot: 53.5 dB, 0.046 %; rows met |
+| V1 | the model shipped an older fit as defaults; an ideal ammeter sat in ldo_core | rows model_defaults_settled, wiring_levels; defaults written by model/set_defaults.py; SNS, SNSM a port pair | CI of 3a7fb0a: 0.0055 % (was 0.344), 0 elements; met |
+| V2 | PSRR, line and start-up figures named too few conditions | the documents name EN held steady, 50 uA, the 50 us ramp, and the model's start-up omission | scratch runs, EN at VIN, ff_hot: 53.5 dB, 0.046 %; rows met |
